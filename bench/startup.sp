@@ -1,0 +1,50 @@
+power-on from discharged nodes with pd held, then wake, to correct counting
+.include ../spice/channel.sp
+.include ../spice/csa.sp
+.include ../spice/bias.sp
+.include ../spice/disc.sp
+.include ../spice/trimdac.sp
+.include ../spice/testcap.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include fixtures/periphery.sp
+.include fixtures/analog.sp
+.include fixtures/logic.sp
+.include fixtures/idle.sp
+
+* every supply ramps over 10 us from 0 V, and sits at its level for the operating point
+* that sets the window
+vdda vdda 0 dc {vdd} pwl(0 0 10u {vdd})
+vddd vddd 0 dc {vddd} pwl(0 0 10u {vddd})
+vperiphery periphery_supply 0 dc {vdd} pwl(0 0 10u {vdd})
+
+* pd follows vddd until 20 us after the ramp
+vpd_src pd_source 0 pwl(0 0 10u {vddd} 30u {vddd} 30.001u 0)
+
+* 10 ke- photons every 5 us from 1 us after pd falls
+iphoton 0 in pulse(0 {10000*1.602e-19/5n} 31u 1n 1n 4n 5u 98)
+
+* reset once the supplies are up, shutter open from 15 us
+vrst_src rst_source 0 pwl(0 0 11u 0 11.001u {vddd} 11.5u {vddd} 11.501u 0 12u 0 12.001u {vddd})
+vshutter_src shutter_source 0 pwl(0 0 15u 0 15.001u {vddd})
+vclk_src clk_source 0 0
+vdin_src din_source 0 0
+vmask_src mask_source 0 0
+vsingle_src single_source 0 0
+
+.options method=gear klu
+.control
+save v(xchan.out) v(counted)
+op
+let baseline = v(xchan.out)
+* window at 6 and 16 ke- at the typical gain of 8 uV/e-
+let low = baseline - 6000 * 8u
+let high = baseline - 16000 * 8u
+alter vthl_src = low
+alter vthh_src = high
+echo "baseline_v = $&baseline"
+tran 1n 521u 0 50n uic
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(xchan.out) v(counted)
+.endc
+.end

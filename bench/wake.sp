@@ -1,0 +1,45 @@
+wake-up after 1 ms of power-down to correct counting
+.include ../spice/channel.sp
+.include ../spice/csa.sp
+.include ../spice/bias.sp
+.include ../spice/disc.sp
+.include ../spice/trimdac.sp
+.include ../spice/testcap.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include fixtures/periphery.sp
+.include fixtures/supplies.sp
+.include fixtures/analog.sp
+.include fixtures/logic.sp
+.include fixtures/idle.sp
+
+* 20 us enabled, 1 ms in power-down, pd falls at 1.02 ms
+vpd_src pd_source 0 pwl(0 0 20u 0 20.001u {vddd} 1.02m {vddd} 1.020001m 0)
+
+* 10 ke- photons every 2 us from 1 us after pd falls
+iphoton 0 in pulse(0 {10000*1.602e-19/5n} 1.021m 1n 1n 4n 2u 20)
+
+* reset, then one exposure through the whole run
+vrst_src rst_source 0 pwl(0 {vddd} 50n {vddd} 51n 0 300n 0 301n {vddd})
+vshutter_src shutter_source 0 pwl(0 0 1u 0 1.001u {vddd})
+vclk_src clk_source 0 0
+vdin_src din_source 0 0
+vmask_src mask_source 0 0
+vsingle_src single_source 0 0
+
+.options method=gear klu
+.control
+save v(xchan.out) v(counted)
+op
+let baseline = v(xchan.out)
+* window at 6 and 16 ke- at the typical gain of 8 uV/e-
+let low = baseline - 6000 * 8u
+let high = baseline - 16000 * 8u
+alter vthl_src = low
+alter vthh_src = high
+echo "baseline_v = $&baseline"
+tran 1n 1.062m 0 50n
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(xchan.out) v(counted)
+.endc
+.end

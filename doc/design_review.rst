@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan, and who worked concrete cases through it by hand.
+A second review of the plan added cases R1 and R2. The table keeps each
+failing case with its severity, the fix taken and the test or run that covers
+it. Rows whose test belongs to a part not built yet name that part, and the part
+stands in the pending list of the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A sampled compensation node leaks in power-down (about 0.1 mV/us at the
+       fast corner at 85 C), so the thresholds move by hundreds of electrons
+       within 100 us.
+     - blocking
+     - The preamplifier loop stays closed in power-down on a trickle branch,
+       with the Krummenacher tail and the compensation device at their
+       operating currents. Wake includes the baseline within 100 e-.
+     - ``wake`` row after 1 ms of power-down at every corner, ``startup`` row.
+       The off-CI wake after 10 ms at the fast corner is not run yet.
+   * - DR2
+     - A shutter edge hands the counter clock between disc_l and clk with a
+       glitch, so an exposure that ends inside a photon reads a random state.
+     - serious
+     - Each clock is gated by shutter latched while that clock is idle, and
+       the periphery holds clk idle for one period around each shutter edge.
+     - ``logic_bench``: shutter edges before, inside and after photons.
+   * - DR3
+     - The compensation leaves the Krummenacher pair unbalanced by the leakage,
+       which moves every threshold by about Ileak x tau_f / 2 (1.9 ke- at 5 nA).
+     - serious
+     - Stated in the datasheet and carried by the model. Trimming is done at
+       the operating leakage.
+     - ``trim`` bench prints the shift between 0 and 5 nA. The model is not
+       built yet.
+   * - DR4
+     - Single-threshold mode by ordering the thresholds is a race between the
+       two comparators for large charges.
+     - serious
+     - A configuration bit removes disc_h from the window logic.
+     - ``logic_bench`` with disc_h 0.1 to 5 ns after disc_l in single mode,
+       ``count_typical`` in single mode at high trim codes 0 and 31.
+   * - DR5
+     - The all-zero word is a fixed point of the counter, and 8191 photons wrap
+       silently.
+     - serious
+     - A fixed non-zero seed on reset and on shutter rise. The counter stops
+       at full scale, 8190 counts after the seed.
+     - ``logic_bench`` after a zero readout, a zero configuration and reset,
+       with 8190, 8191 and 8200 events. ``logic_reset`` checks the seed.
+   * - DR6
+     - With only a configuration of kind models, DRC and LVS of the drawn core
+       never run.
+     - blocking
+     - The drawn core gets a configuration of kind analog.
+     - Not built yet: the preamplifier core is not drawn.
+   * - DR7
+     - The noise budget left out the folding sources, the Krummenacher tail and
+       the compensation device.
+     - serious
+     - Those devices are in strong inversion, and the budget lists each term.
+     - ``noise`` bench prints each device's contribution.
+   * - DR8
+     - Each photon disturbs the compensation filter, and with a short filter
+       time constant the 1% return takes microseconds.
+     - serious
+     - Filter time constant of at least 40 us. The recovery run lasts 150 us.
+     - ``return`` row at every corner.
+   * - DR9
+     - Untrimmed dispersion near 900 e- with an LSB near 100 e- clips samples
+       at the code limits.
+     - serious
+     - Matched devices at least 0.5 um wide, LSB near 180 e-.
+     - ``trim_low`` and ``trim_high`` rows. The bench prints the samples at a
+       code limit.
+   * - DR10
+     - A single NMOS test enable cannot pass a 0.7 V test line at 1.08 V.
+     - minor
+     - Transmission gate driven at vddd.
+     - ``count`` row at slow and slow_cold, ``testcap_pass`` bench.
+   * - DR11
+     - The trim rows named no corners.
+     - not a fault
+     - Rows with samples run at the typical corner only.
+     - Sign-off prints the trim rows at typical only.
+   * - DR12
+     - Long power-down switches leak more, because a long NMOS has the lower
+       threshold in this kit.
+     - serious
+     - Power-down switches of minimum length, PMOS where the branch allows.
+     - ``pd_current`` row at the fast corner.
+   * - DR13
+     - The Krummenacher pair cannot stay linear to 30 ke-.
+     - minor
+     - Accepted. The saturation near the top of the range costs little.
+     - ``nonlinearity`` row at every corner.
+   * - DR14
+     - Changing test_en or the configuration moves the test plate and injects
+       charge inside the window.
+     - minor
+     - test_en and the configuration change only with shutter at 0.
+     - The counting benches change test_en and trim codes with shutter at 0.
+   * - R1
+     - With thresholds close together and a large photon, disc_h can rise
+       before disc_l, so a veto taken from disc_h rising while disc_l is high
+       misses it and a photon above the window counts.
+     - serious
+     - The veto is set by the level of disc_h, whichever output rises first,
+       and cleared after the count decision once both outputs are low.
+     - ``logic_bench`` with disc_h before and after disc_l.
+   * - R2
+     - Shutter falling during a photon leaves the photon clock enabled into
+       readout, so a late disc_l edge lands among the shift edges.
+     - serious
+     - A falling shutter forces the photon clock idle whatever disc_l does.
+       The photon in progress is not counted.
+     - ``logic_bench`` with shutter falling while disc_l is high and while
+       disc_l is stuck high.

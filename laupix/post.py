@@ -1,0 +1,113 @@
+import argparse
+import os
+import sys
+
+from . import events, lfsr
+from .waves import WaveError, read_table, value_at
+
+ELECTRON = 1.602176634e-19
+SAMPLE_BEFORE_EDGE = 5e-9
+
+
+def readout_counts(table, supply, gap):
+    """Decode every readout burst of clk into the count it shifted out of dout."""
+    edges = events.logic_edges(table["time"], table["v(clk)"], supply, "rise")
+    counts = []
+    for burst in events.bursts(list(edges), gap):
+        if len(burst) != lfsr.WIDTH:
+            raise WaveError(f"a readout has {len(burst)} clock edges, not {lfsr.WIDTH}")
+        moments = [edge - SAMPLE_BEFORE_EDGE for edge in burst]
+        bits = events.sample(table["time"], table["v(dout)"], supply, moments)
+        counts.append(lfsr.decode(lfsr.word_from_bits(bits)))
+    return counts
+
+
+def count_command(arguments):
+    table = read_table(arguments.waves, ["v(clk)", "v(dout)"])
+    counts = readout_counts(table, arguments.supply, arguments.gap)
+    if len(counts) != len(arguments.expected):
+        raise WaveError(f"{len(counts)} readouts for {len(arguments.expected)} expected counts")
+    errors = 0
+    for index, (count, expected) in enumerate(zip(counts, arguments.expected), start=1):
+        print(f"readout{index}_count = {count}")
+        errors += abs(count - expected)
+    print(f"errors = {errors}")
+
+
+def ready_command(arguments):
+    table = read_table(arguments.waves, ["v(xchan.out)", "v(counted)"])
+    time = table["time"]
+    photons = [arguments.first + index * arguments.period for index in range(arguments.photons)]
+    if photons[-1] + arguments.period > time[-1]:
+        raise WaveError("the record ends before the last photon's slot")
+    counted = events.logic_edges(time, table["v(counted)"], arguments.supply, "rise")
+    counts = events.photon_counts(photons, counted, arguments.period)
+    baselines = [value_at(time, table["v(xchan.out)"], start - arguments.lead) for start in photons]
+
+    last = (time >= photons[-1]) & (time < photons[-1] + arguments.period)
+    amplitude = baselines[-1] - table["v(xchan.out)"][last].min()
+    if amplitude <= 0:
+        raise WaveError("the last photon gives no pulse at the preamplifier output")
+    volts_per_electron = amplitude / arguments.charge
+    tolerance = arguments.tolerance * volts_per_electron
+
+    ready = events.ready_time(photons, counts, baselines, baselines[-1], tolerance)
+    print(f"missed_before_ready = {sum(1 for when, count in zip(photons, counts) if when < ready and count != 1)}")
+    print(f"gain_uv_per_e = {volts_per_electron * 1e6:.4f}")
+    print(f"{arguments.figure} = {(ready - arguments.start) * 1e6:.3f}")
+
+
+def run_file(name):
+    """A file of the run: relative names lie in the run folder that signoff gives."""
+    if os.path.isabs(name):
+        return name
+    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
+def supply_default():
+    value = os.environ.get("SIGNOFF_VDDD")
+    return float(value) if value else None
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m laupix.post")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    count = commands.add_parser("count", help="decode the shifted-out counts and compare")
+    count.add_argument("waves", type=run_file)
+    count.add_argument("--expected", required=True,
+                       type=lambda text: [int(item) for item in text.split(",")])
+    count.add_argument("--supply", type=float, default=supply_default())
+    count.add_argument("--gap", type=float, default=1e-6)
+    count.set_defaults(run=count_command)
+
+    ready = commands.add_parser("ready", help="time until every photon counts once")
+    ready.add_argument("waves", type=run_file)
+    ready.add_argument("--figure", required=True)
+    ready.add_argument("--start", type=float, required=True)
+    ready.add_argument("--first", type=float, required=True)
+    ready.add_argument("--period", type=float, required=True)
+    ready.add_argument("--photons", type=int, required=True)
+    ready.add_argument("--charge", type=float, required=True, help="electrons a photon")
+    ready.add_argument("--tolerance", type=float, default=100.0, help="electrons of baseline")
+    ready.add_argument("--lead", type=float, default=50e-9)
+    ready.add_argument("--supply", type=float, default=supply_default())
+    ready.set_defaults(run=ready_command)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    if arguments.supply is None:
+        print("laupix.post: no supply given and SIGNOFF_VDDD is not set", file=sys.stderr)
+        return 1
+    try:
+        arguments.run(arguments)
+    except (WaveError, ValueError) as error:
+        print(f"laupix.post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

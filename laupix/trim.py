@@ -1,0 +1,206 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .waves import WaveError, crossings, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+ELECTRON = 1.602176634e-19
+CODES = 32
+MIDDLE = 16
+GAIN_CHARGE = 10000
+SWEEP_SPAN = 0.04
+COARSE_RATE = 10e3
+FINE_SPAN = 4e-3
+FINE_RATE = 2e3
+TARGETS = {"thl": 6000.0, "thh": 16000.0}
+OUTPUTS = {"thl": "disc_l", "thh": "disc_h"}
+
+
+def threshold_e(trip, global_level, gain):
+    """Threshold in electrons of a discriminator that trips at trip with no charge."""
+    return (trip - global_level) / gain
+
+
+def best_code(thresholds, target):
+    """Code whose threshold lies nearest the target; thresholds maps code to electrons."""
+    if not thresholds:
+        raise WaveError("no code was measured")
+    return min(sorted(thresholds), key=lambda code: abs(thresholds[code] - target))
+
+
+def predicted_code(thresholds, target):
+    """Code expected to meet the target, from the thresholds at codes 0, MIDDLE and 31."""
+    step = (thresholds[CODES - 1] - thresholds[0]) / (CODES - 1)
+    if step == 0:
+        raise WaveError("the trim codes do not move the threshold")
+    code = MIDDLE + (target - thresholds[MIDDLE]) / step
+    return int(min(CODES - 1, max(0, round(code))))
+
+
+def nominal_header(text):
+    """The same corner without mismatch: plain library sections for the search target."""
+    return re.sub(r"^(\.lib\s+\S+\s+\S+?)_mismatch\s*$", r"\1", text, flags=re.MULTILINE | re.IGNORECASE)
+
+
+def deck(header, netlist, probes, vddd):
+    """Channel at its operating point, then one threshold sweep for each probe.
+
+    A probe is (code_l, code_h, leakage, window); the window is (low, high, rate) in volts
+    and volts a second, or None for the coarse sweep around the baseline. The threshold is
+    ramped in a transient, because the discriminators' hysteresis folds a DC sweep.
+    """
+    lines = [
+        "trim search",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'channel.sp'}",
+        f".include {STDCELLS}",
+        f".include {ROOT / 'bench' / 'fixtures' / 'periphery.sp'}",
+        f".include {ROOT / 'bench' / 'fixtures' / 'supplies.sp'}",
+        f".include {ROOT / 'bench' / 'fixtures' / 'analog.sp'}",
+        "vthl_src thl_source 0 pwl(0 0.6 1u 0.6)",
+        "vthh_src thh_source thl_source 0",
+        "vtest_src test_source 0 0.2",
+        "vpd_src pd_source 0 0",
+        "vtest_en_src test_en_source 0 0",
+        f"ipulse 0 in pulse(0 {GAIN_CHARGE * ELECTRON / 4e-9:.6g} 100n 1n 1n 3n)",
+    ]
+    for side in ("l", "h"):
+        for bit in range(5):
+            lines.append(f"vt{side}{bit}_src t{side}{bit}_source 0 0")
+    lines += [".options method=gear klu", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += ["tran 0.2n 600n 0 1n", "meas tran baseline avg v(xchan.out) from=50n to=99n",
+              "let dip = baseline - vecmin(v(xchan.out))", f"let gain = dip / {GAIN_CHARGE}",
+              "echo \"baseline_v = $&baseline\"", "echo \"gain_v_per_e = $&gain\"",
+              f"let low = baseline - {SWEEP_SPAN}", f"let high = baseline + {SWEEP_SPAN}",
+              "set low = $&low", "set high = $&high",
+              "alter @ipulse[pulse] = [ 0 0 100n 1n 1n 3n ]"]
+    for index, (code_l, code_h, leakage, window) in enumerate(probes):
+        for side, code in (("l", code_l), ("h", code_h)):
+            for bit in range(5):
+                level = vddd if (code >> bit) & 1 else 0.0
+                lines.append(f"alter vt{side}{bit}_src = {level:g}")
+        lines.append(f"alter ileak = {leakage:g}")
+        if window is None:
+            duration = 2 * SWEEP_SPAN / COARSE_RATE
+            lines.append(f"alter @vthl_src[pwl] = [ 0 $low {duration:g} $high ]")
+        else:
+            low, high, rate = window
+            duration = (high - low) / rate
+            lines.append(f"alter @vthl_src[pwl] = [ 0 {low:.6f} {duration:g} {high:.6f} ]")
+        lines.append(f"tran 10n {duration:g} 0 100n")
+        lines.append(f"wrdata sweep{index}.txt v(thl_source) v(disc_l) v(disc_h)")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    folder.mkdir(exist_ok=True)
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^Error|error:", result.stdout + result.stderr, re.MULTILINE):
+        raise WaveError(f"ngspice failed on {name}, see {name}.log")
+    figures = dict(re.findall(r"^(baseline_v|gain_v_per_e) = (\S+)$", result.stdout, re.MULTILINE))
+    if set(figures) != {"baseline_v", "gain_v_per_e"}:
+        raise WaveError(f"{name} printed no baseline or gain")
+    gain = float(figures["gain_v_per_e"])
+    if not gain > 0:
+        raise WaveError(f"{name} shows no pulse at the preamplifier output")
+    return float(figures["baseline_v"]), gain
+
+
+def trips(folder, count, vddd):
+    """Threshold level at which each discriminator turns on, for each sweep of a run."""
+    found = []
+    for index in range(count):
+        table = read_table(folder / f"sweep{index}.txt", ["v(thl_source)", "v(disc_l)", "v(disc_h)"])
+        levels = {}
+        for key, output in OUTPUTS.items():
+            edges = crossings(table["time"], table[f"v({output})"], vddd / 2, "rise")
+            if len(edges) != 1:
+                raise WaveError(f"sweep {index}: {output} turns on {len(edges)} times, not once")
+            levels[key] = float(np.interp(edges[0], table["time"], table["v(thl_source)"]))
+        found.append(levels)
+    return found
+
+
+def run(folder, header, netlist, vddd, leakage):
+    header_text = Path(header).read_text()
+    nominal = folder / "nominal_header.spice"
+    nominal.write_text(nominal_header(header_text))
+
+    # target from the pixel without mismatch at mid-code
+    _, nominal_gain = simulate(folder / "nominal", "nominal",
+                               deck(nominal, netlist, [(MIDDLE, MIDDLE, leakage, None)], vddd))
+    nominal_trip = trips(folder / "nominal", 1, vddd)[0]
+    global_level = {key: nominal_trip[key] - TARGETS[key] * nominal_gain for key in TARGETS}
+
+    # codes 0, middle and 31, then without leakage at mid-code
+    coarse = folder / "coarse"
+    probes = [(0, 0, leakage, None), (MIDDLE, MIDDLE, leakage, None),
+              (CODES - 1, CODES - 1, leakage, None), (MIDDLE, MIDDLE, 0.0, None)]
+    baseline, gain = simulate(coarse, "coarse", deck(header, netlist, probes, vddd))
+    measured = trips(coarse, len(probes), vddd)
+    thresholds = {key: {code: threshold_e(level[key], global_level[key], gain)
+                        for code, level in zip((0, MIDDLE, CODES - 1), measured[:3])} for key in TARGETS}
+    shift = {key: threshold_e(measured[1][key], measured[3][key], gain) for key in TARGETS}
+
+    # neighbours of the predicted code
+    guess = {key: predicted_code(thresholds[key], TARGETS[key]) for key in TARGETS}
+    trips_expected = [global_level[key] + TARGETS[key] * gain for key in TARGETS]
+    window = (min(trips_expected) - FINE_SPAN, max(trips_expected) + FINE_SPAN, FINE_RATE)
+    offsets = (-1, 0, 1)
+    fine_probes = [(min(CODES - 1, max(0, guess["thl"] + offset)),
+                    min(CODES - 1, max(0, guess["thh"] + offset)), leakage, window) for offset in offsets]
+    fine = folder / "fine"
+    fine_baseline, _ = simulate(fine, "fine", deck(header, netlist, fine_probes, vddd))
+    if abs(fine_baseline - baseline) > 1e-6:
+        raise WaveError("the second run of the sample drew another mismatch")
+    for probe, level in zip(fine_probes, trips(fine, len(fine_probes), vddd)):
+        for key, code in zip(("thl", "thh"), probe[:2]):
+            thresholds[key][code] = threshold_e(level[key], global_level[key], gain)
+
+    figures = {"gain_uv_per_e": gain * 1e6}
+    for key in TARGETS:
+        code = best_code(thresholds[key], TARGETS[key])
+        figures[f"{key}_before_e"] = thresholds[key][MIDDLE]
+        figures[f"{key}_after_e"] = thresholds[key][code]
+        figures[f"{key}_code"] = code
+        figures[f"{key}_at_limit"] = int(code in (0, CODES - 1))
+        figures[f"{key}_leakage_shift_e"] = shift[key]
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m laupix.trim")
+    parser.add_argument("--leakage", type=float, default=5e-9)
+    arguments = parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vddd = float(os.environ["SIGNOFF_VDDD"])
+    except (KeyError, ValueError) as error:
+        print(f"laupix.trim: the sign-off environment is incomplete ({error})", file=sys.stderr)
+        return 1
+    try:
+        figures = run(folder, header, netlist, vddd, arguments.leakage)
+    except (WaveError, OSError) as error:
+        print(f"laupix.trim: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

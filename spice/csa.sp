@@ -1,0 +1,54 @@
+.subckt csa in out ota vref vfbk vkrum vbp vbns vcn vcp vbr pdb vdda vssa
+
+* input pair and tail
+xtail tail vbp vdda vdda sg13_lv_pmos w=38u l=2u ng=8 $ 19 units of the bias diode, 9.5 uA, wide to keep saturation at 1.08 V
+xin1 fold1 in tail tail sg13_lv_pmos w=20u l=0.5u ng=4 $ weak inversion at 4.75 uA for gm/id near 25, bulk on source for headroom, fingers of 5 um because wider single fingers fall outside the model's range
+xin2 fold2 vref tail tail sg13_lv_pmos w=20u l=0.5u ng=4 $ matches xin1
+
+* folding sinks and cascodes
+xsink1 fold1 vbns vssa vssa sg13_lv_nmos w=4u l=16u $ 5.7 uA at gm/id near 6, strong inversion for noise, leaves about 1 uA in each branch
+xsink2 fold2 vbns vssa vssa sg13_lv_nmos w=4u l=16u $ matches xsink1
+xcasn1 ota vcn fold1 vssa sg13_lv_nmos w=2u l=0.5u $ 1 uA branch, low saturation voltage
+xcasn2 mirror vcn fold2 vssa sg13_lv_nmos w=2u l=0.5u $ matches xcasn1
+
+* low-voltage cascode mirror on top
+xtop1 top1 mirror vdda vdda sg13_lv_pmos w=1u l=2.5u $ 1 uA at gm/id near 8
+xtop2 top2 mirror vdda vdda sg13_lv_pmos w=1u l=2.5u $ matches xtop1
+xcasp1 ota vcp top1 vdda sg13_lv_pmos w=2u l=0.5u $ 1 uA branch, low saturation voltage
+xcasp2 mirror vcp top2 vdda sg13_lv_pmos w=2u l=0.5u $ matches xcasp1
+
+* feedback capacitor
+xcf in out cap_cmim w=4.05u l=4.05u $ 25 fF, because the krummenacher channel charge takes about 5 fF off the feedback
+
+* krummenacher pair and tail
+xkrum_out diode out ksrc vssa sg13_lv_nmos w=0.5u l=20u $ moderate inversion at 30 nA, kept short because its channel charge couples into the input
+xkrum_fbk in vfbk ksrc vssa sg13_lv_nmos w=0.5u l=20u $ matches xkrum_out
+xktail ksrc vkrum vssa vssa sg13_lv_nmos w=0.5u l=80u $ copy of the periphery master, 60 nA in strong inversion
+
+* leakage compensation
+xdiode diode diode vdda vdda sg13_lv_pmos w=0.5u l=30u $ strong inversion at 27 nA, short enough to leave the krummenacher drain 0.1 V at 1.08 V
+xcomp in hold vdda vdda sg13_lv_pmos w=0.5u l=30u $ matches xdiode, strong inversion for low noise into the input
+xseries diode rgate hold vdda sg13_lv_pmos w=0.5u l=10u $ weak inversion, a twentieth of xreplica, about 150 Mohm for tau_c near 60 us at typical
+xreplica rgate rgate diode vdda sg13_lv_pmos w=1u l=1u $ sets the gate of xseries one weak-inversion drop below diode
+xrsink rgate vbr vssa vssa sg13_lv_nmos w=1u l=8u $ replica current, about 1.5 nA, long against drain-induced leakage at 85 C
+xrcancel in vbr vssa vssa sg13_lv_nmos w=1u l=8u $ takes from the input what xrsink adds to the mirror
+xfilter hold vdda cap_cmim w=16u l=16u $ about 400 fF, with the gate of xcomp the filter capacitance
+
+* bias line decoupling
+xdecap_bp vdda vbp vdda vdda sg13_lv_pmos w=10u l=10u ng=2 $ about 1 pF, filters the tail diode's noise above 1 MHz
+xdecap_bns vssa vbns vssa vssa sg13_lv_nmos w=10u l=10u ng=2 $ about 1 pF, filters the sink diode's noise above 1 MHz
+xdecap_cn vssa vcn vssa vssa sg13_lv_nmos w=5u l=10u $ about 0.5 pF on the cascode gate
+xdecap_br vssa vbr vssa vssa sg13_lv_nmos w=5u l=10u $ about 0.5 pF, quiets the replica sinks
+
+* power-down damping
+* the damping resistor ends on a capacitor rather than on vfbk, so the trickle ota delivers no dc
+* current and holds in at vref. A dc path would leave in about 35 mV off vref, which comes back
+* through cf on wake as tens of ke- and saturates the krummenacher pair.
+xdamp out pdb damp vdda sg13_lv_pmos w=0.15u l=16u $ a few Mohm in triode, sets the power-down crossover near 150 kHz
+xdamp_cap damp vssa cap_cmim w=24u l=24u $ about 860 fF, puts the corner with xdamp well below the crossover, mim because a mos gate leaks nanoamps here
+xdamp_pre damp pdb vfbk vssa sg13_lv_nmos w=0.15u l=0.13u $ holds the capacitor near the baseline while enabled, minimum size
+
+* estimated wire loads
+cin_wire in vssa 20f $ estimated input wiring
+cout_wire out vssa 10f $ estimated output wiring
+.ends csa

@@ -1,0 +1,60 @@
+import numpy as np
+import pytest
+
+from laupix import events
+from laupix.waves import WaveError
+
+
+def square(edges, end, supply=1.2, points=4001):
+    time = np.linspace(0.0, end, points)
+    level = np.zeros_like(time)
+    for rise, fall in edges:
+        level[(time >= rise) & (time < fall)] = supply
+    return time, level
+
+
+def test_logic_edges_split_rise_and_fall():
+    time, level = square([(1.0, 2.0), (3.0, 3.5)], 5.0)
+    assert events.logic_edges(time, level, 1.2, "rise") == pytest.approx([1.0, 3.0], abs=2e-3)
+    assert events.logic_edges(time, level, 1.2, "fall") == pytest.approx([2.0, 3.5], abs=2e-3)
+
+
+def test_bursts_group_by_gap():
+    groups = events.bursts([1.0, 1.1, 1.2, 5.0, 5.1], gap=0.5)
+    assert groups == [[1.0, 1.1, 1.2], [5.0, 5.1]]
+
+
+def test_sample_reads_levels_and_refuses_mid_rail():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.2, 1.2, 0.6])
+    assert events.sample(time, value, 1.2, [0.0, 1.5]) == [0, 1]
+    with pytest.raises(WaveError):
+        events.sample(time, value, 1.2, [3.0])
+
+
+def test_photon_counts_per_slot():
+    counts = events.photon_counts([0.0, 2.0, 4.0], [0.1, 2.1, 2.5, 7.0], period=2.0)
+    assert counts == [1, 2, 0]
+
+
+def test_ready_time_takes_first_of_last_good_run():
+    photons = [10.0, 12.0, 14.0, 16.0, 18.0]
+    counts = [0, 1, 2, 1, 1]
+    baselines = [0.0, 0.0, 0.0, 0.0, 0.0]
+    assert events.ready_time(photons, counts, baselines, 0.0, 1.0) == 16.0
+    assert events.ready_time(photons, [1] * 5, baselines, 0.0, 1.0) == 10.0
+
+
+def test_ready_time_waits_for_baseline_in_both_directions():
+    photons = [10.0, 12.0, 14.0, 16.0]
+    high = [5.0, 2.0, 0.5, 0.0]
+    low = [-5.0, -2.0, 0.5, 0.0]
+    assert events.ready_time(photons, [1] * 4, high, 0.0, 1.0) == 14.0
+    assert events.ready_time(photons, [1] * 4, low, 0.0, 1.0) == 14.0
+
+
+def test_ready_time_refuses_a_run_that_never_settles():
+    with pytest.raises(WaveError):
+        events.ready_time([1.0, 2.0], [1, 0], [0.0, 0.0], 0.0, 1.0)
+    with pytest.raises(WaveError):
+        events.ready_time([1.0, 2.0], [1], [0.0, 0.0], 0.0, 1.0)
