@@ -20,8 +20,9 @@ counting below, inside and above the window at every corner
 
 * window at 6 and 16 ke-, set in the control block from the settled baseline at 8 uV/e-,
 * the typical gain after the ballistic deficit
-vthl_src thl_source 0 0.68
-vthh_src thh_source 0 0.62
+.param thl = 0.68 thh = 0.62
+vthl_src thl_source 0 {thl}
+vthh_src thh_source 0 {thh}
 
 * 3, 10, 25 and 10 ke- at 3, 8, 13 and 18 us, each returned by a slow ramp
 vtest_src test_source 0 pwl(0 {rest}
@@ -59,8 +60,9 @@ op
 let baseline = v(xchan.out)
 let low = baseline - 6000 * 8u
 let high = baseline - 16000 * 8u
-alter vthl_src = low
-alter vthh_src = high
+alterparam thl = $&low
+alterparam thh = $&high
+reset
 echo "baseline_v = $&baseline"
 tran 1n 23.4u 0 10n
 set wr_singlescale

@@ -20,8 +20,9 @@ long counting sequence, window and single-threshold modes
 
 * window at 6 and 16 ke-, set in the control block from the settled baseline at 8 uV/e-,
 * the typical gain after the ballistic deficit
-vthl_src thl_source 0 0.68
-vthh_src thh_source 0 0.62
+.param thl = 0.68 thh = 0.62
+vthl_src thl_source 0 {thl}
+vthh_src thh_source 0 {thh}
 
 * three exposures of photons every 5 us, each returned by a slow ramp
 * window mode at mid-code: 3, 10, 25, 10, 3, 25, 10 and 10 ke-, four counted
@@ -96,8 +97,9 @@ op
 let baseline = v(xchan.out)
 let low = baseline - 6000 * 8u
 let high = baseline - 16000 * 8u
-alter vthl_src = low
-alter vthh_src = high
+alterparam thl = $&low
+alterparam thh = $&high
+reset
 echo "baseline_v = $&baseline"
 tran 1n 93.4u 0 10n
 set wr_singlescale

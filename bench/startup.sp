@@ -39,10 +39,11 @@ let baseline = v(xchan.out)
 * window at 6 and 16 ke- at the typical gain of 8 uV/e-
 let low = baseline - 6000 * 8u
 let high = baseline - 16000 * 8u
-alter vthl_src = low
-alter vthh_src = high
+alterparam thl = $&low
+alterparam thh = $&high
+reset
 echo "baseline_v = $&baseline"
-tran 1n 521u 0 50n uic
+tran 1n 525u 0 50n uic
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(xchan.out) v(counted)

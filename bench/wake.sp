@@ -34,8 +34,9 @@ let baseline = v(xchan.out)
 * window at 6 and 16 ke- at the typical gain of 8 uV/e-
 let low = baseline - 6000 * 8u
 let high = baseline - 16000 * 8u
-alter vthl_src = low
-alter vthh_src = high
+alterparam thl = $&low
+alterparam thh = $&high
+reset
 echo "baseline_v = $&baseline"
 tran 1n 1.062m 0 50n
 set wr_singlescale

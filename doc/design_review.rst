@@ -114,14 +114,16 @@ stands in the pending list of the sign-off configuration.
        before disc_l, so a veto taken from disc_h rising while disc_l is high
        misses it and a photon above the window counts.
      - serious
-     - The veto is set by the level of disc_h, whichever output rises first,
-       and cleared after the count decision once both outputs are low.
-     - ``logic_bench`` with disc_h before and after disc_l.
+     - The veto is set by the level of disc_h, whichever output rises first.
+       It is cleared by the next rising edge of disc_l with disc_h low, which
+       comes after the count decision and after both outputs were low.
+     - ``logic_bench``, group ``veto_edge_order``: disc_h 0.1 to 5 ns before
+       and after disc_l.
    * - R2
      - Shutter falling during a photon leaves the photon clock enabled into
        readout, so a late disc_l edge lands among the shift edges.
      - serious
      - A falling shutter forces the photon clock idle whatever disc_l does.
        The photon in progress is not counted.
-     - ``logic_bench`` with shutter falling while disc_l is high and while
-       disc_l is stuck high.
+     - ``logic_bench``, groups ``shutter_fall`` and ``stuck_disc_l``: shutter
+       falling while disc_l is high and while disc_l is stuck high.

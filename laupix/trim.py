@@ -92,10 +92,13 @@ def deck(header, netlist, probes, vddd):
             duration = 2 * SWEEP_SPAN / COARSE_RATE
             lines.append(f"alter @vthl_src[pwl] = [ 0 $low {duration:g} $high ]")
         else:
+            # start 20 mV below the window, where the discriminators are off in the
+            # operating point, because the hysteresis makes the window itself bistable
             low, high, rate = window
-            duration = (high - low) / rate
-            lines.append(f"alter @vthl_src[pwl] = [ 0 {low:.6f} {duration:g} {high:.6f} ]")
-        lines.append(f"tran 10n {duration:g} 0 100n")
+            duration = 1e-6 + (high - low) / rate
+            lines.append(f"alter @vthl_src[pwl] = [ 0 {low - 0.02:.6f} 0.5u {low - 0.02:.6f}"
+                         f" 1u {low:.6f} {duration:g} {high:.6f} ]")
+        lines.append(f"tran 10n {duration:g} 0 20n")
         lines.append(f"wrdata sweep{index}.txt v(thl_source) v(disc_l) v(disc_h)")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -107,8 +110,11 @@ def simulate(folder, name, text):
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error|error:", result.stdout + result.stderr, re.MULTILINE):
-        raise WaveError(f"ngspice failed on {name}, see {name}.log")
+    failure = re.search(r"^Error.*|.*error:.*|.*simulation\(s\) aborted.*|.*Timestep too small.*",
+                        result.stdout + result.stderr, re.MULTILINE)
+    if result.returncode != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"exit status {result.returncode}"
+        raise WaveError(f"ngspice failed on {name} ({reason}), see {name}.log")
     figures = dict(re.findall(r"^(baseline_v|gain_v_per_e) = (\S+)$", result.stdout, re.MULTILINE))
     if set(figures) != {"baseline_v", "gain_v_per_e"}:
         raise WaveError(f"{name} printed no baseline or gain")

@@ -19,7 +19,7 @@ xpf sum pbias vdda vdda sg13_lv_pmos w=1u l=4u ng=2 $ 0.24 uA, cancels the dac a
 * current comparator
 xm5 cmp sum vdda vdda sg13_lv_pmos w=0.5u l=0.13u $ small gate on the summing node
 xm5l cmp ibias foot vssa sg13_lv_nmos w=1u l=4u ng=2 $ 0.2 uA load
-xmf tail cmp sum vdda sg13_lv_pmos w=1u l=0.13u $ clamp, low vsg at 1 uA
+xmf tail cmp sum vdda sg13_lv_pmos w=4u l=0.13u ng=2 $ clamp, wide for a low vsg, keeps xm5l saturated at 1.08 V and 0 C
 
 * second stage
 xm6 outb cmp vdda vdda sg13_lv_pmos w=0.5u l=0.13u $ minimum, switch only
@@ -39,7 +39,9 @@ xrn readyb ready vssd vssd sg13_lv_nmos w=0.3u l=0.5u $ same
 
 * hysteresis
 xmh hyst ibias foot vssa sg13_lv_nmos w=0.5u l=16u $ about 30 nA, 2 mV of hysteresis
-xmhs sum out hyst vssa sg13_lv_nmos w=0.3u l=0.13u $ minimum, switch only
+* the switch is driven from outb and not from out. A loop closed through the blanking gate
+* latched during gmin and source stepping, and the operating point failed at 0 C.
+xmhs hyst outb sum vdda sg13_lv_pmos w=0.3u l=0.13u $ minimum, switch only
 
 * power-down
 xpdp pdb pdd vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter
@@ -51,4 +53,17 @@ xpd3 sum pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ minimum
 xpd4 cmp pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ minimum
 xpd5 outb pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ minimum
 xpd7 ready pdd vssa vssa sg13_lv_nmos w=0.3u l=0.13u $ minimum
+
+* estimated wire loads
+cw_tail tail vssa 1f $ estimate
+cw_mir mir vssa 1f $ estimate
+cw_sum sum vssa 2f $ estimate, five drains meet here
+cw_cmp cmp vssa 1f $ estimate
+cw_outb outb vssa 1f $ estimate
+cw_hyst hyst vssa 0.5f $ estimate
+cw_pbias pbias vssa 1f $ estimate
+cw_pdb pdb vssa 1f $ estimate
+cw_orail orail vssd 0.5f $ estimate
+cw_out out vssd 1f $ estimate
+cw_readyb readyb vssd 1f $ estimate
 .ends disc

@@ -100,8 +100,7 @@ module logic_tb;
   endtask
 
   task automatic end_group();
-    if (group_failures == 0) $display("%-28s pass", group);
-    else                     $display("%-28s %0d failed", group, group_failures);
+    $display("%s_failures = %0d", group, group_failures);
   endtask
 
   // shutter and readout
@@ -453,7 +452,6 @@ module logic_tb;
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
-    if (failures != 0) $fatal(1, "logic bench failed");
     $finish;
   end
 

@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from laupix import trim
@@ -67,3 +69,30 @@ def test_trips_read_each_output(tmp_path):
     levels = trim.trips(tmp_path, 1, 1.2)[0]
     assert levels["thl"] == pytest.approx(0.7015)
     assert levels["thh"] == pytest.approx(0.7035)
+
+
+def fake_ngspice(tmp_path, monkeypatch, output, status=0):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{output}\nEND\nexit {status}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+
+def test_simulate_reads_baseline_and_gain(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "baseline_v = 0.709\ngain_v_per_e = 8.5e-06")
+    assert trim.simulate(tmp_path / "run", "probe", "deck\n") == (0.709, 8.5e-06)
+
+
+@pytest.mark.parametrize("output, status", [
+    ("baseline_v = 0.709\ngain_v_per_e = 8.5e-06\ndoAnalyses: TRAN:  Timestep too small", 0),
+    ("baseline_v = 0.709\ngain_v_per_e = 8.5e-06\ntran simulation(s) aborted", 0),
+    ("baseline_v = 0.709\ngain_v_per_e = 8.5e-06", 1),
+    ("baseline_v = 0.709", 0),
+    ("baseline_v = 0.709\ngain_v_per_e = -8.5e-06", 0),
+])
+def test_simulate_refuses_a_failed_or_silent_run(tmp_path, monkeypatch, output, status):
+    fake_ngspice(tmp_path, monkeypatch, output, status)
+    with pytest.raises(WaveError):
+        trim.simulate(tmp_path / "run", "probe", "deck\n")
