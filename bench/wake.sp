@@ -38,7 +38,7 @@ alterparam thl = $&low
 alterparam thh = $&high
 reset
 echo "baseline_v = $&baseline"
-tran 1n 1.062m 0 50n
+tran 1n 1.062m 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(xchan.out) v(counted)

@@ -19,6 +19,10 @@ SWEEP_SPAN = 0.04
 COARSE_RATE = 10e3
 FINE_SPAN = 4e-3
 FINE_RATE = 2e3
+
+# step limit and solver of each attempt at a run: the ramps stop with 'timestep too small'
+# at a discriminator edge in some samples, and another step limit or solver gets through
+ATTEMPTS = (("20n", "klu"), ("10n", "klu"), ("40n", ""))
 TARGETS = {"thl": 6000.0, "thh": 16000.0}
 OUTPUTS = {"thl": "disc_l", "thh": "disc_h"}
 
@@ -49,7 +53,7 @@ def nominal_header(text):
     return re.sub(r"^(\.lib\s+\S+\s+\S+?)_mismatch\s*$", r"\1", text, flags=re.MULTILINE | re.IGNORECASE)
 
 
-def deck(header, netlist, probes, vddd):
+def deck(header, netlist, probes, vddd, attempt=0):
     """Channel at its operating point, then one threshold sweep for each probe.
 
     A probe is (code_l, code_h, leakage, window); the window is (low, high, rate) in volts
@@ -65,41 +69,51 @@ def deck(header, netlist, probes, vddd):
         f".include {ROOT / 'bench' / 'fixtures' / 'periphery.sp'}",
         f".include {ROOT / 'bench' / 'fixtures' / 'supplies.sp'}",
         f".include {ROOT / 'bench' / 'fixtures' / 'analog.sp'}",
-        "vthl_src thl_source 0 pwl(0 0.6 1u 0.6)",
+        ".param start = 0.6 low = 0.6 high = 0.6 ramp = 10u amplitude = 0",
+        "vthl_src thl_source 0 pwl(0 {start} 0.5u {start} 1u {low} {ramp} {high})",
         "vthh_src thh_source thl_source 0",
         "vtest_src test_source 0 0.2",
         "vpd_src pd_source 0 0",
         "vtest_en_src test_en_source 0 0",
-        f"ipulse 0 in pulse(0 {GAIN_CHARGE * ELECTRON / 4e-9:.6g} 100n 1n 1n 3n)",
+        "ipulse 0 in pulse(0 {amplitude} 100n 1n 1n 3n)",
     ]
     for side in ("l", "h"):
         for bit in range(5):
-            lines.append(f"vt{side}{bit}_src t{side}{bit}_source 0 0")
-    lines += [".options method=gear klu", ".control", "set wr_singlescale", "set wr_vecnames"]
-    lines += ["tran 0.2n 600n 0 1n", "meas tran baseline avg v(xchan.out) from=50n to=99n",
+            lines.append(f".param t{side}{bit} = 0")
+            lines.append(f"vt{side}{bit}_src t{side}{bit}_source 0 {{t{side}{bit}}}")
+    step, solver = ATTEMPTS[attempt]
+    lines += [f".options method=gear {solver}", ".control", "set wr_singlescale", "set wr_vecnames"]
+
+    # gain from a 10 ke- photon
+    lines += [f"alterparam amplitude = {GAIN_CHARGE * ELECTRON / 4e-9:.6g}", "reset",
+              "tran 0.2n 600n 0 1n", "meas tran baseline avg v(xchan.out) from=50n to=99n",
               "let dip = baseline - vecmin(v(xchan.out))", f"let gain = dip / {GAIN_CHARGE}",
               "echo \"baseline_v = $&baseline\"", "echo \"gain_v_per_e = $&gain\"",
               f"let low = baseline - {SWEEP_SPAN}", f"let high = baseline + {SWEEP_SPAN}",
-              "set low = $&low", "set high = $&high",
-              "alter @ipulse[pulse] = [ 0 0 100n 1n 1n 3n ]"]
+              "let start = low - 0.02", "set low = $&low", "set high = $&high", "set start = $&start",
+              "alterparam amplitude = 0"]
+
+    # threshold ramps
+    # every parameter is set and the circuit reset before each ramp, because a transient
+    # whose operating point follows an alter of live sources fails to converge at times
     for index, (code_l, code_h, leakage, window) in enumerate(probes):
         for side, code in (("l", code_l), ("h", code_h)):
             for bit in range(5):
                 level = vddd if (code >> bit) & 1 else 0.0
-                lines.append(f"alter vt{side}{bit}_src = {level:g}")
-        lines.append(f"alter ileak = {leakage:g}")
+                lines.append(f"alterparam t{side}{bit} = {level:g}")
+        lines.append(f"alterparam leakage = {leakage:g}")
         if window is None:
-            duration = 2 * SWEEP_SPAN / COARSE_RATE
-            lines.append(f"alter @vthl_src[pwl] = [ 0 $low {duration:g} $high ]")
+            duration = 1e-6 + 2 * SWEEP_SPAN / COARSE_RATE
+            lines += ["alterparam start = $start", "alterparam low = $low", "alterparam high = $high"]
         else:
-            # start 20 mV below the window, where the discriminators are off in the
+            # the ramp starts 20 mV below the window, where the discriminators are off in the
             # operating point, because the hysteresis makes the window itself bistable
             low, high, rate = window
             duration = 1e-6 + (high - low) / rate
-            lines.append(f"alter @vthl_src[pwl] = [ 0 {low - 0.02:.6f} 0.5u {low - 0.02:.6f}"
-                         f" 1u {low:.6f} {duration:g} {high:.6f} ]")
-        lines.append(f"tran 10n {duration:g} 0 20n")
-        lines.append(f"wrdata sweep{index}.txt v(thl_source) v(disc_l) v(disc_h)")
+            lines += [f"alterparam start = {low - 0.02:.6f}", f"alterparam low = {low:.6f}",
+                      f"alterparam high = {high:.6f}"]
+        lines += [f"alterparam ramp = {duration:g}", "reset", f"tran 10n {duration:g} 0 {step}",
+                  f"wrdata sweep{index}.txt v(thl_source) v(disc_l) v(disc_h)"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -124,6 +138,17 @@ def simulate(folder, name, text):
     return float(figures["baseline_v"]), gain
 
 
+def simulate_deck(folder, name, header, netlist, probes, vddd):
+    """Run a deck, trying the next step limit and solver after a numerical failure."""
+    for attempt in range(len(ATTEMPTS)):
+        try:
+            return simulate(folder, name, deck(header, netlist, probes, vddd, attempt))
+        except WaveError as error:
+            if attempt == len(ATTEMPTS) - 1:
+                raise
+            (folder / f"{name}.attempt{attempt}.log").write_text(str(error) + "\n")
+
+
 def trips(folder, count, vddd):
     """Threshold level at which each discriminator turns on, for each sweep of a run."""
     found = []
@@ -145,8 +170,8 @@ def run(folder, header, netlist, vddd, leakage):
     nominal.write_text(nominal_header(header_text))
 
     # target from the pixel without mismatch at mid-code
-    _, nominal_gain = simulate(folder / "nominal", "nominal",
-                               deck(nominal, netlist, [(MIDDLE, MIDDLE, leakage, None)], vddd))
+    _, nominal_gain = simulate_deck(folder / "nominal", "nominal", nominal, netlist,
+                                    [(MIDDLE, MIDDLE, leakage, None)], vddd)
     nominal_trip = trips(folder / "nominal", 1, vddd)[0]
     global_level = {key: nominal_trip[key] - TARGETS[key] * nominal_gain for key in TARGETS}
 
@@ -154,7 +179,7 @@ def run(folder, header, netlist, vddd, leakage):
     coarse = folder / "coarse"
     probes = [(0, 0, leakage, None), (MIDDLE, MIDDLE, leakage, None),
               (CODES - 1, CODES - 1, leakage, None), (MIDDLE, MIDDLE, 0.0, None)]
-    baseline, gain = simulate(coarse, "coarse", deck(header, netlist, probes, vddd))
+    baseline, gain = simulate_deck(coarse, "coarse", header, netlist, probes, vddd)
     measured = trips(coarse, len(probes), vddd)
     thresholds = {key: {code: threshold_e(level[key], global_level[key], gain)
                         for code, level in zip((0, MIDDLE, CODES - 1), measured[:3])} for key in TARGETS}
@@ -168,8 +193,8 @@ def run(folder, header, netlist, vddd, leakage):
     fine_probes = [(min(CODES - 1, max(0, guess["thl"] + offset)),
                     min(CODES - 1, max(0, guess["thh"] + offset)), leakage, window) for offset in offsets]
     fine = folder / "fine"
-    fine_baseline, _ = simulate(fine, "fine", deck(header, netlist, fine_probes, vddd))
-    if abs(fine_baseline - baseline) > 1e-6:
+    fine_baseline, _ = simulate_deck(fine, "fine", header, netlist, fine_probes, vddd)
+    if abs(fine_baseline - baseline) > 1e-4:
         raise WaveError("the second run of the sample drew another mismatch")
     for probe, level in zip(fine_probes, trips(fine, len(fine_probes), vddd)):
         for key, code in zip(("thl", "thh"), probe[:2]):

@@ -96,3 +96,25 @@ def test_simulate_refuses_a_failed_or_silent_run(tmp_path, monkeypatch, output, 
     fake_ngspice(tmp_path, monkeypatch, output, status)
     with pytest.raises(WaveError):
         trim.simulate(tmp_path / "run", "probe", "deck\n")
+
+
+def test_a_deck_that_stops_is_tried_with_the_next_step_limit(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n"
+                      "if grep -q ' 0 20n$' \"$2\"; then echo 'doAnalyses: TRAN:  Timestep too small'; fi\n"
+                      "echo 'baseline_v = 0.709'\necho 'gain_v_per_e = 8.5e-06'\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    probes = [(16, 16, 5e-9, (0.70, 0.72, 2e3))]
+    run = tmp_path / "run"
+    assert trim.simulate_deck(run, "fine", "header", "netlist", probes, 1.2) == (0.709, 8.5e-06)
+    assert (run / "fine.attempt0.log").exists()
+    assert " 0 10n" in (run / "fine.sp").read_text()
+
+
+def test_a_deck_that_always_stops_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "baseline_v = 0.709\ngain_v_per_e = 8.5e-06\ntran simulation(s) aborted")
+    with pytest.raises(WaveError):
+        trim.simulate_deck(tmp_path / "run", "fine", "header", "netlist", [(16, 16, 5e-9, None)], 1.2)

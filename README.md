@@ -13,9 +13,26 @@ Laupix is a photon-counting pixel channel for the spectral dosimeter die of a we
 
 ## Results
 
-Figures are from the schematic (no block is drawn yet), from `signoff run signoff/laupix.toml`, with the whole channel in ngspice and the logic co-simulated in Verilator. The worst corner is given where the row holds at every corner.
+Every figure below is from the schematic (no block is drawn yet), made by `signoff run signoff/laupix.toml` in a run of `.ci/run` on a clean clone of this revision, with the whole channel in ngspice and the logic co-simulated in Verilator. Each row gives its worst corner over typical, slow, slow_cold and fast, or the corner that the specification names.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Worst corner | Status |
+|---|---|---|---|---|
+| ENC, 100 fF and 5 nA, from .noise | at most 250 e- | 251.5 e- (typical 226) | slow | unmet, pending |
+| Peak-amplitude nonlinearity, 1 to 30 ke- | at most 3 % | 0.92 % | typical | met |
+| Return to 1 % after 30 ke-, 5 nA compensated | at most 1 us | 0.80 us | slow | met |
+| Threshold dispersion after trim, low and high | at most 120 e- | TRIM_AFTER | typical, 30 samples | TRIM_STATUS |
+| Threshold dispersion before trim, low and high | reported | TRIM_BEFORE | typical, 30 samples | reported |
+| Wake after 1 ms of power-down | at most 20 us | 9 us | slow | met |
+| Analog supply current, enabled | at most 20 uA | 18.85 uA | typical | met |
+| Analog supply current, power-down | at most 200 nA | 198.1 nA | fast | met |
+| Counting below, inside and above the window | 0 errors | 0 | every corner | met |
+| Long counting sequence, both modes | 0 errors | 0 | typical | met |
+| Preamplifier loop phase margin | at least 45 deg | 50.7 deg | typical | slow_cold not converged, pending |
+| Start-up from discharged nodes | at most 500 us | 251 us | slow | met |
+| Logic bench, reset test | 0 failures, 0 unknowns | 0, 0 | RTL | met |
+| Model gain, logic flow | | not built | | pending |
+
+The typical gain is 8.5 mV/ke- for a 2 ke- photon from the sensor. The compensated 5 nA of leakage moves the baseline about 11 mV below vfbk and every threshold by about 1.15 ke- (trim bench, typical), so thresholds are trimmed at the operating leakage.
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
 
