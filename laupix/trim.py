@@ -23,6 +23,9 @@ FINE_RATE = 2e3
 # step limit and solver of each attempt at a run: the ramps stop with 'timestep too small'
 # at a discriminator edge in some samples, and another step limit or solver gets through
 ATTEMPTS = (("20n", "klu"), ("10n", "klu"), ("40n", ""))
+
+# mismatch moves the baseline by millivolts; an operating point further off is another state
+BASELINE_SPREAD = 0.02
 TARGETS = {"thl": 6000.0, "thh": 16000.0}
 OUTPUTS = {"thl": "disc_l", "thh": "disc_h"}
 
@@ -138,11 +141,18 @@ def simulate(folder, name, text):
     return float(figures["baseline_v"]), gain
 
 
-def simulate_deck(folder, name, header, netlist, probes, vddd):
-    """Run a deck, trying the next step limit and solver after a numerical failure."""
+def simulate_deck(folder, name, header, netlist, probes, vddd, expected=None):
+    """Run a deck, trying the next step limit and solver after a numerical failure.
+
+    A baseline far from the expected one is an operating point in another state,
+    which the next attempt's solver may not find.
+    """
     for attempt in range(len(ATTEMPTS)):
         try:
-            return simulate(folder, name, deck(header, netlist, probes, vddd, attempt))
+            baseline, gain = simulate(folder, name, deck(header, netlist, probes, vddd, attempt))
+            if expected is not None and abs(baseline - expected) > BASELINE_SPREAD:
+                raise WaveError(f"the baseline is {baseline:.4f} V, far from the nominal {expected:.4f} V")
+            return baseline, gain
         except WaveError as error:
             if attempt == len(ATTEMPTS) - 1:
                 raise
@@ -170,8 +180,8 @@ def run(folder, header, netlist, vddd, leakage):
     nominal.write_text(nominal_header(header_text))
 
     # target from the pixel without mismatch at mid-code
-    _, nominal_gain = simulate_deck(folder / "nominal", "nominal", nominal, netlist,
-                                    [(MIDDLE, MIDDLE, leakage, None)], vddd)
+    nominal_baseline, nominal_gain = simulate_deck(folder / "nominal", "nominal", nominal, netlist,
+                                                   [(MIDDLE, MIDDLE, leakage, None)], vddd)
     nominal_trip = trips(folder / "nominal", 1, vddd)[0]
     global_level = {key: nominal_trip[key] - TARGETS[key] * nominal_gain for key in TARGETS}
 
@@ -179,7 +189,7 @@ def run(folder, header, netlist, vddd, leakage):
     coarse = folder / "coarse"
     probes = [(0, 0, leakage, None), (MIDDLE, MIDDLE, leakage, None),
               (CODES - 1, CODES - 1, leakage, None), (MIDDLE, MIDDLE, 0.0, None)]
-    baseline, gain = simulate_deck(coarse, "coarse", header, netlist, probes, vddd)
+    baseline, gain = simulate_deck(coarse, "coarse", header, netlist, probes, vddd, nominal_baseline)
     measured = trips(coarse, len(probes), vddd)
     thresholds = {key: {code: threshold_e(level[key], global_level[key], gain)
                         for code, level in zip((0, MIDDLE, CODES - 1), measured[:3])} for key in TARGETS}
@@ -193,7 +203,7 @@ def run(folder, header, netlist, vddd, leakage):
     fine_probes = [(min(CODES - 1, max(0, guess["thl"] + offset)),
                     min(CODES - 1, max(0, guess["thh"] + offset)), leakage, window) for offset in offsets]
     fine = folder / "fine"
-    fine_baseline, _ = simulate_deck(fine, "fine", header, netlist, fine_probes, vddd)
+    fine_baseline, _ = simulate_deck(fine, "fine", header, netlist, fine_probes, vddd, nominal_baseline)
     if abs(fine_baseline - baseline) > 1e-4:
         raise WaveError("the second run of the sample drew another mismatch")
     for probe, level in zip(fine_probes, trips(fine, len(fine_probes), vddd)):

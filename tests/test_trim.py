@@ -118,3 +118,20 @@ def test_a_deck_that_always_stops_fails(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "baseline_v = 0.709\ngain_v_per_e = 8.5e-06\ntran simulation(s) aborted")
     with pytest.raises(WaveError):
         trim.simulate_deck(tmp_path / "run", "fine", "header", "netlist", [(16, 16, 5e-9, None)], 1.2)
+
+
+def test_a_baseline_in_another_state_is_tried_again(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n"
+                      "if grep -q 'klu' \"$2\"; then echo 'baseline_v = 0.765'; else echo 'baseline_v = 0.7084'; fi\n"
+                      "echo 'gain_v_per_e = 8.5e-06'\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    run = tmp_path / "run"
+    result = trim.simulate_deck(run, "coarse", "header", "netlist", [(16, 16, 5e-9, None)], 1.2, 0.709)
+    assert result == (0.7084, 8.5e-06)
+    assert (run / "coarse.attempt1.log").exists()
+    with pytest.raises(WaveError):
+        trim.simulate_deck(run, "coarse", "header", "netlist", [(16, 16, 5e-9, None)], 1.2, 0.60)
