@@ -71,13 +71,18 @@ def test_trips_read_each_output(tmp_path):
     assert levels["thh"] == pytest.approx(0.7035)
 
 
-def fake_ngspice(tmp_path, monkeypatch, output, status=0):
+def fake_script(tmp_path, monkeypatch, body):
+    """An ngspice on PATH that runs body as a shell script, with the deck as $2."""
     folder = tmp_path / "bin"
     folder.mkdir()
     script = folder / "ngspice"
-    script.write_text(f"#!/bin/sh\ncat <<'END'\n{output}\nEND\nexit {status}\n")
+    script.write_text("#!/bin/sh\n" + body)
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+
+def fake_ngspice(tmp_path, monkeypatch, output, status=0):
+    fake_script(tmp_path, monkeypatch, f"cat <<'END'\n{output}\nEND\nexit {status}\n")
 
 
 def test_simulate_reads_baseline_and_gain(tmp_path, monkeypatch):
@@ -99,14 +104,9 @@ def test_simulate_refuses_a_failed_or_silent_run(tmp_path, monkeypatch, output, 
 
 
 def test_a_deck_that_stops_is_tried_with_the_next_step_limit(tmp_path, monkeypatch):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n"
-                      "if grep -q ' 0 20n$' \"$2\"; then echo 'doAnalyses: TRAN:  Timestep too small'; fi\n"
-                      "echo 'baseline_v = 0.709'\necho 'gain_v_per_e = 8.5e-06'\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    fake_script(tmp_path, monkeypatch,
+                "if grep -q ' 0 20n$' \"$2\"; then echo 'doAnalyses: TRAN:  Timestep too small'; fi\n"
+                "echo 'baseline_v = 0.709'\necho 'gain_v_per_e = 8.5e-06'\n")
     probes = [(16, 16, 5e-9, (0.70, 0.72, 2e3))]
     run = tmp_path / "run"
     assert trim.simulate_deck(run, "fine", "header", "netlist", probes, 1.2) == (0.709, 8.5e-06)
@@ -121,14 +121,9 @@ def test_a_deck_that_always_stops_fails(tmp_path, monkeypatch):
 
 
 def test_a_baseline_in_another_state_is_tried_again(tmp_path, monkeypatch):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n"
-                      "if grep -q 'klu' \"$2\"; then echo 'baseline_v = 0.765'; else echo 'baseline_v = 0.7084'; fi\n"
-                      "echo 'gain_v_per_e = 8.5e-06'\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    fake_script(tmp_path, monkeypatch,
+                "if grep -q 'klu' \"$2\"; then echo 'baseline_v = 0.765'; else echo 'baseline_v = 0.7084'; fi\n"
+                "echo 'gain_v_per_e = 8.5e-06'\n")
     run = tmp_path / "run"
     result = trim.simulate_deck(run, "coarse", "header", "netlist", [(16, 16, 5e-9, None)], 1.2, 0.709)
     assert result == (0.7084, 8.5e-06)
