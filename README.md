@@ -60,7 +60,7 @@ make test
 
 `signoff` is a tool the project needs: it is installed on the design machines and in CI, and it runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-CI (`.ci/run`) installs what it uses, builds the co-simulation library and the logic benches, runs `make test` and prints `signoff/pending`. A run on a clean clone took about 23 minutes on 8 cores, 21 of them in the sign-off run of the channel (1247 s for the rows, 29 s for the planted faults).
+CI (`.ci/run`) installs what it uses, builds the co-simulation library and the logic benches, runs `make test` and prints `signoff/pending`. A run on a clean clone took 1551 s (about 26 minutes) on 8 cores, most of it in the sign-off run of the channel.
 
 ## Layout of the repository
 
