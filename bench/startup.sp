@@ -12,13 +12,16 @@ power-on from discharged nodes with pd held, then wake, to correct counting
 .include fixtures/idle.sp
 
 * every supply ramps over 10 us from 0 V, and sits at its level for the operating point
-* that sets the window
-vdda vdda 0 dc {vdd} pwl(0 0 10u {vdd})
-vddd vddd 0 dc {vddd} pwl(0 0 10u {vddd})
-vperiphery periphery_supply 0 dc {vdd} pwl(0 0 10u {vdd})
+* that sets the window; the reference run (cold = 0) starts from that operating point
+* with pd held low and sees the same photons
+.param cold = 1
+vdda vdda 0 dc {vdd} pwl(0 {(1-cold)*vdd} 10u {vdd})
+vddd vddd 0 dc {vddd} pwl(0 {(1-cold)*vddd} 10u {vddd})
+vperiphery periphery_supply 0 dc {vdd} pwl(0 {(1-cold)*vdd} 10u {vdd})
 
-* pd follows vddd until 20 us after the ramp
-vpd_src pd_source 0 pwl(0 0 10u {vddd} 30u {vddd} 30.001u 0)
+* pd follows vddd until 20 us after the ramp, then powers down again from 60 to 62 us
+vpd_src pd_source 0 pwl(0 0 10u {cold*vddd} 30u {cold*vddd} 30.001u 0
++ 60u 0 60.001u {cold*vddd} 62u {cold*vddd} 62.001u 0)
 
 * 10 ke- photons every 5 us from 1 us after pd falls
 iphoton 0 in pulse(0 {10000*1.602e-19/5n} 31u 1n 1n 4n 5u 98)
@@ -41,11 +44,20 @@ let low = baseline - 6000 * 8u
 let high = baseline - 16000 * 8u
 alterparam thl = $&low
 alterparam thh = $&high
-reset
 echo "baseline_v = $&baseline"
-tran 1n 525u 0 50n uic
 set wr_singlescale
 set wr_vecnames
+
+* reference, enabled throughout from the operating point
+alterparam cold = 0
+reset
+tran 1n 525u 0 50n
+wrdata startup_reference.txt v(xchan.out) v(counted)
+
+* start-up from discharged nodes
+alterparam cold = 1
+reset
+tran 1n 525u 0 50n uic
 wrdata startup.txt v(xchan.out) v(counted)
 .endc
 .end

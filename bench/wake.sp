@@ -13,10 +13,13 @@ wake-up after 1 ms of power-down to correct counting
 .include fixtures/idle.sp
 
 * 20 us enabled, 1 ms in power-down, pd falls at 1.02 ms
-vpd_src pd_source 0 pwl(0 0 20u 0 20.001u {vddd} 1.02m {vddd} 1.020001m 0)
+* the reference run holds pd low (sleep = 0) and sees the same photons from 3 us,
+* because the photons themselves move the baseline
+.param sleep = 1 first = 1.021m
+vpd_src pd_source 0 pwl(0 0 20u 0 20.001u {sleep*vddd} 1.02m {sleep*vddd} 1.020001m 0)
 
 * 10 ke- photons every 2 us from 1 us after pd falls
-iphoton 0 in pulse(0 {10000*1.602e-19/5n} 1.021m 1n 1n 4n 2u 20)
+iphoton 0 in pulse(0 {10000*1.602e-19/5n} {first} 1n 1n 4n 2u 20)
 
 * reset, then one exposure through the whole run
 vrst_src rst_source 0 pwl(0 {vddd} 50n {vddd} 51n 0 300n 0 301n {vddd})
@@ -36,11 +39,22 @@ let low = baseline - 6000 * 8u
 let high = baseline - 16000 * 8u
 alterparam thl = $&low
 alterparam thh = $&high
-reset
 echo "baseline_v = $&baseline"
-tran 1n 1.062m 0 20n
 set wr_singlescale
 set wr_vecnames
+
+* reference, enabled throughout
+alterparam sleep = 0
+alterparam first = 3u
+reset
+tran 1n 44u 0 20n
+wrdata wake_reference.txt v(xchan.out) v(counted)
+
+* wake after 1 ms of power-down
+alterparam sleep = 1
+alterparam first = 1.021m
+reset
+tran 1n 1.062m 0 20n
 wrdata wake.txt v(xchan.out) v(counted)
 .endc
 .end

@@ -37,12 +37,16 @@ def photon_counts(photons, events, period):
             for start in photons]
 
 
-def ready_time(photons, counts, baselines, settled, tolerance):
-    """First photon from which every photon counts once and the baseline stays in tolerance."""
-    if not (len(photons) == len(counts) == len(baselines)) or not photons:
+def ready_time(photons, counts, baselines, references, tolerance):
+    """First photon from which every photon counts once and the baseline stays in tolerance.
+
+    references holds, for each photon, the baseline of a run of the same stimulus
+    that never powered down.
+    """
+    if not (len(photons) == len(counts) == len(baselines) == len(references)) or not photons:
         raise WaveError("photon times, counts and baselines do not match")
-    good = [count == 1 and abs(base - settled) <= tolerance
-            for count, base in zip(counts, baselines)]
+    good = [count == 1 and abs(base - reference) <= tolerance
+            for count, base, reference in zip(counts, baselines, references)]
     if not good[-1]:
         raise WaveError("the last photon is not counted once with a settled baseline")
     first = len(good) - 1

@@ -34,15 +34,24 @@ def count_command(arguments):
     print(f"errors = {errors}")
 
 
+def photon_baselines(table, photons, lead):
+    return [value_at(table["time"], table["v(xchan.out)"], start - lead) for start in photons]
+
+
 def ready_command(arguments):
     table = read_table(arguments.waves, ["v(xchan.out)", "v(counted)"])
+    reference = read_table(arguments.reference, ["v(xchan.out)"])
     time = table["time"]
     photons = [arguments.first + index * arguments.period for index in range(arguments.photons)]
     if photons[-1] + arguments.period > time[-1]:
         raise WaveError("the record ends before the last photon's slot")
     counted = events.logic_edges(time, table["v(counted)"], arguments.supply, "rise")
     counts = events.photon_counts(photons, counted, arguments.period)
-    baselines = [value_at(time, table["v(xchan.out)"], start - arguments.lead) for start in photons]
+    baselines = photon_baselines(table, photons, arguments.lead)
+
+    # the same photons in the run that stayed enabled
+    shift = arguments.reference_first - arguments.first
+    references = photon_baselines(reference, [start + shift for start in photons], arguments.lead)
 
     last = (time >= photons[-1]) & (time < photons[-1] + arguments.period)
     amplitude = baselines[-1] - table["v(xchan.out)"][last].min()
@@ -51,9 +60,11 @@ def ready_command(arguments):
     volts_per_electron = amplitude / arguments.charge
     tolerance = arguments.tolerance * volts_per_electron
 
-    ready = events.ready_time(photons, counts, baselines, baselines[-1], tolerance)
+    ready = events.ready_time(photons, counts, baselines, references, tolerance)
+    offsets = [(base - ref) / volts_per_electron for base, ref in zip(baselines, references)]
     print(f"missed_before_ready = {sum(1 for when, count in zip(photons, counts) if when < ready and count != 1)}")
     print(f"gain_uv_per_e = {volts_per_electron * 1e6:.4f}")
+    print(f"baseline_offset_last_e = {offsets[-1]:.1f}")
     print(f"{arguments.figure} = {(ready - arguments.start) * 1e6:.3f}")
 
 
@@ -89,6 +100,10 @@ def parser():
     ready.add_argument("--period", type=float, required=True)
     ready.add_argument("--photons", type=int, required=True)
     ready.add_argument("--charge", type=float, required=True, help="electrons a photon")
+    ready.add_argument("--reference", type=run_file, required=True,
+                       help="the same stimulus with pd held low")
+    ready.add_argument("--reference-first", type=float, required=True,
+                       help="first photon of the reference run")
     ready.add_argument("--tolerance", type=float, default=100.0, help="electrons of baseline")
     ready.add_argument("--lead", type=float, default=50e-9)
     ready.add_argument("--supply", type=float, default=supply_default())

@@ -20,9 +20,7 @@ COARSE_RATE = 10e3
 FINE_SPAN = 4e-3
 FINE_RATE = 2e3
 
-# step limit and solver of each attempt at a run: the ramps stop with 'timestep too small'
-# at a discriminator edge in some samples, and another step limit or solver gets through
-ATTEMPTS = (("20n", "klu"), ("10n", "klu"), ("40n", ""))
+MAX_STEP = "20n"
 
 # mismatch moves the baseline by millivolts; an operating point further off is another state
 BASELINE_SPREAD = 0.02
@@ -56,7 +54,7 @@ def nominal_header(text):
     return re.sub(r"^(\.lib\s+\S+\s+\S+?)_mismatch\s*$", r"\1", text, flags=re.MULTILINE | re.IGNORECASE)
 
 
-def deck(header, netlist, probes, vddd, attempt=0):
+def deck(header, netlist, probes, vddd):
     """Channel at its operating point, then one threshold sweep for each probe.
 
     A probe is (code_l, code_h, leakage, window); the window is (low, high, rate) in volts
@@ -84,8 +82,7 @@ def deck(header, netlist, probes, vddd, attempt=0):
         for bit in range(5):
             lines.append(f".param t{side}{bit} = 0")
             lines.append(f"vt{side}{bit}_src t{side}{bit}_source 0 {{t{side}{bit}}}")
-    step, solver = ATTEMPTS[attempt]
-    lines += [f".options method=gear {solver}", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += [".options method=gear klu", ".control", "set wr_singlescale", "set wr_vecnames"]
 
     # gain from a 10 ke- photon
     lines += [f"alterparam amplitude = {GAIN_CHARGE * ELECTRON / 4e-9:.6g}", "reset",
@@ -115,7 +112,7 @@ def deck(header, netlist, probes, vddd, attempt=0):
             duration = 1e-6 + (high - low) / rate
             lines += [f"alterparam start = {low - 0.02:.6f}", f"alterparam low = {low:.6f}",
                       f"alterparam high = {high:.6f}"]
-        lines += [f"alterparam ramp = {duration:g}", "reset", f"tran 10n {duration:g} 0 {step}",
+        lines += [f"alterparam ramp = {duration:g}", "reset", f"tran 10n {duration:g} 0 {MAX_STEP}",
                   f"wrdata sweep{index}.txt v(thl_source) v(disc_l) v(disc_h)"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -127,7 +124,8 @@ def simulate(folder, name, text):
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    failure = re.search(r"^Error.*|.*error:.*|.*simulation\(s\) aborted.*|.*Timestep too small.*",
+    failure = re.search(r"^Error.*|.*error:.*|.*simulation\(s\) aborted.*|.*Timestep too small.*"
+                        r"|.*Transient op started.*",
                         result.stdout + result.stderr, re.MULTILINE)
     if result.returncode != 0 or failure:
         reason = failure.group(0).strip() if failure else f"exit status {result.returncode}"
@@ -142,21 +140,11 @@ def simulate(folder, name, text):
 
 
 def simulate_deck(folder, name, header, netlist, probes, vddd, expected=None):
-    """Run a deck, trying the next step limit and solver after a numerical failure.
-
-    A baseline far from the expected one is an operating point in another state,
-    which the next attempt's solver may not find.
-    """
-    for attempt in range(len(ATTEMPTS)):
-        try:
-            baseline, gain = simulate(folder, name, deck(header, netlist, probes, vddd, attempt))
-            if expected is not None and abs(baseline - expected) > BASELINE_SPREAD:
-                raise WaveError(f"the baseline is {baseline:.4f} V, far from the nominal {expected:.4f} V")
-            return baseline, gain
-        except WaveError as error:
-            if attempt == len(ATTEMPTS) - 1:
-                raise
-            (folder / f"{name}.attempt{attempt}.log").write_text(str(error) + "\n")
+    """Run a deck and check that its operating point is the expected state."""
+    baseline, gain = simulate(folder, name, deck(header, netlist, probes, vddd))
+    if expected is not None and abs(baseline - expected) > BASELINE_SPREAD:
+        raise WaveError(f"the baseline is {baseline:.4f} V, far from the nominal {expected:.4f} V")
+    return baseline, gain
 
 
 def trips(folder, count, vddd):

@@ -41,20 +41,31 @@ def test_ready_time_takes_first_of_last_good_run():
     photons = [10.0, 12.0, 14.0, 16.0, 18.0]
     counts = [0, 1, 2, 1, 1]
     baselines = [0.0, 0.0, 0.0, 0.0, 0.0]
-    assert events.ready_time(photons, counts, baselines, 0.0, 1.0) == 16.0
-    assert events.ready_time(photons, [1] * 5, baselines, 0.0, 1.0) == 10.0
+    assert events.ready_time(photons, counts, baselines, baselines, 1.0) == 16.0
+    assert events.ready_time(photons, [1] * 5, baselines, baselines, 1.0) == 10.0
 
 
 def test_ready_time_waits_for_baseline_in_both_directions():
     photons = [10.0, 12.0, 14.0, 16.0]
     high = [5.0, 2.0, 0.5, 0.0]
     low = [-5.0, -2.0, 0.5, 0.0]
-    assert events.ready_time(photons, [1] * 4, high, 0.0, 1.0) == 14.0
-    assert events.ready_time(photons, [1] * 4, low, 0.0, 1.0) == 14.0
+    settled = [0.0] * 4
+    assert events.ready_time(photons, [1] * 4, high, settled, 1.0) == 14.0
+    assert events.ready_time(photons, [1] * 4, low, settled, 1.0) == 14.0
+
+
+def test_ready_time_compares_each_photon_with_its_own_reference():
+    photons = [10.0, 12.0, 14.0, 16.0]
+    drifting = [0.0, 1.0, 2.0, 3.0]
+    assert events.ready_time(photons, [1] * 4, drifting, drifting, 0.5) == 10.0
+    assert events.ready_time(photons, [1] * 4, drifting, [3.0] * 4, 0.5) == 16.0
+    assert events.ready_time(photons, [1] * 4, [3.0] * 4, drifting, 0.5) == 16.0
 
 
 def test_ready_time_refuses_a_run_that_never_settles():
     with pytest.raises(WaveError):
-        events.ready_time([1.0, 2.0], [1, 0], [0.0, 0.0], 0.0, 1.0)
+        events.ready_time([1.0, 2.0], [1, 0], [0.0, 0.0], [0.0, 0.0], 1.0)
     with pytest.raises(WaveError):
-        events.ready_time([1.0, 2.0], [1], [0.0, 0.0], 0.0, 1.0)
+        events.ready_time([1.0, 2.0], [1], [0.0, 0.0], [0.0, 0.0], 1.0)
+    with pytest.raises(WaveError):
+        events.ready_time([1.0, 2.0], [1, 1], [0.0, 0.0], [0.0], 1.0)

@@ -75,12 +75,17 @@ def ready_waves(path, photons, counted, baseline_offsets, amplitude=0.065, perio
     return write_waves(path, {"time": time, "v(xchan.out)": out, "v(counted)": events})
 
 
+def ready_arguments(waves, reference, figure, start, photons, reference_first="10e-6"):
+    return ["ready", waves, "--figure", figure, "--start", start, "--first", "10e-6",
+            "--period", "2e-6", "--photons", str(photons), "--charge", "10000", "--supply", "1.2",
+            "--reference", reference, "--reference-first", reference_first]
+
+
 def test_ready_waits_for_single_counts(tmp_path, capsys):
     photons = [10e-6 + index * 2e-6 for index in range(6)]
     waves = ready_waves(tmp_path / "w.txt", photons, [0, 2, 1, 1, 1, 1], [0.0] * 6)
-    arguments = ["ready", waves, "--figure", "wake_us", "--start", "5e-6", "--first", "10e-6",
-                 "--period", "2e-6", "--photons", "6", "--charge", "10000", "--supply", "1.2"]
-    assert post.main(arguments) == 0
+    reference = ready_waves(tmp_path / "r.txt", photons, [1] * 6, [0.0] * 6)
+    assert post.main(ready_arguments(waves, reference, "wake_us", "5e-6", 6)) == 0
     result = figures(capsys)
     assert float(result["wake_us"]) == pytest.approx(9.0)
     assert float(result["gain_uv_per_e"]) == pytest.approx(6.5)
@@ -89,20 +94,44 @@ def test_ready_waits_for_single_counts(tmp_path, capsys):
 def test_ready_waits_for_the_baseline_above_or_below(tmp_path, capsys):
     photons = [10e-6 + index * 2e-6 for index in range(5)]
     volts_per_100_electrons = 0.065 / 100
+    reference = ready_waves(tmp_path / "r.txt", photons, [1] * 5, [0.0] * 5)
     for sign in (1, -1):
         offsets = [sign * 3 * volts_per_100_electrons, sign * 2 * volts_per_100_electrons, 0, 0, 0]
         waves = ready_waves(tmp_path / f"w{sign}.txt", photons, [1] * 5, offsets)
-        arguments = ["ready", waves, "--figure", "start_us", "--start", "0", "--first", "10e-6",
-                     "--period", "2e-6", "--photons", "5", "--charge", "10000", "--supply", "1.2"]
-        assert post.main(arguments) == 0
+        assert post.main(ready_arguments(waves, reference, "start_us", "0", 5)) == 0
         assert float(figures(capsys)["start_us"]) == pytest.approx(14.0)
+
+
+def test_ready_holds_the_baseline_to_the_reference_run_not_its_own_end(tmp_path, capsys):
+    # both runs drift by 300 e- over the train; the reference starts 30 us later in its own record
+    photons = [10e-6 + index * 2e-6 for index in range(5)]
+    step = 0.065 / 100
+    drift = [index * 0.75 * step for index in range(5)]
+    waves = ready_waves(tmp_path / "w.txt", photons, [1] * 5, drift)
+    shifted = [when + 30e-6 for when in photons]
+    reference = ready_waves(tmp_path / "r.txt", shifted, [1] * 5, drift)
+    assert post.main(ready_arguments(waves, reference, "wake_us", "0", 5, "40e-6")) == 0
+    assert float(figures(capsys)["wake_us"]) == pytest.approx(10.0)
+
+    # a flat reference leaves the drifting run settled only at its last two photons
+    flat = ready_waves(tmp_path / "f.txt", shifted, [1] * 5, [drift[-1]] * 5)
+    assert post.main(ready_arguments(waves, flat, "wake_us", "0", 5, "40e-6")) == 0
+    assert float(figures(capsys)["wake_us"]) == pytest.approx(16.0)
 
 
 def test_ready_refuses_a_record_that_is_too_short_or_never_ready(tmp_path):
     photons = [10e-6 + index * 2e-6 for index in range(3)]
     waves = ready_waves(tmp_path / "w.txt", photons, [1, 1, 0], [0.0] * 3)
-    arguments = ["ready", waves, "--figure", "wake_us", "--start", "0", "--first", "10e-6",
-                 "--period", "2e-6", "--photons", "3", "--charge", "10000", "--supply", "1.2"]
+    reference = ready_waves(tmp_path / "r.txt", photons, [1] * 3, [0.0] * 3)
+    arguments = ready_arguments(waves, reference, "wake_us", "0", 3)
     assert post.main(arguments) == 1
     arguments[arguments.index("--photons") + 1] = "5"
     assert post.main(arguments) == 1
+
+
+def test_ready_refuses_a_missing_or_short_reference(tmp_path):
+    photons = [10e-6 + index * 2e-6 for index in range(4)]
+    waves = ready_waves(tmp_path / "w.txt", photons, [1] * 4, [0.0] * 4)
+    assert post.main(ready_arguments(waves, str(tmp_path / "none.txt"), "wake_us", "0", 4)) == 1
+    short = ready_waves(tmp_path / "s.txt", photons[:2], [1] * 2, [0.0] * 2)
+    assert post.main(ready_arguments(waves, short, "wake_us", "0", 4)) == 1

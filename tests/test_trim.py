@@ -103,30 +103,25 @@ def test_simulate_refuses_a_failed_or_silent_run(tmp_path, monkeypatch, output, 
         trim.simulate(tmp_path / "run", "probe", "deck\n")
 
 
-def test_a_deck_that_stops_is_tried_with_the_next_step_limit(tmp_path, monkeypatch):
-    fake_script(tmp_path, monkeypatch,
-                "if grep -q ' 0 20n$' \"$2\"; then echo 'doAnalyses: TRAN:  Timestep too small'; fi\n"
-                "echo 'baseline_v = 0.709'\necho 'gain_v_per_e = 8.5e-06'\n")
-    probes = [(16, 16, 5e-9, (0.70, 0.72, 2e3))]
-    run = tmp_path / "run"
-    assert trim.simulate_deck(run, "fine", "header", "netlist", probes, 1.2) == (0.709, 8.5e-06)
-    assert (run / "fine.attempt0.log").exists()
-    assert " 0 10n" in (run / "fine.sp").read_text()
+def test_a_transient_operating_point_fails_the_run(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "Note: Transient op started\nbaseline_v = 0.709\ngain_v_per_e = 8.5e-06")
+    with pytest.raises(WaveError):
+        trim.simulate(tmp_path / "run", "probe", "deck\n")
 
 
-def test_a_deck_that_always_stops_fails(tmp_path, monkeypatch):
+def test_a_deck_that_stops_fails_without_another_attempt(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "baseline_v = 0.709\ngain_v_per_e = 8.5e-06\ntran simulation(s) aborted")
-    with pytest.raises(WaveError):
-        trim.simulate_deck(tmp_path / "run", "fine", "header", "netlist", [(16, 16, 5e-9, None)], 1.2)
-
-
-def test_a_baseline_in_another_state_is_tried_again(tmp_path, monkeypatch):
-    fake_script(tmp_path, monkeypatch,
-                "if grep -q 'klu' \"$2\"; then echo 'baseline_v = 0.765'; else echo 'baseline_v = 0.7084'; fi\n"
-                "echo 'gain_v_per_e = 8.5e-06'\n")
     run = tmp_path / "run"
-    result = trim.simulate_deck(run, "coarse", "header", "netlist", [(16, 16, 5e-9, None)], 1.2, 0.709)
-    assert result == (0.7084, 8.5e-06)
-    assert (run / "coarse.attempt1.log").exists()
     with pytest.raises(WaveError):
-        trim.simulate_deck(run, "coarse", "header", "netlist", [(16, 16, 5e-9, None)], 1.2, 0.60)
+        trim.simulate_deck(run, "fine", "header", "netlist", [(16, 16, 5e-9, None)], 1.2)
+    assert sorted(path.name for path in run.iterdir()) == ["fine.log", "fine.sp"]
+
+
+def test_a_baseline_in_another_state_fails_above_or_below(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "baseline_v = 0.7084\ngain_v_per_e = 8.5e-06")
+    run = tmp_path / "run"
+    probes = [(16, 16, 5e-9, None)]
+    assert trim.simulate_deck(run, "coarse", "header", "netlist", probes, 1.2, 0.709) == (0.7084, 8.5e-06)
+    for expected in (0.765, 0.65):
+        with pytest.raises(WaveError):
+            trim.simulate_deck(run, "coarse", "header", "netlist", probes, 1.2, expected)
