@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv test pytest signoff count block clean
+.PHONY: all venv test pytest signoff count block crossings clean
 
 all: logic
 
@@ -33,6 +33,14 @@ BENCH ?= disc_delay
 CORNER ?= typical
 block: all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/blocks.toml $(BENCH) --corner $(CORNER)
+
+# off-CI crossings, recorded in doc/crossings.rst
+CROSSINGS := fast_cold,fast_hot_low,slow_passives_best,fast_passives_worst
+crossings: all
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml disc_delay trimdac_lsb testcap_pass bias_pd linearity \
+	    --corner $(CROSSINGS) --out build/crossings/blocks
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml wake_10ms --corner fast --at asleep=10m \
+	    --out build/crossings/wake_10ms
 
 clean:
 	rm -rf build

@@ -12,11 +12,13 @@ wake-up after 1 ms of power-down to correct counting
 .include fixtures/logic.sp
 .include fixtures/idle.sp
 
-* 20 us enabled, 1 ms in power-down, pd falls at 1.02 ms
+* 20 us enabled, then asleep in power-down (1 ms, 10 ms off CI)
 * the reference run holds pd low (sleep = 0) and sees the same photons from 3 us,
 * because the photons themselves move the baseline
-.param sleep = 1 first = 1.021m
-vpd_src pd_source 0 pwl(0 0 20u 0 20.001u {sleep*vddd} 1.02m {sleep*vddd} 1.020001m 0)
+.param asleep = 1m
+.csparam asleep_time = {asleep}
+.param sleep = 1 first = {asleep + 21u}
+vpd_src pd_source 0 pwl(0 0 20u 0 20.001u {sleep*vddd} {asleep + 20u} {sleep*vddd} {asleep + 20.001u} 0)
 
 * 10 ke- photons every 2 us from 1 us after pd falls
 iphoton 0 in pulse(0 {10000*1.602e-19/5n} {first} 1n 1n 4n 2u 20)
@@ -50,11 +52,14 @@ reset
 tran 1n 44u 0 20n
 wrdata wake_reference.txt v(xchan.out) v(counted)
 
-* wake after 1 ms of power-down
+* wake after the power-down
+let first_photon = asleep_time + 21u
+let stop = asleep_time + 62u
+set first_photon = "$&first_photon"
 alterparam sleep = 1
-alterparam first = 1.021m
+alterparam first = $first_photon
 reset
-tran 1n 1.062m 0 20n
+tran 1n $&stop 0 20n
 wrdata wake.txt v(xchan.out) v(counted)
 .endc
 .end
