@@ -53,7 +53,7 @@ vdin_src din_source 0 0
 vmask_src mask_source 0 0
 vsingle_src single_source 0 0
 
-.options method=gear klu
+.options method=gear
 .control
 save v(clk) v(dout) v(counted) v(xchan.out) v(disc_l) v(disc_h)
 op

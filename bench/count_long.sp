@@ -90,7 +90,7 @@ vth2_src th2_source 0 pwl(0 0 69u 0 69.001u {vddd})
 vth3_src th3_source 0 pwl(0 0 69u 0 69.001u {vddd})
 vth4_src th4_source 0 pwl(0 {vddd} 44u {vddd} 44.001u 0 69u 0 69.001u {vddd})
 
-.options method=gear klu
+.options method=gear
 .control
 save v(clk) v(dout) v(counted) v(xchan.out) v(disc_l) v(disc_h)
 op

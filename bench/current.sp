@@ -14,7 +14,7 @@ analog supply current, enabled and in power-down
 * power-down from 5 us
 vpd_src pd_source 0 pwl(0 0 5u 0 5.001u {vddd})
 
-.options method=gear klu
+.options method=gear
 .save i(vdda)
 
 * the power-down window starts 150 us after pd rises, because the bias lines relax with tens of us at trickle currents

@@ -17,7 +17,7 @@ vpd_src pd_source 0 0
 .param charge=1000
 iphoton 0 in pulse(0 {charge*1.602e-19/5n} 100n 1n 1n 4n 1)
 
-.options method=gear klu
+.options method=gear
 .save v(xchan.out)
 
 .control

@@ -40,7 +40,7 @@ xpd_driver pd pd_source vddd 0 sg13g2_buf_1
 vinject out ota dc 0 ac 0
 iinject 0 ota dc 0 ac 0
 
-.options method=gear klu
+.options method=gear
 
 .control
 let margins = vector(2)

@@ -16,7 +16,7 @@ vpd_src pd_source 0 0
 * 30 ke- photon at 1 us; the run starts from the operating point, where the compensation loop is already settled
 iphoton 0 in pulse(0 {30000*1.602e-19/5n} 1u 1n 1n 4n 1)
 
-.options method=gear klu
+.options method=gear
 .save v(xchan.out)
 
 .control

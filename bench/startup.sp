@@ -34,7 +34,7 @@ vdin_src din_source 0 0
 vmask_src mask_source 0 0
 vsingle_src single_source 0 0
 
-.options method=gear klu
+.options method=gear
 .control
 save v(xchan.out) v(counted)
 op

@@ -82,7 +82,7 @@ def deck(header, netlist, probes, vddd):
         for bit in range(5):
             lines.append(f".param t{side}{bit} = 0")
             lines.append(f"vt{side}{bit}_src t{side}{bit}_source 0 {{t{side}{bit}}}")
-    lines += [".options method=gear klu", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += [".options method=gear", ".control", "set wr_singlescale", "set wr_vecnames"]
 
     # gain from a 10 ke- photon
     lines += [f"alterparam amplitude = {GAIN_CHARGE * ELECTRON / 4e-9:.6g}", "reset",
