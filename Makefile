@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv test pytest signoff count block clean
+.PHONY: all venv test pytest signoff count block layout layout-picture clean
 
 all: logic
 
@@ -33,6 +33,14 @@ BENCH ?= disc_delay
 CORNER ?= typical
 block: all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/blocks.toml $(BENCH) --corner $(CORNER)
+
+# drawn core, written to build/layout
+PDK_ROOT ?= /opt/pdk
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+layout-picture: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
 
 clean:
 	rm -rf build
