@@ -47,6 +47,8 @@ vpd_src pd_src 0 pulse(0 {vddd} 5u 1n 1n 1 2)
 xpd_driver pd pd_src vddd 0 sg13g2_buf_1
 
 xcsa in out out vref vfbk vkrum vbp vbns vcn vcp vbr pdb vdda 0 csa
+cin_wire in 0 20f
+cout_wire out 0 10f
 xbias vbn vkrum vtrim pd vbp vbns vcn vcp vbr ibd_l ibd_h vtg pdd pdb vdda 0 bias
 
 .options method=gear

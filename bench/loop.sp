@@ -22,6 +22,8 @@ xdrive_th4 th4 th4_source vddd 0 sg13g2_buf_1
 
 xbias vbn vkrum vtrim pd vbp vbns vcn vcp vbr ibd_l ibd_h vtg pdd pdb vdda 0 bias
 xcsa in out ota vref vfbk vkrum vbp vbns vcn vcp vbr pdb vdda 0 csa
+cin_wire in 0 20f
+cout_wire out 0 10f
 xtestcap vtest in test_en vddd 0 0 testcap
 xdisc_l out vthl ibd_l pdd itrim_l disc_l vdda 0 vddd 0 disc
 xtrim_l itrim_l 0 0 0 0 tl4 vtg 0 trimdac

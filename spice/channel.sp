@@ -5,6 +5,12 @@ xbias vbn vkrum vtrim pd vbp vbns vcn vcp vbr ibd_l ibd_h vtg pdd pdb vdda vssa 
 
 xcsa in out out vref vfbk vkrum vbp vbns vcn vcp vbr pdb vdda vssa csa
 
+* wiring outside the preamplifier core
+* The bump connection and the output line to both discriminators are estimates. The drawn core's
+* own wiring comes with its extracted netlist, so these stay when the layout replaces the schematic.
+cin_wire in vssa 20f
+cout_wire out vssa 10f
+
 xtestcap vtest in test_en vddd vssd vssa testcap
 
 xdisc_l out vthl ibd_l pdd itrim_l disc_l vdda vssa vddd vssd disc

@@ -47,8 +47,4 @@ xdecap_br vssa vbr vssa vssa sg13_lv_nmos w=5u l=10u $ about 0.5 pF, quiets the 
 xdamp out pdb damp vdda sg13_lv_pmos w=0.15u l=16u $ a few Mohm in triode, sets the power-down crossover near 150 kHz
 xdamp_cap damp vssa cap_cmim w=24u l=24u $ about 860 fF, puts the corner with xdamp well below the crossover, mim because a mos gate leaks nanoamps here
 xdamp_pre damp pdb vfbk vssa sg13_lv_nmos w=0.15u l=0.13u $ holds the capacitor near the baseline while enabled, minimum size
-
-* estimated wire loads
-cin_wire in vssa 20f $ estimated input wiring
-cout_wire out vssa 10f $ estimated output wiring
 .ends csa

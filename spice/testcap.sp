@@ -1,7 +1,7 @@
 .subckt testcap vtest inj test_en vddd vssd vssa
 * enable, inverted locally
 xinvp test_en_b test_en vddd vddd sg13_lv_pmos w=0.5u l=0.13u
-xinvn test_en_b test_en vssd vssd sg13_lv_nmos w=0.3u l=0.13u
+xinvn test_en_b test_en vssd vssa sg13_lv_nmos w=0.3u l=0.13u $ body on vssa, because every nmos shares the one substrate
 
 * transmission gate at vddd
 * The line swings 0.2 to 0.7 V at the slow corner, where an NMOS alone stops near 0.43 V,
