@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv test pytest signoff count block layout layout-picture clean
 
-all: logic
+all: logic layout
 
 include tb/logic.mk
 
