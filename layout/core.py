@@ -145,6 +145,8 @@ class Unit:
             self.width, self.height = activ.right, activ.top
             self.strips, self.gates, self.top = [metal], [], metal.top
             return
+        if abs(w / ng * 100 - round(w / ng * 100)) > 1e-6:
+            raise SystemExit(f"finger width {w / ng:g} um is no multiple of 10 nm, which the PCell draws without contacts")
         self.pcell = make_pcell(layout, kind, {"w": length(w), "l": length(l), "ng": str(ng)})
         activ = merged_boxes(layout, self.pcell, ACTIV)[0]
         self.width, self.height = activ.right, activ.top
@@ -160,7 +162,7 @@ class Unit:
 
 
 def unit_size(device, count):
-    kind, *_, w, l, ng = device
+    *_, w, l, ng = device
     if ng % count == 0:
         return w / count, l, ng // count
     if ng != 1:
@@ -217,7 +219,7 @@ def build(layout, name, devices, caps, rows, ports, quiet):
             while sum(unit.width + UNIT_GAP for unit in units) < widest:
                 units += [tap(kind, well), Unit(layout, "space", {}, TIE_PITCH, 0, 0)]
             continue
-        tied, end, last = [tap(kind, well)], 0.0, 0.0
+        tied = [tap(kind, well)]
         end = last = tied[0].width
         for unit in units:
             if end + UNIT_GAP + unit.width - last > TIE_REACH and unit.width < TIE_REACH:
@@ -318,12 +320,12 @@ def build(layout, name, devices, caps, rows, ports, quiet):
         y = (max(upper_y.values()) if upper_y else device_y + top) + 1.2
 
     # capacitors over the array, each plate reached on metal4 at a height of its own
-    x, index = {}, {}
+    following, index = {}, {}
     for cap, (top_net, bottom_net, w, l, row) in caps.items():
         pcell = make_pcell(layout, "cmim", {"w": length(w), "l": length(l)})
-        cap_x, cap_y = x.get(row, left + 3.0), row_y[row] + 1.0
+        cap_x, cap_y = following.get(row, left + 3.0), row_y[row] + 1.0
         draw.place(pcell, cap_x, cap_y)
-        x[row], index[row] = cap_x + w + 4.6, index.get(row, -1) + 1
+        following[row], index[row] = cap_x + w + 4.6, index.get(row, -1) + 1
         bottom_y = cap_y - 0.4 + 2.2 * index[row]
         plate = merged_boxes(layout, pcell, TOPMETAL1)[0].moved(cap_x, cap_y)
         if plate.height() >= 3 * 1.64:
@@ -360,16 +362,14 @@ def build(layout, name, devices, caps, rows, ports, quiet):
     if unlabelled := [port for port in ports if port not in reach]:
         raise SystemExit(f"{name}: ports without metal: {unlabelled}")
 
-    width, height = right_of_array, y
-    print(f"{name}: {width:.1f} um x {height:.1f} um")
-    return cell
+    print(f"{name}: {right_of_array:.1f} um x {y:.1f} um")
 
 
 def write(cell_builder, name, path):
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
-    cell = cell_builder(layout, name)
+    cell_builder(layout, name)
     os.makedirs(os.path.dirname(path), exist_ok=True)
     layout.write(path)
 
