@@ -33,7 +33,7 @@ CSA_DEVICES = {
     "xdamp_pre": ("nmos", "damp", "pdb", "vfbk", "vssa", 0.15, 0.13, 1),
 }
 
-# name: (top plate, bottom plate, w, l, row whose foot the capacitor stands on)
+# name: (top plate, bottom plate, w, l, row at whose foot the capacitor stands)
 CSA_CAPS = {
     "xcf": ("in", "out", 4.05, 4.05, 6),
     "xfilter": ("hold", "vdda", 16, 16, 0),
@@ -52,7 +52,7 @@ TESTCAP_CAPS = {
     "xctest": ("inj", "plate", 2.26, 2.26, 0),
 }
 
-# placement, bottom row first
+# placement, bottom row first, a row being one segment or a list of segments side by side
 # A device named n times is split into n equal units, so a pair named ABBA is common-centroid.
 # "dummy:X" is one unit of X with every terminal on the row's well net. Ties are added to every row,
 # and a row with no devices is a row of ties.
@@ -69,8 +69,7 @@ CSA_ROWS = [
 ]
 
 TESTCAP_ROWS = [
-    ("nmos", "vssa", ["xinvn", "xgaten", "xclamp"]),
-    ("pmos", "vddd", ["xinvp", "xgatep"]),
+    [("nmos", "vssa", ["xinvn", "xgaten", "xclamp"]), ("pmos", "vddd", ["xinvp", "xgatep"])],
 ]
 
 CSA_PORTS = "in out ota vref vfbk vkrum vbp vbns vcn vcp vbr pdb vdda vssa".split()
@@ -89,6 +88,7 @@ SHIELD = 1.5
 TIE_PITCH = 12.0
 TIE_REACH = 36.0
 UNIT_GAP = 0.8
+SEGMENT_GAP = 2.0
 WIRE = 0.3
 
 
@@ -184,56 +184,66 @@ def spread(nets, start, pitch, quiet):
 def build(layout, name, devices, caps, rows, ports, quiet):
     cell = layout.create_cell(name)
     draw = Drawing(layout, cell)
+    bands = [row if isinstance(row, list) else [row] for row in rows]
     counts = {}
-    for _, _, tokens in rows:
-        for token in tokens:
-            if token in devices:
-                counts[token] = counts.get(token, 0) + 1
+    for band in bands:
+        for _, _, tokens in band:
+            for token in tokens:
+                if token in devices:
+                    counts[token] = counts.get(token, 0) + 1
     if missing := set(devices) - set(counts):
         raise SystemExit(f"{name}: not placed: {sorted(missing)}")
 
-    # units of each row
+    # units of each segment
     def tap(kind, well):
         return Unit(layout, "tap", {"tap": "ptap1" if kind == "nmos" else "ntap1", "well": well}, 0, 0, 0)
 
     placed = []
-    for kind, well, tokens in rows:
-        units = []
-        for token in tokens:
-            reference = token.split(":")[-1]
-            size = unit_size(devices[reference], counts[reference])
-            if token.startswith("dummy:"):
-                nets = {"d": well, "g": well, "s": well}
-            else:
-                _, drain, gate, source, bulk, *_ = devices[token]
-                if bulk != well:
-                    raise SystemExit(f"{token}: bulk {bulk} in a row on {well}")
-                nets = {"d": drain, "g": gate, "s": source}
-            units.append(Unit(layout, kind, nets, *size))
-        placed.append((kind, well, units))
+    for band in bands:
+        segments = []
+        for kind, well, tokens in band:
+            units = []
+            for token in tokens:
+                reference = token.split(":")[-1]
+                size = unit_size(devices[reference], counts[reference])
+                if token.startswith("dummy:"):
+                    nets = {"d": well, "g": well, "s": well}
+                else:
+                    _, drain, gate, source, bulk, *_ = devices[token]
+                    if bulk != well:
+                        raise SystemExit(f"{token}: bulk {bulk} in a segment on {well}")
+                    nets = {"d": drain, "g": gate, "s": source}
+                units.append(Unit(layout, kind, nets, *size))
+            segments.append((kind, well, units))
+        placed.append(segments)
 
     # well and substrate ties, so that no diffusion is farther than LU.a and LU.b allow from one
-    widest = max(sum(unit.width + UNIT_GAP for unit in units) for _, _, units in placed if units)
-    for kind, well, units in placed:
-        if not units:
-            while sum(unit.width + UNIT_GAP for unit in units) < widest:
-                units += [tap(kind, well), Unit(layout, "space", {}, TIE_PITCH, 0, 0)]
-            continue
-        tied = [tap(kind, well)]
-        end = last = tied[0].width
-        for unit in units:
-            if end + UNIT_GAP + unit.width - last > TIE_REACH and unit.width < TIE_REACH:
-                tied.append(tap(kind, well))
-                end += UNIT_GAP + tied[-1].width
-                last = end
-            tied.append(unit)
-            end += UNIT_GAP + unit.width
-        tied.append(tap(kind, well))
-        units[:] = tied
+    def extent(units):
+        return sum(unit.width + UNIT_GAP for unit in units)
+
+    widest = max(sum(extent(units) for _, _, units in segments) + SEGMENT_GAP * (len(segments) - 1) for segments in placed)
+    for segments in placed:
+        for kind, well, units in segments:
+            if not units:
+                while extent(units) < widest:
+                    units += [tap(kind, well), Unit(layout, "space", {}, TIE_PITCH, 0, 0)]
+                continue
+            tied = [tap(kind, well)]
+            end = last = tied[0].width
+            for unit in units:
+                if end + UNIT_GAP + unit.width - last > TIE_REACH and unit.width < TIE_REACH:
+                    tied.append(tap(kind, well))
+                    end += UNIT_GAP + tied[-1].width
+                    last = end
+                tied.append(unit)
+                end += UNIT_GAP + unit.width
+            tied.append(tap(kind, well))
+            units[:] = tied
 
     # nets of each channel, to find those that need a trunk
     channels = []
-    for kind, well, units in placed:
+    for segments in placed:
+        units = [unit for _, _, units in segments for unit in units]
         lower = list(dict.fromkeys(unit.strip_net(index) for unit in units for index in range(len(unit.strips))))
         upper = list(dict.fromkeys(unit.nets["g"] for unit in units if "g" in unit.nets))
         channels += [lower, upper]
@@ -256,62 +266,64 @@ def build(layout, name, devices, caps, rows, ports, quiet):
             draw.via(2, start, y)
             reach[net].append(y)
 
-    # rows
+    # bands of segments, each band between its own two channels
     y = 0.5
     row_y, right_of_array = [], left
-    for (kind, well, units), lower, upper in zip(placed, channels[0::2], channels[1::2]):
+    for segments, lower, upper in zip(placed, channels[0::2], channels[1::2]):
         row_y.append(y)
         lower_y = spread(lower, y + 0.3, TRACK_PITCH, quiet)
         device_y = max(lower_y.values()) + 0.9
-        top = max(unit.top for unit in units)
+        top = max(unit.top for _, _, units in segments for unit in units)
         upper_y = spread(upper, device_y + top + 0.6, TRACK_PITCH, quiet)
-        x = left
         lower_x = {net: [] for net in lower}
         upper_x = {net: [] for net in upper}
-        runs = []
-        for unit in units:
-            if unit.pcell:
-                draw.place(unit.pcell, x, device_y)
+        x = left
+        for kind, well, units in segments:
+            start, runs = x, []
+            for unit in units:
+                if unit.pcell:
+                    draw.place(unit.pcell, x, device_y)
 
-            # source and drain strips down to their tracks
-            for index, strip in enumerate(unit.strips):
-                net = unit.strip_net(index)
-                center = x + strip.center().x
-                track_y = lower_y[net]
-                draw.box(METAL[1], x + strip.left, track_y, x + strip.right, device_y + strip.bottom + 0.05)
-                draw.via(1, center, track_y)
-                lower_x[net].append(center)
+                # source and drain strips down to their tracks
+                for index, strip in enumerate(unit.strips):
+                    net = unit.strip_net(index)
+                    center = x + strip.center().x
+                    track_y = lower_y[net]
+                    draw.box(METAL[1], x + strip.left, track_y, x + strip.right, device_y + strip.bottom + 0.05)
+                    draw.via(1, center, track_y)
+                    lower_x[net].append(center)
 
-            # gate bar, contacts and a strap up to the gate track
-            if unit.gates:
-                if runs and abs(runs[-1][1] + UNIT_GAP - x) < 1e-6:
-                    runs[-1][1] = x + unit.width
-                else:
-                    runs.append([x, x + unit.width])
-                bar_y = device_y + unit.bar
-                first, last = unit.gates[0], unit.gates[-1]
-                middle = (first.left + last.right) / 2
-                span = max(last.right - first.left, 0.36)
-                draw.box(GATPOLY, x + middle - span / 2, bar_y, x + middle + span / 2, bar_y + 0.36)
-                centers = [x + gate.center().x for gate in unit.gates]
-                for center in centers:
-                    draw.square(CONT, center, bar_y + 0.18, 0.08)
-                draw.box(METAL[1], centers[0] - 0.13, bar_y + 0.05, centers[-1] + 0.13, bar_y + 0.31)
-                strap = centers[len(centers) // 2]
-                net = unit.nets["g"]
-                draw.box(METAL[1], strap - 0.08, bar_y + 0.18, strap + 0.08, upper_y[net])
-                draw.via(1, strap, upper_y[net])
-                upper_x[net].append(strap)
-            x += unit.width + UNIT_GAP
-        right = x - UNIT_GAP
-        right_of_array = max(right_of_array, right)
+                # gate bar, contacts and a strap up to the gate track
+                if unit.gates:
+                    if runs and abs(runs[-1][1] + UNIT_GAP - x) < 1e-6:
+                        runs[-1][1] = x + unit.width
+                    else:
+                        runs.append([x, x + unit.width])
+                    bar_y = device_y + unit.bar
+                    first, last = unit.gates[0], unit.gates[-1]
+                    middle = (first.left + last.right) / 2
+                    span = max(last.right - first.left, 0.36)
+                    draw.box(GATPOLY, x + middle - span / 2, bar_y, x + middle + span / 2, bar_y + 0.36)
+                    centers = [x + gate.center().x for gate in unit.gates]
+                    for center in centers:
+                        draw.square(CONT, center, bar_y + 0.18, 0.08)
+                    draw.box(METAL[1], centers[0] - 0.13, bar_y + 0.05, centers[-1] + 0.13, bar_y + 0.31)
+                    strap = centers[len(centers) // 2]
+                    net = unit.nets["g"]
+                    draw.box(METAL[1], strap - 0.08, bar_y + 0.18, strap + 0.08, upper_y[net])
+                    draw.via(1, strap, upper_y[net])
+                    upper_x[net].append(strap)
+                x += unit.width + UNIT_GAP
+            right = x - UNIT_GAP
+            right_of_array = max(right_of_array, right)
 
-        # well over the whole row, implant over each run of devices between ties
-        if kind == "pmos":
-            height = max(unit.height for unit in units)
-            draw.box(NWELL, left - 0.5, device_y - 0.5, right + 0.5, device_y + height + 0.4)
-            for first, last in runs:
-                draw.box(PSD, first - 0.3, device_y - 0.3, last + 0.3, device_y + height + 0.3)
+            # well over the whole segment, implant over each run of devices between ties
+            if kind == "pmos":
+                height = max(unit.height for unit in units)
+                draw.box(NWELL, start - 0.5, device_y - 0.5, right + 0.5, device_y + height + 0.4)
+                for first, last in runs:
+                    draw.box(PSD, first - 0.3, device_y - 0.3, last + 0.3, device_y + height + 0.3)
+            x += SEGMENT_GAP
 
         for net, xs in lower_x.items():
             track(net, lower_y[net], xs)

@@ -40,7 +40,7 @@ Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
 
 ## Drawn core
 
-The preamplifier core (csa with Cf) and the test capacitor (testcap) are drawn by `layout/core.py`, a klayout.db script that places the kit's SG13_dev PCells and wires them with explicit metal. The transistors stand in rows of one well each, and substrate and well ties are added wherever a diffusion would otherwise lie farther from one than the latch-up rules allow. Source and drain strips reach Metal2 tracks below their row and gates reach tracks above it. Nets that leave a row run on vertical Metal3 trunks at the left edge, where every port is labelled, and the input has wider spacing than the other trunks. The MIM capacitors stand over the transistor rows, each plate reached on Metal4, with the bottom plate on the low-impedance node (out for Cf, the plate side for the test capacitor).
+The preamplifier core (csa with Cf) and the test capacitor (testcap) are drawn by `layout/core.py`, a klayout.db script that places the kit's SG13_dev PCells and wires them with explicit metal. The transistors stand in rows, and a row holds one or more segments side by side, each with a well or substrate of its own. Substrate and well ties are added wherever a diffusion would otherwise lie farther from one than the latch-up rules allow. Source and drain strips reach Metal2 tracks below their row and gates reach tracks above it. Nets that leave a row run on vertical Metal3 trunks at the left edge, where every port is labelled, and the input has wider spacing than the other trunks. The MIM capacitors stand over the transistor rows, each plate reached on Metal4, with the bottom plate on the low-impedance node (out for Cf, the plate side for the test capacitor).
 
 Matched devices are drawn as separate equal units in one orientation. The input pair is interleaved (ABBAABBA) between two dummies whose terminals are all on tail, so that LVS drops them. The folding sinks and the top mirror are drawn as ABBA, and the Krummenacher pair, the compensation mirror and the cascodes side by side.
 
@@ -53,7 +53,7 @@ Every device size and net is in one table at the top of the script, copied from 
 | ENC of the extracted preamplifier, 100 fF and 5 nA, from .noise | at most 250 e- | 228.0 | 254.0 | 226.6 | 251.0 | unmet at slow and fast, pending |
 | Test capacitor, charge per volt of the test line | 7.2 to 9.6 fF | 8.59 | 9.36 | 9.36 | 7.83 | met |
 
-The schematic gives 251.5 e- at slow and 250.0 e- at fast in the same bench, so the extracted wiring adds about 1 %. The extracted gain is lower than the schematic's (7.47 against 8.57 mV/ke- at typical), mostly through the wiring of out and ota. The test capacitor's limits are the specification's 8 fF with the kit's 10 % cap_cmim corners, and 0.8 fF more at the top for the fringe and the top-plate tap that the extraction adds to the model's own perimeter term. The core measures 105 um by 85 um, and the test capacitor 15 um by 15 um.
+The schematic gives 251.5 e- at slow and 250.0 e- at fast in the same bench, so the extracted wiring adds about 1 %. The extracted gain is lower than the schematic's (7.47 against 8.57 mV/ke- at typical), mostly through the wiring of out and ota. The test capacitor's limits are the specification's 8 fF with the kit's 10 % cap_cmim corners, and 0.8 fF more at the top for the fringe and the top-plate tap that the extraction adds to the model's own perimeter term. The core measures 105 um by 85 um (8790 um2), and the test capacitor 24 um by 9 um (175 um2).
 
 The estimated wire loads (20 fF on in, 10 fF on out) are in `spice/channel.sp` beside xcsa, and in the two benches that hold csa alone (loop, bias_pd). They stand for the wiring outside the core, the bump connection and the line to both discriminators, so they remain when the extracted core replaces the schematic, whose netlist carries the core's own wiring.
 
