@@ -24,7 +24,7 @@ iphoton 0 in dc 0 ac 1 pulse(0 {2000*1.602e-19/5n} 100n 1n 1n 4n 1)
 .options method=gear
 
 * the operating point starts from the reference levels, because at slow_cold source stepping
-* otherwise fails and the transient's own operating point leaves the compensation node unsettled (DR15)
+* otherwise fails, and so does the transient's own operating point (DR15)
 .nodeset v(in)=0.55 v(xchan.out)=0.72
 
 .control

@@ -50,10 +50,10 @@ Every device size and net is in one table at the top of the script, copied from 
 
 | Row | Limit | Typical | Slow | Slow_cold | Fast | Status |
 |---|---|---|---|---|---|---|
-| ENC of the extracted preamplifier, 100 fF and 5 nA, from .noise | at most 250 e- | 228.0 | 254.0 | 226.6 | 251.0 | unmet at slow and fast, pending |
+| ENC of the extracted preamplifier, 100 fF and 5 nA, from .noise | at most 250 e- | 228.0 | 254.0 | 226.6 | 251.2 | unmet at slow and fast, pending |
 | Test capacitor, charge per volt of the test line | 7.2 to 9.6 fF | 8.59 | 9.36 | 9.36 | 7.83 | met |
 
-The schematic gives 251.5 e- at slow and 250.0 e- at fast in the same bench, so the extracted wiring adds about 1 %. The extracted gain is lower than the schematic's (7.47 against 8.57 mV/ke- at typical), mostly through the wiring of out and ota. The test capacitor's limits are the specification's 8 fF with the kit's 10 % cap_cmim corners, and 0.8 fF more at the top for the fringe and the top-plate tap that the extraction adds to the model's own perimeter term. The core measures 105 um by 85 um (8790 um2), and the test capacitor 24 um by 9 um (175 um2). No run of csa_noise falls back to a transient operating point. A denser arrangement of the same devices (71 um high) lost the operating point at slow_cold, so the convergence of DR15 should be checked again after every change of the floor plan.
+The schematic gives 251.5 e- at slow and 250.0 e- at fast in the same bench, so the extracted wiring adds about 1 %. The extracted gain is lower than the schematic's (7.47 against 8.57 mV/ke- at typical), mostly through the wiring of out and ota. The test capacitor's limits are the specification's 8 fF with the kit's 10 % cap_cmim corners, and 0.8 fF more at the top for the fringe and the top-plate tap that the extraction adds to the model's own perimeter term. The core measures 105 um by 85 um (8790 um2), and the test capacitor 24 um by 9 um (175 um2). The noise bench starts its operating point from the reference levels (in at vref, out at vfbk). Without that start, changes of a few tenths of a fF in the floor plan decided whether the operating point converged at slow_cold (DR15).
 
 The estimated wire loads (20 fF on in, 10 fF on out) are in `spice/channel.sp` beside xcsa, and in the two benches that hold csa alone (loop, bias_pd). They stand for the wiring outside the core, the bump connection and the line to both discriminators, so they remain when the extracted core replaces the schematic, whose netlist carries the core's own wiring.
 
