@@ -2,9 +2,9 @@ PYTHON ?= python3
 VENV := .venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv test pytest signoff count block crossings clean
+.PHONY: all venv test pytest signoff count block crossings layout layout-picture clean
 
-all: logic
+all: logic layout
 
 include tb/logic.mk
 
@@ -41,6 +41,14 @@ crossings: all
 	    --corner $(CROSSINGS) --out build/crossings/blocks
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml wake_10ms --corner fast --at asleep=10m \
 	    --out build/crossings/wake_10ms
+
+# drawn core, written to build/layout
+PDK_ROOT ?= /opt/pdk
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+layout-picture: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
 
 clean:
 	rm -rf build
