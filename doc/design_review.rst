@@ -127,3 +127,78 @@ stands in the pending list of the sign-off configuration.
        The photon in progress is not counted.
      - ``logic_bench``, groups ``shutter_fall`` and ``stuck_disc_l``: shutter
        falling while disc_l is high and while disc_l is stuck high.
+
+The first whole channel was reviewed again from its netlists, its benches and
+the logs of a clean-clone run. Cases DR15 to DR22 came from that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR15
+     - The operating point of the whole channel converged weakly. Gmin
+       stepping failed in nearly every run, runs fell back to a transient
+       operating point that left the compensation node unsettled, and at
+       slow_cold the fallback ended in NaN, so four rows had no figure there.
+     - blocking
+     - Every node has a 1 TOhm shunt, gmin stepping is skipped in favour of
+       source stepping, and every bench uses the sparse solver. The trim
+       search has no retry and fails a sample whose log shows a transient
+       operating point or a stop. The trim ramps integrate with backward
+       Euler.
+     - Every bench log at every corner and trim sample, searched for
+       'Transient op started' after the sign-off run. Every binding row has a
+       slow_cold figure.
+   * - DR16
+     - ENC was 226 e- at typical and 251.5 e- at slow on the schematic,
+       with the vref line and the top mirror outside the budget.
+     - serious
+     - Redesign of the preamplifier's noise terms (see the noise section of
+       the README), with the worst corner aimed at 200 e- on the schematic.
+     - ``enc`` row at every corner, ``csa_enc`` on the extracted core, the
+       noise bench's term-by-term breakdown.
+   * - DR17
+     - The preamplifier tail lost saturation at slow_cold.
+     - serious
+     - Sizes and levels reworked in the preamplifier and bias block.
+     - ``csa_headroom`` and ``bias_headroom`` block benches print the
+       saturation margin of every signal-path device at each corner.
+   * - DR18
+     - The wake figure compared the baseline with its own late value, which
+       the photons themselves move.
+     - serious
+     - The wake and start-up decks first run the same stimulus with pd held
+       low from the operating point, and each photon's baseline is held to
+       that reference run within 100 e-.
+     - ``wake`` and ``startup`` rows. ``tests/test_post.py`` and
+       ``tests/test_events.py`` check the per-photon reference.
+   * - DR19
+     - The power-down current rises by 1 nA for each nA less of sensor
+       leakage, and was taken 150 us after pd.
+     - serious
+     - Measured after 1 ms of power-down at 0 and 5 nA, the worse held.
+     - ``pd_current`` row.
+   * - DR20
+     - The damping capacitor's precharge device, an NMOS passing vfbk,
+       left the capacitor near 0.5 V at 1.08 V.
+     - minor
+     - A transmission gate.
+     - ``startup`` row, whose run powers down again for 2 us 30 us after the
+       first wake.
+   * - DR21
+     - Each photon nudges the compensation filter, so the baseline moves with
+       the photon rate.
+     - serious (rate)
+     - Carried by the model, which is not built yet.
+     - Model train row, pending with the model.
+   * - DR22
+     - The compensation filter's time constant was 27 us at fast against the
+       40 us planned.
+     - minor
+     - Recorded at each corner in the README.
+     - ``return`` row at fast.
