@@ -20,7 +20,7 @@ COARSE_RATE = 10e3
 FINE_SPAN = 4e-3
 FINE_RATE = 2e3
 
-MAX_STEP = "20n"
+MAX_STEP = "5n"
 
 # mismatch moves the baseline by millivolts; an operating point further off is another state
 BASELINE_SPREAD = 0.02
@@ -82,14 +82,11 @@ def deck(header, netlist, probes, vddd):
         for bit in range(5):
             lines.append(f".param t{side}{bit} = 0")
             lines.append(f"vt{side}{bit}_src t{side}{bit}_source 0 {{t{side}{bit}}}")
-    # backward euler, because at a discriminator's regenerative edge the second-order method
-    # stopped one ramp in twenty samples with 'timestep too small'; the gain pulse takes 0.1 ns
-    # steps, where it reads 0.4 % below the second-order method at 1 ns
-    lines += [".options method=gear maxord=1", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += [".options method=gear", ".control", "set wr_singlescale", "set wr_vecnames"]
 
     # gain from a 10 ke- photon
     lines += [f"alterparam amplitude = {GAIN_CHARGE * ELECTRON / 4e-9:.6g}", "reset",
-              "tran 0.1n 600n 0 0.1n", "meas tran baseline avg v(xchan.out) from=50n to=99n",
+              "tran 0.2n 600n 0 1n", "meas tran baseline avg v(xchan.out) from=50n to=99n",
               "let dip = baseline - vecmin(v(xchan.out))", f"let gain = dip / {GAIN_CHARGE}",
               "echo \"baseline_v = $&baseline\"", "echo \"gain_v_per_e = $&gain\"",
               f"let low = baseline - {SWEEP_SPAN}", f"let high = baseline + {SWEEP_SPAN}",
