@@ -1,15 +1,17 @@
 .subckt bias vbn vkrum vtrim pd vbp vbns vcn vcp vbr ibd_l ibd_h vtg pdd pdb vdda vssa
 
 * power-down buffer
-xinv1_p pdb pd vdda vdda sg13_lv_pmos w=0.5u l=0.13u $ minimum inverter, only drives switch gates
+xinv1_p pdb pd vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter, only drives switch gates
 xinv1_n pdb pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter
 xinv2_p pdd pdb vdda vdda sg13_lv_pmos w=1u l=0.13u $ drives pdd to both discriminators and the local switches
-xinv2_n pdd pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u $ drives pdd to both discriminators and the local switches
+xinv2_n pdd pdb vssa vssa sg13_lv_nmos w=0.3u l=0.13u $ drives pdd to both discriminators and the local switches
 
 * reference diode from vbn
 xref_p nref_p vbn vssa vssa sg13_lv_nmos w=0.5u l=4u $ half of the 1u/4u periphery master, 0.5 uA
-xsw_p vbpr pdb nref_p vssa sg13_lv_nmos w=0.5u l=0.13u $ power-down switch, minimum length, nmos because vbpr sits near 0.55 V at 1.08 V
+xsw_p vbpr pdb nsw_p vssa sg13_lv_nmos w=0.5u l=0.13u $ power-down switch, minimum length, nmos because vbpr sits near 0.55 V at 1.08 V
+xsw2_p nsw_p pdb nref_p vssa sg13_lv_nmos w=0.5u l=0.13u $ second switch in series against off leakage
 xdiode_p vbpr vbpr vdda vdda sg13_lv_pmos w=2u l=2u $ 0.5 uA reference for the sink, cascode and discriminator sources
+xup_p vbpr pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ power-down pull-up, minimum size, turns the sources fully off so their leakage is not copied into the sinks
 
 * sink diode
 xsrc_n nsrc_n vbpr vdda vdda sg13_lv_pmos w=2u l=2u $ one tail unit, 0.5 uA
@@ -21,8 +23,17 @@ xdiode_n vbns vbns vssa vssa sg13_lv_nmos w=0.4u l=16u $ a tenth of each folding
 * outruns the sinks floats the folding nodes and pumps the input through the pair's gate.
 xcopy_tail vbp vbns nstack_tail vssa sg13_lv_nmos w=0.4u l=16u $ two units of the sink diode in series, 0.25 uA with its ratio kept at every corner
 xstack_tail nstack_tail vbns nsw_tail vssa sg13_lv_nmos w=0.4u l=16u $ lower unit of the pair
-xsw_tail nsw_tail pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u $ power-down switch at the foot, so its leakage is stacked under the long units and not copied 38 times
+xsw_tail nsw_tail pdb nsw2_tail vssa sg13_lv_nmos w=0.5u l=0.13u $ power-down switch at the foot, so its leakage is stacked under the long units and not copied 38 times
+xsw2_tail nsw2_tail pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u $ second switch in series, its off leakage would still be copied 38 times at the fast corner
 xdiode_tail vbp vbp vdda vdda sg13_lv_pmos w=1u l=2u $ half a unit of the preamplifier tail, 38 to 1
+
+* power-down tail from the sink gate
+xpd_tail1 vbp vbns npd_tail1 vssa sg13_lv_nmos w=0.4u l=16u $ five sink units in series, a fifth of the sink trickle, tracks the sinks at every corner
+xpd_tail2 npd_tail1 vbns npd_tail2 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the stack
+xpd_tail3 npd_tail2 vbns npd_tail3 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the stack
+xpd_tail4 npd_tail3 vbns npd_tail4 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the stack
+xpd_tail5 npd_tail4 vbns npd_tail5 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the stack
+xpd_tailsw npd_tail5 pdd vssa vssa sg13_lv_nmos w=0.3u l=0.13u $ on in power-down only, minimum size
 
 * nmos cascode gate
 xsrc_cn nsrc_cn vbpr vdda vdda sg13_lv_pmos w=1u l=2u $ half a tail unit, 0.25 uA
@@ -34,7 +45,8 @@ xbase_cn ncn ncn vssa vssa sg13_lv_nmos w=1u l=2u $ lifts vcn so the folding nod
 xref_cp nref_cp vbn vssa vssa sg13_lv_nmos w=0.5u l=8u $ a quarter of the master, 0.25 uA
 xsw_cp vcp pdb nref_cp vssa sg13_lv_nmos w=0.5u l=0.13u $ power-down switch, minimum length, nmos because vcp sits near 0.4 V at 1.08 V
 xdiode_cp vcp vcp nhead_cp vdda sg13_lv_pmos w=0.5u l=8u $ vcp about 0.65 V below vdda, keeps the top pair and its cascodes saturated
-xhead_cp nhead_cp pdd vdda vdda sg13_lv_pmos w=1u l=0.13u $ power-down switch, minimum length, wide for a small drop
+xhead_cp nhead_cp pdd nhead2_cp vdda sg13_lv_pmos w=1u l=0.13u $ power-down switch, minimum length, wide for a small drop
+xhead2_cp nhead2_cp pdd vdda vdda sg13_lv_pmos w=1u l=0.13u $ second switch in series, cuts the off leakage by the stack effect
 xdown_cp vcp pdd vssa vssa sg13_lv_nmos w=0.3u l=0.13u $ closes the pmos cascodes in power-down
 
 * discriminator bias currents
@@ -44,13 +56,15 @@ xsrc_h nsrc_h vbpr vdda vdda sg13_lv_pmos w=2u l=2u $ one tail unit, 0.5 uA
 xsw_h nsrc_h pdd ibd_h vdda sg13_lv_pmos w=0.5u l=0.13u $ power-down switch, minimum length
 
 * trickle reference, always on
-xtrickle ntrickle vkrum vssa vssa sg13_lv_nmos w=0.15u l=160u $ narrow, long copy of the krummenacher master, about 10 nA
-xdiode_t ntrickle ntrickle vdda vdda sg13_lv_pmos w=2u l=8u $ weak inversion diode for the trickle mirrors, long so drain voltage barely moves the copies
+xtrickle ntrickle vkrum ntrickle2 vssa sg13_lv_nmos w=0.15u l=160u $ narrow, long copy of the krummenacher master, two in series for about 5 nA
+xtrickle2 ntrickle2 vkrum vssa vssa sg13_lv_nmos w=0.15u l=160u $ lower unit of the pair
+xdiode_t ntrickle ntrickle vdda vdda sg13_lv_pmos w=0.9u l=8u $ weak inversion diode for the trickle mirrors, long so drain voltage barely moves the copies, 0.9 um for the density of the former 2 um diode at 10 nA
 xtr_r vbr ntrickle vdda vdda sg13_lv_pmos w=0.3u l=8u $ about 1.5 nA for the filter replica, same length as the trickle diode so every trickle tracks
 xdiode_r vbr vbr vssa vssa sg13_lv_nmos w=1u l=8u $ matches the preamplifier replica sinks, long against drain-induced leakage at 85 C
-xtr_n vbns ntrickle vdda vdda sg13_lv_pmos w=0.3u l=8u $ about 1.5 nA, sinks at twice the pair current in power-down
-xtr_cn vcn ntrickle vdda vdda sg13_lv_pmos w=0.5u l=8u $ about 2.5 nA, keeps the folding nodes clear of the pair in power-down
-xtr_p vbp vbr vssa vssa sg13_lv_nmos w=0.3u l=32u $ about 0.15 nA, 6 nA of tail in power-down, weak because drain-induced leakage multiplies it at the fast corner
+xtr_n ntr_n ntrickle vdda vdda sg13_lv_pmos w=0.6u l=8u $ two units in series, about 1.5 nA, sinks at twice the pair current in power-down
+xtr2_n vbns ntrickle ntr_n vdda sg13_lv_pmos w=0.6u l=8u $ upper unit takes the drain voltage, so the copy keeps its ratio at 85 C
+xtr_cn ntr_cn ntrickle vdda vdda sg13_lv_pmos w=0.6u l=8u $ two units in series, about 2 nA, keeps the folding nodes clear of the pair in power-down
+xtr2_cn vcn ntrickle ntr_cn vdda sg13_lv_pmos w=0.6u l=8u $ upper unit takes the drain voltage
 
 * trim gate copy
 * vtg stays on vtrim in power-down, because the array's trim gates would take tens of us to
