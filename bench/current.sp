@@ -17,15 +17,37 @@ vpd_src pd_source 0 pwl(0 0 5u 0 5.001u {vddd})
 .options method=gear klu
 .save i(vdda)
 
-* the power-down window starts 150 us after pd rises, because the bias lines relax with tens of us at trickle currents
+* one run at the operating leakage and one without, because the krummenacher branches draw
+* ikrum less the leakage from vdda. the power-down window starts 1.05 ms after pd rises, since
+* the bias lines settle on nA currents. the 1 us step limit gives the same figures as 100 ns.
 .control
-tran 10n 205u 0 100n
+tran 10n 1.105m 0 1u
 let idd = -i(vdda)
-meas tran idd_on avg idd from=2u to=4.9u
-meas tran idd_pd avg idd from=155u to=205u
-let idd_on_ua = idd_on*1e6
-let idd_pd_na = idd_pd*1e9
+meas tran idd_on_5 avg idd from=2u to=4.9u
+meas tran idd_pd_5 avg idd from=1.055m to=1.105m
+let on_5 = idd_on_5*1e6
+let pd_5 = idd_pd_5*1e9
+set on_5 = "$&on_5"
+set pd_5 = "$&pd_5"
+
+alterparam leakage = 0
+reset
+tran 10n 1.105m 0 1u
+let idd = -i(vdda)
+meas tran idd_on_0 avg idd from=2u to=4.9u
+meas tran idd_pd_0 avg idd from=1.055m to=1.105m
+let idd_on_0_ua = idd_on_0*1e6
+let idd_pd_0_na = idd_pd_0*1e9
+let idd_on_ua = $on_5
+let idd_pd_5_na = $pd_5
+let idd_pd_na = idd_pd_0_na
+if idd_pd_5_na > idd_pd_0_na
+  let idd_pd_na = idd_pd_5_na
+end
 echo "idd_on_ua = $&idd_on_ua"
+echo "idd_on_0_ua = $&idd_on_0_ua"
+echo "idd_pd_0_na = $&idd_pd_0_na"
+echo "idd_pd_5_na = $&idd_pd_5_na"
 echo "idd_pd_na = $&idd_pd_na"
 .endc
 .end

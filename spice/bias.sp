@@ -38,8 +38,8 @@ xpd_tailsw npd_tail5 pdd vssa vssa sg13_lv_nmos w=0.3u l=0.13u $ on in power-dow
 * nmos cascode gate
 xsrc_cn nsrc_cn vbpr vdda vdda sg13_lv_pmos w=1u l=2u $ half a tail unit, 0.25 uA
 xsw_cn nsrc_cn pdd vcn vdda sg13_lv_pmos w=0.5u l=0.13u $ power-down switch, minimum length
-xdiode_cn vcn vcn ncn vssa sg13_lv_nmos w=0.5u l=10u $ replica of the cascode at a denser current
-xbase_cn ncn ncn vssa vssa sg13_lv_nmos w=1u l=2u $ lifts vcn so the folding nodes sit near 0.3 V
+xdiode_cn vcn vcn ncn vssa sg13_lv_nmos w=1u l=10u $ replica of the cascode at a denser current
+xbase_cn ncn ncn vssa vssa sg13_lv_nmos w=0.5u l=3.5u $ lifts vcn so the folding nodes sit near 0.3 V, dense enough to stay 70 mV into saturation at the fast corner
 
 * pmos cascode gate
 xref_cp nref_cp vbn vssa vssa sg13_lv_nmos w=0.5u l=8u $ a quarter of the master, 0.25 uA
