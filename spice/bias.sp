@@ -11,12 +11,11 @@ xref_p nref_p vbn vssa vssa sg13_lv_nmos w=0.5u l=4u $ half of the 1u/4u periphe
 xsw_p vbpr pdb nsw_p vssa sg13_lv_nmos w=0.5u l=0.13u $ power-down switch, minimum length, nmos because vbpr sits near 0.55 V at 1.08 V
 xsw2_p nsw_p pdb nref_p vssa sg13_lv_nmos w=0.5u l=0.13u $ second switch in series against off leakage
 xdiode_p vbpr vbpr vdda vdda sg13_lv_pmos w=2u l=2u $ 0.5 uA reference for the sink, cascode and discriminator sources
-xup_p vbpr pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ power-down pull-up, minimum size, turns the four sources below fully off
+xup_p vbpr pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ power-down pull-up, minimum size, turns the sources fully off so their leakage is not copied into the sinks
 
 * sink diode
-* the sources below have no switches of their own. a switch in series left a node between
-* two off devices that only leakage defined, and the power-down operating point failed at slow_cold.
-xsrc_n vbns vbpr vdda vdda sg13_lv_pmos w=2u l=2u $ one tail unit, 0.5 uA
+xsrc_n nsrc_n vbpr vdda vdda sg13_lv_pmos w=2u l=2u $ one tail unit, 0.5 uA
+xsw_n nsrc_n pdd vbns vdda sg13_lv_pmos w=0.5u l=0.13u $ power-down switch, minimum length
 xdiode_n vbns vbns vssa vssa sg13_lv_nmos w=0.4u l=16u $ a tenth of each folding sink
 
 * tail diode from the sink gate
@@ -29,16 +28,16 @@ xsw2_tail nsw2_tail pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u $ second switch in
 xdiode_tail vbp vbp vdda vdda sg13_lv_pmos w=1u l=2u $ half a unit of the preamplifier tail, 38 to 1
 
 * power-down tail from the sink gate
-* the switch sits on top, so that while enabled the stack holds its own nodes at vssa
-xpd_tailsw vbp pdd npd_tail1 vssa sg13_lv_nmos w=0.3u l=0.13u $ on in power-down only, minimum size
-xpd_tail1 npd_tail1 vbns npd_tail2 vssa sg13_lv_nmos w=0.4u l=16u $ five sink units in series, a fifth of the sink trickle, tracks the sinks at every corner
-xpd_tail2 npd_tail2 vbns npd_tail3 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the stack
-xpd_tail3 npd_tail3 vbns npd_tail4 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the stack
-xpd_tail4 npd_tail4 vbns npd_tail5 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the stack
-xpd_tail5 npd_tail5 vbns vssa vssa sg13_lv_nmos w=0.4u l=16u $ unit of the stack
+xpd_tail1 vbp vbns npd_tail1 vssa sg13_lv_nmos w=0.4u l=16u $ five sink units in series, a fifth of the sink trickle, tracks the sinks at every corner
+xpd_tail2 npd_tail1 vbns npd_tail2 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the stack
+xpd_tail3 npd_tail2 vbns npd_tail3 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the stack
+xpd_tail4 npd_tail3 vbns npd_tail4 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the stack
+xpd_tail5 npd_tail4 vbns npd_tail5 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the stack
+xpd_tailsw npd_tail5 pdd vssa vssa sg13_lv_nmos w=0.3u l=0.13u $ on in power-down only, minimum size
 
 * nmos cascode gate
-xsrc_cn vcn vbpr vdda vdda sg13_lv_pmos w=1u l=2u $ half a tail unit, 0.25 uA
+xsrc_cn nsrc_cn vbpr vdda vdda sg13_lv_pmos w=1u l=2u $ half a tail unit, 0.25 uA
+xsw_cn nsrc_cn pdd vcn vdda sg13_lv_pmos w=0.5u l=0.13u $ power-down switch, minimum length
 xdiode_cn vcn vcn ncn vssa sg13_lv_nmos w=1u l=10u $ replica of the cascode at a denser current
 xbase_cn ncn ncn vssa vssa sg13_lv_nmos w=0.5u l=3.5u $ lifts vcn so the folding nodes sit near 0.3 V, dense enough to stay 70 mV into saturation at the fast corner
 
@@ -51,8 +50,10 @@ xhead2_cp nhead2_cp pdd vdda vdda sg13_lv_pmos w=1u l=0.13u $ second switch in s
 xdown_cp vcp pdd vssa vssa sg13_lv_nmos w=0.3u l=0.13u $ closes the pmos cascodes in power-down
 
 * discriminator bias currents
-xsrc_l ibd_l vbpr vdda vdda sg13_lv_pmos w=2u l=2u $ one tail unit, 0.5 uA
-xsrc_h ibd_h vbpr vdda vdda sg13_lv_pmos w=2u l=2u $ one tail unit, 0.5 uA
+xsrc_l nsrc_l vbpr vdda vdda sg13_lv_pmos w=2u l=2u $ one tail unit, 0.5 uA
+xsw_l nsrc_l pdd ibd_l vdda sg13_lv_pmos w=0.5u l=0.13u $ power-down switch, minimum length
+xsrc_h nsrc_h vbpr vdda vdda sg13_lv_pmos w=2u l=2u $ one tail unit, 0.5 uA
+xsw_h nsrc_h pdd ibd_h vdda sg13_lv_pmos w=0.5u l=0.13u $ power-down switch, minimum length
 
 * trickle reference, always on
 xtrickle ntrickle vkrum ntrickle2 vssa sg13_lv_nmos w=0.15u l=160u $ narrow, long copy of the krummenacher master, two in series for about 5 nA

@@ -1,5 +1,5 @@
-# Nodes between two off devices
+# Power-down operating point (open)
 
-Each power-down switch in series with a current source left a node that only leakage defined once both devices were off. The tail trickle stack had its switch at the foot, so while enabled its five nodes sat between off devices, and the enabled operating point at the fast corner needed source stepping. The stack's switch now sits on top, where the stack itself holds its nodes at vssa while enabled. The four vbpr sources no longer have switches of their own, because the pull-up on vbpr turns them off and a 2/2 um source at zero gate drive leaks no more than the former pair.
+Each power-down switch in series with an off current source leaves a node that only leakage defines in power-down (the source and switch pairs under vbpr, the tail copy's foot, the stacked switches). The enabled operating point, from which every bench starts, converges by gmin stepping at all four corners in the current and bias_pd benches. The power-down operating point is numerically marginal. At typical it needs source stepping, and at slow_cold it fails gmin and source stepping, as it did before the trickle changes. A 1 TOhm shunt on every node of the block makes it converge at once, but no kit device gives so weak a definition.
 
-The power-down operating point is still numerically marginal. At slow_cold it fails gmin and source stepping, as it did before these changes, and small edits anywhere in the block move the failure between corners without a pattern, while a 1 TOhm shunt on every node of the block makes it converge at once. No kit device gives such a weak definition, so the benches reach power-down by a transient from the enabled operating point, which converges at every corner. The loop bench, which needs a power-down operating point for its AC run, has no slow_cold figure for this reason.
+Two changes that removed such nodes were simulated and dropped. Switching the four vbpr sources off by their gate alone, without series switches, made the power-down operating point converge at slow_cold but left the enabled one at the fast corner needing source stepping. Moving the tail trickle stack's switch from its foot to its top, so that the stack holds its own nodes while enabled, stopped the bias_pd transient with a timestep too small at vbp when pd rose at typical. Small edits anywhere in the block move these failures between corners without a pattern. The loop bench, which needs a power-down operating point for its AC run, therefore still has no slow_cold figure.
