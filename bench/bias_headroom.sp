@@ -13,7 +13,7 @@ saturation margin of the bias mirrors and cascodes, enabled, whole channel as th
 
 vpd_src pd_source 0 0
 
-.options method=gear klu
+.options method=gear
 
 * the margin is vds less the model's own vdss, both as magnitudes for either polarity.
 * the lower unit of each series pair (xstack_tail, xtrickle2) works in triode by design
