@@ -40,6 +40,10 @@ xpd_driver pd pd_source vddd 0 sg13g2_buf_1
 vinject out ota dc 0 ac 0
 iinject 0 ota dc 0 ac 0
 
+* the trickle-biased loop in power-down finds no operating point at slow_cold from the default guess;
+* in and out start from the periphery's vref and vfbk, where the loop holds them
+.nodeset v(in)=0.55 v(out)=0.72
+
 .options method=gear klu
 
 .control

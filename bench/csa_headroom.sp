@@ -1,0 +1,59 @@
+preamplifier saturation margins at the operating point and at the 30 ke- output floor
+.include ../spice/channel.sp
+.include ../spice/csa.sp
+.include ../spice/bias.sp
+.include ../spice/disc.sp
+.include ../spice/trimdac.sp
+.include ../spice/testcap.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include fixtures/periphery.sp
+.include fixtures/supplies.sp
+.include fixtures/analog.sp
+.include fixtures/idle.sp
+
+vpd_src pd_source 0 0
+
+* 30 ke- photon at 200 ns
+iphoton 0 in pulse(0 {30000*1.602e-19/5n} 200n 1n 1n 4n 1)
+
+.options method=gear
+
+* margin is the model's own vds - vdss (psp vsat), which psp signs so that positive means saturated for
+* either polarity; the diode-connected devices and xseries, which works as a resistor, are left out
+.control
+op
+let margin_min = 1
+foreach device tail in1 in2 top1 top2 casp1 casp2 comp
+  let margin = @n.xchan.xcsa.x{$device}.nsg13_lv_pmos[vsat]
+  echo "csa_margin_{$device}_v = $&margin"
+  let margin_min = min(margin_min, margin)
+end
+foreach device sink1 sink2 casn1 casn2 krum_out krum_fbk ktail rsink rcancel
+  let margin = @n.xchan.xcsa.x{$device}.nsg13_lv_nmos[vsat]
+  echo "csa_margin_{$device}_v = $&margin"
+  let margin_min = min(margin_min, margin)
+end
+echo "csa_margin_min_v = $&margin_min"
+let baseline_v = v(xchan.out)
+echo "csa_baseline_v = $&baseline_v"
+
+* output branch at the bottom of the 30 ke- pulse
+save v(xchan.out) @n.xchan.xcsa.xcasn1.nsg13_lv_nmos[vsat] @n.xchan.xcsa.xsink1.nsg13_lv_nmos[vsat] @n.xchan.xcsa.xcasp1.nsg13_lv_pmos[vsat] @n.xchan.xcsa.xtop1.nsg13_lv_pmos[vsat]
+tran 0.2n 400n 0 0.5n
+let floor_v = vecmin(v(xchan.out))
+let pick = v(xchan.out) le floor_v
+let weight = mean(pick)
+let floor_casn1 = mean(pick*@n.xchan.xcsa.xcasn1.nsg13_lv_nmos[vsat])/weight
+let floor_sink1 = mean(pick*@n.xchan.xcsa.xsink1.nsg13_lv_nmos[vsat])/weight
+let floor_casp1 = mean(pick*@n.xchan.xcsa.xcasp1.nsg13_lv_pmos[vsat])/weight
+let floor_top1 = mean(pick*@n.xchan.xcsa.xtop1.nsg13_lv_pmos[vsat])/weight
+let floor_min = min(min(floor_casn1, floor_sink1), min(floor_casp1, floor_top1))
+echo "csa_floor_v = $&floor_v"
+echo "csa_floor_margin_casn1_v = $&floor_casn1"
+echo "csa_floor_margin_sink1_v = $&floor_sink1"
+echo "csa_floor_margin_casp1_v = $&floor_casp1"
+echo "csa_floor_margin_top1_v = $&floor_top1"
+echo "csa_floor_margin_min_v = $&floor_min"
+.endc
+
+.end
