@@ -37,6 +37,12 @@ echo "csa_margin_min_v = $&margin_min"
 let baseline_v = v(xchan.out)
 echo "csa_baseline_v = $&baseline_v"
 
+* compensation filter time constant
+* xseries sits at zero drain-source voltage, so its small-signal gds sets the filter's resistance
+let filter_farad = @c.xchan.xcsa.xfilter.c1[capacitance] + @n.xchan.xcsa.xcomp.nsg13_lv_pmos[cgg]
+let tau_c_us = filter_farad/@n.xchan.xcsa.xseries.nsg13_lv_pmos[gds]*1e6
+echo "csa_tau_c_us = $&tau_c_us"
+
 * output branch at the bottom of the 30 ke- pulse
 save v(xchan.out) @n.xchan.xcsa.xcasn1.nsg13_lv_nmos[vsat] @n.xchan.xcsa.xsink1.nsg13_lv_nmos[vsat] @n.xchan.xcsa.xcasp1.nsg13_lv_pmos[vsat] @n.xchan.xcsa.xtop1.nsg13_lv_pmos[vsat]
 tran 0.2n 400n 0 0.5n

@@ -70,7 +70,9 @@ while level < 2
   if low_gain > 0
     meas ac crossover when tdb=0 fall=1
     meas ac phase_at find tphase at=crossover
-    let margins[level] = 180 + phase_at
+    * cph unwraps over the sweep, so the phase is brought back into one turn first
+    let phase_turn = phase_at - 360*ceil(phase_at/360)
+    let margins[level] = 180 + phase_turn
   else
     let margins[level] = 180
   end

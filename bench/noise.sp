@@ -35,6 +35,8 @@ let folding = sqrt(onoise_total_n.xchan.xcsa.xsink1.nsg13_lv_nmos_idid^2 + onois
 let mirror = sqrt(onoise_total_n.xchan.xcsa.xtop1.nsg13_lv_pmos_idid^2 + onoise_total_n.xchan.xcsa.xtop1.nsg13_lv_pmos_flicker^2 + onoise_total_n.xchan.xcsa.xtop1.nsg13_lv_pmos_igig^2 + onoise_total_n.xchan.xcsa.xtop2.nsg13_lv_pmos_idid^2 + onoise_total_n.xchan.xcsa.xtop2.nsg13_lv_pmos_flicker^2 + onoise_total_n.xchan.xcsa.xtop2.nsg13_lv_pmos_igig^2)
 let krum_pair = sqrt(onoise_total_n.xchan.xcsa.xkrum_out.nsg13_lv_nmos_idid^2 + onoise_total_n.xchan.xcsa.xkrum_out.nsg13_lv_nmos_flicker^2 + onoise_total_n.xchan.xcsa.xkrum_out.nsg13_lv_nmos_igig^2 + onoise_total_n.xchan.xcsa.xkrum_fbk.nsg13_lv_nmos_idid^2 + onoise_total_n.xchan.xcsa.xkrum_fbk.nsg13_lv_nmos_flicker^2 + onoise_total_n.xchan.xcsa.xkrum_fbk.nsg13_lv_nmos_igig^2)
 let krum_tail = sqrt(onoise_total_n.xchan.xcsa.xktail.nsg13_lv_nmos_idid^2 + onoise_total_n.xchan.xcsa.xktail.nsg13_lv_nmos_flicker^2 + onoise_total_n.xchan.xcsa.xktail.nsg13_lv_nmos_igig^2)
+let tail = sqrt(onoise_total_n.xchan.xcsa.xtail.nsg13_lv_pmos_idid^2 + onoise_total_n.xchan.xcsa.xtail.nsg13_lv_pmos_flicker^2 + onoise_total_n.xchan.xcsa.xtail.nsg13_lv_pmos_igig^2)
+let cascodes = sqrt(onoise_total_n.xchan.xcsa.xcasn1.nsg13_lv_nmos_idid^2 + onoise_total_n.xchan.xcsa.xcasn1.nsg13_lv_nmos_flicker^2 + onoise_total_n.xchan.xcsa.xcasn1.nsg13_lv_nmos_igig^2 + onoise_total_n.xchan.xcsa.xcasn2.nsg13_lv_nmos_idid^2 + onoise_total_n.xchan.xcsa.xcasn2.nsg13_lv_nmos_flicker^2 + onoise_total_n.xchan.xcsa.xcasn2.nsg13_lv_nmos_igig^2 + onoise_total_n.xchan.xcsa.xcasp1.nsg13_lv_pmos_idid^2 + onoise_total_n.xchan.xcsa.xcasp1.nsg13_lv_pmos_flicker^2 + onoise_total_n.xchan.xcsa.xcasp1.nsg13_lv_pmos_igig^2 + onoise_total_n.xchan.xcsa.xcasp2.nsg13_lv_pmos_idid^2 + onoise_total_n.xchan.xcsa.xcasp2.nsg13_lv_pmos_flicker^2 + onoise_total_n.xchan.xcsa.xcasp2.nsg13_lv_pmos_igig^2)
 let comp = sqrt(onoise_total_n.xchan.xcsa.xcomp.nsg13_lv_pmos_idid^2 + onoise_total_n.xchan.xcsa.xcomp.nsg13_lv_pmos_flicker^2 + onoise_total_n.xchan.xcsa.xcomp.nsg13_lv_pmos_igig^2)
 let filter = sqrt(onoise_total_n.xchan.xcsa.xdiode.nsg13_lv_pmos_idid^2 + onoise_total_n.xchan.xcsa.xdiode.nsg13_lv_pmos_flicker^2 + onoise_total_n.xchan.xcsa.xdiode.nsg13_lv_pmos_igig^2 + onoise_total_n.xchan.xcsa.xseries.nsg13_lv_pmos_idid^2 + onoise_total_n.xchan.xcsa.xseries.nsg13_lv_pmos_flicker^2 + onoise_total_n.xchan.xcsa.xseries.nsg13_lv_pmos_igig^2 + onoise_total_n.xchan.xcsa.xreplica.nsg13_lv_pmos_idid^2 + onoise_total_n.xchan.xcsa.xreplica.nsg13_lv_pmos_flicker^2 + onoise_total_n.xchan.xcsa.xreplica.nsg13_lv_pmos_igig^2 + onoise_total_n.xchan.xcsa.xrsink.nsg13_lv_nmos_idid^2 + onoise_total_n.xchan.xcsa.xrsink.nsg13_lv_nmos_flicker^2 + onoise_total_n.xchan.xcsa.xrsink.nsg13_lv_nmos_igig^2 + onoise_total_n.xchan.xcsa.xrcancel.nsg13_lv_nmos_idid^2 + onoise_total_n.xchan.xcsa.xrcancel.nsg13_lv_nmos_flicker^2 + onoise_total_n.xchan.xcsa.xrcancel.nsg13_lv_nmos_igig^2)
 let vref_line = onoise_total_r.xperiphery.xline_ref.rline
@@ -51,6 +53,8 @@ let enc_folding = noise2.folding/gain
 let enc_mirror = noise2.mirror/gain
 let enc_krum_pair = noise2.krum_pair/gain
 let enc_krum_tail = noise2.krum_tail/gain
+let enc_tail = noise2.tail/gain
+let enc_cascodes = noise2.cascodes/gain
 let enc_comp = noise2.comp/gain
 let enc_filter = noise2.filter/gain
 let enc_shot = noise2.shot/gain
@@ -62,6 +66,8 @@ echo "enc_folding_e = $&enc_folding"
 echo "enc_mirror_e = $&enc_mirror"
 echo "enc_krum_pair_e = $&enc_krum_pair"
 echo "enc_krum_tail_e = $&enc_krum_tail"
+echo "enc_tail_e = $&enc_tail"
+echo "enc_cascodes_e = $&enc_cascodes"
 echo "enc_comp_e = $&enc_comp"
 echo "enc_filter_e = $&enc_filter"
 echo "enc_leakage_e = $&enc_shot"
