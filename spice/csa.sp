@@ -47,9 +47,9 @@ xdecap_br vssa vbr vssa vssa sg13_lv_nmos w=5u l=10u $ about 0.5 pF, quiets the 
 xdamp out pdb damp vdda sg13_lv_pmos w=0.15u l=16u $ a few Mohm in triode, sets the power-down crossover near 150 kHz
 xdamp_cap damp vssa cap_cmim w=24u l=24u $ about 860 fF, puts the corner with xdamp well below the crossover, mim because a mos gate leaks nanoamps here
 xdamp_pre damp pdb vfbk vssa sg13_lv_nmos w=0.15u l=0.13u $ holds the capacitor near the baseline while enabled, minimum size
-xdamp_prep damp pdl vfbk vdda sg13_lv_pmos w=0.15u l=0.13u $ pmos half of the gate, passes vfbk at 1.08 V
-xinv_p pdl pdb vdda vdda sg13_lv_pmos w=0.15u l=0.13u $ local inverse of pdb for the pmos half
-xinv_n pdl pdb vssa vssa sg13_lv_nmos w=0.15u l=0.13u $ local inverse of pdb
+xdamp_pre_p damp pd_local vfbk vdda sg13_lv_pmos w=0.15u l=0.13u $ pmos half of the gate, passes vfbk at 1.08 V
+xinv_p pd_local pdb vdda vdda sg13_lv_pmos w=0.15u l=0.13u $ local inverse of pdb for the pmos half
+xinv_n pd_local pdb vssa vssa sg13_lv_nmos w=0.15u l=0.13u $ local inverse of pdb
 
 * estimated wire loads
 cin_wire in vssa 20f $ estimated input wiring
