@@ -78,9 +78,10 @@ of the four. The other two give 225.4 e- at slow_cold and 250.0 e- at fast.
 The gain is 8.57 mV/ke- at typical and 7.30 mV/ke- at slow.
 
 At typical, the induced gate noise of the long devices is about as large as
-their channel noise: 73 e- of the compensation device's 99 e-, and about 33 e-
-in each Krummenacher device and in the Krummenacher tail. The PSP model
-computes it quasi-statically, so it grows with the square of frequency above
-the device's own transition frequency, which is near 0.4 MHz for xcomp. About
-45 % of the output noise power at typical lies above 10 MHz and 49 % between
-1 MHz and 10 MHz, where the signal also lies.
+their channel noise: 73 e- of the compensation device's 99 e- against 67 e- of
+channel noise, and about 33 e- in each Krummenacher device and in the
+Krummenacher tail. The PSP model computes it quasi-statically, so it grows
+with the square of frequency above the device's own transition frequency,
+which is near 0.4 MHz for xcomp. About 45 % of the output noise power at
+typical lies above 10 MHz and 49 % between 1 MHz and 10 MHz, where the signal
+also lies.
