@@ -31,6 +31,9 @@ CSA_DEVICES = {
     "xdecap_br": ("nmos", "vssa", "vbr", "vssa", "vssa", 5, 10, 1),
     "xdamp": ("pmos", "out", "pdb", "damp", "vdda", 0.15, 16, 1),
     "xdamp_pre": ("nmos", "damp", "pdb", "vfbk", "vssa", 0.15, 0.13, 1),
+    "xdamp_pre_p": ("pmos", "damp", "pd_local", "vfbk", "vdda", 0.15, 0.13, 1),
+    "xinv_p": ("pmos", "pd_local", "pdb", "vdda", "vdda", 0.15, 0.13, 1),
+    "xinv_n": ("nmos", "pd_local", "pdb", "vssa", "vssa", 0.15, 0.13, 1),
 }
 
 # name: (top plate, bottom plate, w, l, row at whose foot the capacitor stands)
@@ -60,9 +63,9 @@ CSA_ROWS = [
     ("nmos", "vssa", []),
     ("nmos", "vssa", ["xktail"]),
     ("nmos", "vssa", ["xsink1", "xsink2", "xsink2", "xsink1", "xdecap_cn"]),
-    ("nmos", "vssa", ["xcasn1", "xcasn2", "xdamp_pre", "xdecap_bns", "xdecap_br"]),
+    ("nmos", "vssa", ["xcasn1", "xcasn2", "xdamp_pre", "xinv_n", "xdecap_bns", "xdecap_br"]),
     ("nmos", "vssa", ["xrcancel", "xkrum_fbk", "xkrum_out", "xrsink"]),
-    ("pmos", "vdda", ["xdamp", "xcasp1", "xcasp2", "xtop1", "xtop2", "xtop2", "xtop1"]),
+    ("pmos", "vdda", ["xdamp", "xdamp_pre_p", "xinv_p", "xcasp1", "xcasp2", "xtop1", "xtop2", "xtop2", "xtop1"]),
     ("pmos", "vdda", ["xcomp", "xdiode", "xreplica", "xseries"]),
     ("pmos", "tail", ["dummy:xin1", "xin1", "xin2", "xin2", "xin1", "xin1", "xin2", "xin2", "xin1", "dummy:xin1"]),
     ("pmos", "vdda", ["xtail", "xdecap_bp"]),
