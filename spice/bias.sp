@@ -28,12 +28,19 @@ xsw2_tail nsw2_tail pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u $ second switch in
 xdiode_tail vbp vbp vdda vdda sg13_lv_pmos w=1u l=2u $ half a unit of the preamplifier tail, 38 to 1
 
 * power-down tail from the sink gate
-xpd_tail1 vbp vbns npd_tail1 vssa sg13_lv_nmos w=0.4u l=16u $ five sink units in series, a fifth of the sink trickle, tracks the sinks at every corner
+* the stack is ten units long because the drawn core's folding nodes carry about 50 fF of wiring,
+* which brought their power-down poles near the crossover; half the trickle halves the crossover
+xpd_tail1 vbp vbns npd_tail1 vssa sg13_lv_nmos w=0.4u l=16u $ ten sink units in series, a tenth of the sink trickle, tracks the sinks at every corner
 xpd_tail2 npd_tail1 vbns npd_tail2 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the stack
 xpd_tail3 npd_tail2 vbns npd_tail3 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the stack
 xpd_tail4 npd_tail3 vbns npd_tail4 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the stack
 xpd_tail5 npd_tail4 vbns npd_tail5 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the stack
-xpd_tailsw npd_tail5 pdd vssa vssa sg13_lv_nmos w=0.3u l=0.13u $ on in power-down only, minimum size
+xpd_tail6 npd_tail5 vbns npd_tail6 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the stack
+xpd_tail7 npd_tail6 vbns npd_tail7 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the stack
+xpd_tail8 npd_tail7 vbns npd_tail8 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the stack
+xpd_tail9 npd_tail8 vbns npd_tail9 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the stack
+xpd_tail10 npd_tail9 vbns npd_tail10 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the stack
+xpd_tailsw npd_tail10 pdd vssa vssa sg13_lv_nmos w=0.3u l=0.13u $ on in power-down only, minimum size
 
 * nmos cascode gate
 xsrc_cn nsrc_cn vbpr vdda vdda sg13_lv_pmos w=1u l=2u $ half a tail unit, 0.25 uA
@@ -61,8 +68,8 @@ xtrickle2 ntrickle2 vkrum vssa vssa sg13_lv_nmos w=0.15u l=160u $ lower unit of 
 xdiode_t ntrickle ntrickle vdda vdda sg13_lv_pmos w=0.9u l=8u $ weak inversion diode for the trickle mirrors, long so drain voltage barely moves the copies, 0.9 um for the density of the former 2 um diode at 10 nA
 xtr_r vbr ntrickle vdda vdda sg13_lv_pmos w=0.3u l=8u $ about 1.5 nA for the filter replica, same length as the trickle diode so every trickle tracks
 xdiode_r vbr vbr vssa vssa sg13_lv_nmos w=1u l=8u $ matches the preamplifier replica sinks, long against drain-induced leakage at 85 C
-xtr_n ntr_n ntrickle vdda vdda sg13_lv_pmos w=0.6u l=8u $ two units in series, about 1.5 nA, sinks at twice the pair current in power-down
-xtr2_n vbns ntrickle ntr_n vdda sg13_lv_pmos w=0.6u l=8u $ upper unit takes the drain voltage, so the copy keeps its ratio at 85 C
+xtr_n ntr_n ntrickle vdda vdda sg13_lv_pmos w=1.2u l=8u $ two units in series, about 3 nA, sinks at four times the pair current in power-down so the folding poles stay clear of the crossover
+xtr2_n vbns ntrickle ntr_n vdda sg13_lv_pmos w=1.2u l=8u $ upper unit takes the drain voltage, so the copy keeps its ratio at 85 C
 xtr_cn ntr_cn ntrickle vdda vdda sg13_lv_pmos w=0.6u l=8u $ two units in series, about 2 nA, keeps the folding nodes clear of the pair in power-down
 xtr2_cn vcn ntrickle ntr_cn vdda sg13_lv_pmos w=0.6u l=8u $ upper unit takes the drain voltage
 
