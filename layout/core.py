@@ -40,7 +40,7 @@ CSA_DEVICES = {
 CSA_CAPS = {
     "xcf": ("in", "out", 4.05, 4.05, 6),
     "xfilter": ("hold", "vdda", 16, 16, 0),
-    "xdamp_cap": ("damp", "vssa", 24, 24, 0),
+    "xdamp_cap": ("damp", "vssa", 40, 40, 0),
 }
 
 TESTCAP_DEVICES = {
