@@ -39,6 +39,7 @@ let tail = sqrt(onoise_total_n.xchan.xcsa.xtail.nsg13_lv_pmos_idid^2 + onoise_to
 let cascodes = sqrt(onoise_total_n.xchan.xcsa.xcasn1.nsg13_lv_nmos_idid^2 + onoise_total_n.xchan.xcsa.xcasn1.nsg13_lv_nmos_flicker^2 + onoise_total_n.xchan.xcsa.xcasn1.nsg13_lv_nmos_igig^2 + onoise_total_n.xchan.xcsa.xcasn2.nsg13_lv_nmos_idid^2 + onoise_total_n.xchan.xcsa.xcasn2.nsg13_lv_nmos_flicker^2 + onoise_total_n.xchan.xcsa.xcasn2.nsg13_lv_nmos_igig^2 + onoise_total_n.xchan.xcsa.xcasp1.nsg13_lv_pmos_idid^2 + onoise_total_n.xchan.xcsa.xcasp1.nsg13_lv_pmos_flicker^2 + onoise_total_n.xchan.xcsa.xcasp1.nsg13_lv_pmos_igig^2 + onoise_total_n.xchan.xcsa.xcasp2.nsg13_lv_pmos_idid^2 + onoise_total_n.xchan.xcsa.xcasp2.nsg13_lv_pmos_flicker^2 + onoise_total_n.xchan.xcsa.xcasp2.nsg13_lv_pmos_igig^2)
 let comp = sqrt(onoise_total_n.xchan.xcsa.xcomp.nsg13_lv_pmos_idid^2 + onoise_total_n.xchan.xcsa.xcomp.nsg13_lv_pmos_flicker^2 + onoise_total_n.xchan.xcsa.xcomp.nsg13_lv_pmos_igig^2)
 let filter = sqrt(onoise_total_n.xchan.xcsa.xdiode.nsg13_lv_pmos_idid^2 + onoise_total_n.xchan.xcsa.xdiode.nsg13_lv_pmos_flicker^2 + onoise_total_n.xchan.xcsa.xdiode.nsg13_lv_pmos_igig^2 + onoise_total_n.xchan.xcsa.xseries.nsg13_lv_pmos_idid^2 + onoise_total_n.xchan.xcsa.xseries.nsg13_lv_pmos_flicker^2 + onoise_total_n.xchan.xcsa.xseries.nsg13_lv_pmos_igig^2 + onoise_total_n.xchan.xcsa.xreplica.nsg13_lv_pmos_idid^2 + onoise_total_n.xchan.xcsa.xreplica.nsg13_lv_pmos_flicker^2 + onoise_total_n.xchan.xcsa.xreplica.nsg13_lv_pmos_igig^2 + onoise_total_n.xchan.xcsa.xrsink.nsg13_lv_nmos_idid^2 + onoise_total_n.xchan.xcsa.xrsink.nsg13_lv_nmos_flicker^2 + onoise_total_n.xchan.xcsa.xrsink.nsg13_lv_nmos_igig^2 + onoise_total_n.xchan.xcsa.xrcancel.nsg13_lv_nmos_idid^2 + onoise_total_n.xchan.xcsa.xrcancel.nsg13_lv_nmos_flicker^2 + onoise_total_n.xchan.xcsa.xrcancel.nsg13_lv_nmos_igig^2)
+let ref_filter = sqrt(onoise_total_n.xchan.xcsa.xref_series.nsg13_lv_pmos_idid^2 + onoise_total_n.xchan.xcsa.xref_series.nsg13_lv_pmos_flicker^2 + onoise_total_n.xchan.xcsa.xref_series.nsg13_lv_pmos_igig^2 + onoise_total_n.xchan.xcsa.xref_bypass.nsg13_lv_nmos_idid^2 + onoise_total_n.xchan.xcsa.xref_bypass.nsg13_lv_nmos_flicker^2 + onoise_total_n.xchan.xcsa.xref_bypass.nsg13_lv_nmos_igig^2)
 let vref_line = onoise_total_r.xperiphery.xline_ref.rline
 let shot = onoise_total_rshot
 
@@ -59,6 +60,7 @@ let enc_comp = noise2.comp/gain
 let enc_filter = noise2.filter/gain
 let enc_shot = noise2.shot/gain
 let enc_vref = noise2.vref_line/gain
+let enc_ref_filter = noise2.ref_filter/gain
 let gain_mv_per_ke = gain*1e6
 echo "enc_e = $&enc"
 echo "enc_pair_e = $&enc_pair"
@@ -72,6 +74,7 @@ echo "enc_comp_e = $&enc_comp"
 echo "enc_filter_e = $&enc_filter"
 echo "enc_leakage_e = $&enc_shot"
 echo "enc_vref_line_e = $&enc_vref"
+echo "enc_ref_filter_e = $&enc_ref_filter"
 echo "noise_gain_mv_per_ke = $&gain_mv_per_ke"
 .endc
 

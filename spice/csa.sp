@@ -3,7 +3,14 @@
 * input pair and tail
 xtail tail vbp vdda vdda sg13_lv_pmos w=38u l=2u ng=8 $ 19 units of the bias diode, 9.5 uA, wide to keep saturation at 1.08 V
 xin1 fold1 in tail tail sg13_lv_pmos w=20u l=0.5u ng=4 $ weak inversion at 4.75 uA for gm/id near 25, bulk on source for headroom, fingers of 5 um because wider single fingers fall outside the model's range
-xin2 fold2 vref tail tail sg13_lv_pmos w=20u l=0.5u ng=4 $ matches xin1
+xin2 fold2 vref_pair tail tail sg13_lv_pmos w=20u l=0.5u ng=4 $ matches xin1
+
+* reference filter
+* the bypass shorts the filter in power-down, because the series device alone takes hundreds of us to
+* charge the capacitor from a cold start. An nmos series device would leak tens of mV through its gate at ff.
+xref_series vref_pair vssa vref vdda sg13_lv_pmos w=0.15u l=20u $ about 10 Mohm in triode at typical and 17 Mohm at slow_cold, gate on vssa so it is on at every corner
+xref_cap vref_pair vssa cap_cmim w=26u l=26u $ about 1 pF, corner near 16 kHz, mim because a mos gate leaks through the series device
+xref_bypass vref_pair pd_local vref vssa sg13_lv_nmos w=0.15u l=0.13u $ minimum size, keeps the injection on wake near 0.2 fC
 
 * folding sinks and cascodes
 xsink1 fold1 vbns vssa vssa sg13_lv_nmos w=4u l=16u $ 5.7 uA at gm/id near 6, strong inversion for noise, leaves about 1 uA in each branch
