@@ -7,7 +7,7 @@ import pya
 CSA_DEVICES = {
     "xtail": ("pmos", "tail", "vbp", "vdda", "vdda", 38, 2, 8),
     "xin1": ("pmos", "fold1", "in", "tail", "tail", 20, 0.5, 4),
-    "xin2": ("pmos", "fold2", "vref", "tail", "tail", 20, 0.5, 4),
+    "xin2": ("pmos", "fold2", "vref_pair", "tail", "tail", 20, 0.5, 4),
     "xsink1": ("nmos", "fold1", "vbns", "vssa", "vssa", 4, 16, 1),
     "xsink2": ("nmos", "fold2", "vbns", "vssa", "vssa", 4, 16, 1),
     "xcasn1": ("nmos", "ota", "vcn", "fold1", "vssa", 2, 0.5, 1),
@@ -34,6 +34,10 @@ CSA_DEVICES = {
     "xdamp_pre_p": ("pmos", "damp", "pd_local", "vfbk", "vdda", 0.15, 0.13, 1),
     "xinv_p": ("pmos", "pd_local", "pdb", "vdda", "vdda", 0.15, 0.13, 1),
     "xinv_n": ("nmos", "pd_local", "pdb", "vssa", "vssa", 0.15, 0.13, 1),
+    "xref_series": ("pmos", "vref_pair", "vssa", "vref", "vdda", 0.15, 20, 1),
+    "xref_bypass": ("nmos", "vref_pair", "pd_local", "vref", "vssa", 0.15, 0.13, 1),
+    "xload_n": ("nmos", "out", "pdb", "load", "vssa", 1, 0.13, 1),
+    "xload_p": ("pmos", "out", "pd_local", "load", "vdda", 2, 0.13, 1),
 }
 
 # name: (top plate, bottom plate, w, l, row at whose foot the capacitor stands)
@@ -41,6 +45,8 @@ CSA_CAPS = {
     "xcf": ("in", "out", 4.05, 4.05, 6),
     "xfilter": ("hold", "vdda", 16, 16, 0),
     "xdamp_cap": ("damp", "vssa", 40, 40, 0),
+    "xref_cap": ("vref_pair", "vssa", 26, 26, 0),
+    "xload_cap": ("load", "vssa", 8.1, 8.1, 4),
 }
 
 TESTCAP_DEVICES = {
@@ -63,9 +69,9 @@ CSA_ROWS = [
     ("nmos", "vssa", []),
     ("nmos", "vssa", ["xktail"]),
     ("nmos", "vssa", ["xsink1", "xsink2", "xsink2", "xsink1", "xdecap_cn"]),
-    ("nmos", "vssa", ["xcasn1", "xcasn2", "xdamp_pre", "xinv_n", "xdecap_bns", "xdecap_br"]),
+    ("nmos", "vssa", ["xcasn1", "xcasn2", "xload_n", "xdamp_pre", "xinv_n", "xref_bypass", "xdecap_bns", "xdecap_br"]),
     ("nmos", "vssa", ["xrcancel", "xkrum_fbk", "xkrum_out", "xrsink"]),
-    ("pmos", "vdda", ["xdamp", "xdamp_pre_p", "xinv_p", "xcasp1", "xcasp2", "xtop1", "xtop2", "xtop2", "xtop1"]),
+    ("pmos", "vdda", ["xdamp", "xdamp_pre_p", "xinv_p", "xload_p", "xref_series", "xcasp1", "xcasp2", "xtop1", "xtop2", "xtop2", "xtop1"]),
     ("pmos", "vdda", ["xcomp", "xdiode", "xreplica", "xseries"]),
     ("pmos", "tail", ["dummy:xin1", "xin1", "xin2", "xin2", "xin1", "xin1", "xin2", "xin2", "xin1", "dummy:xin1"]),
     ("pmos", "vdda", ["xtail", "xdecap_bp"]),
