@@ -36,8 +36,6 @@ CSA_DEVICES = {
     "xinv_n": ("nmos", "pd_local", "pdb", "vssa", "vssa", 0.15, 0.13, 1),
     "xref_series": ("pmos", "vref_pair", "vssa", "vref", "vdda", 0.15, 20, 1),
     "xref_bypass": ("nmos", "vref_pair", "pd_local", "vref", "vssa", 0.15, 0.13, 1),
-    "xload_n": ("nmos", "out", "pdb", "load", "vssa", 1, 0.13, 1),
-    "xload_p": ("pmos", "out", "pd_local", "load", "vdda", 2, 0.13, 1),
 }
 
 # name: (top plate, bottom plate, w, l, row at whose foot the capacitor stands)
@@ -46,7 +44,6 @@ CSA_CAPS = {
     "xfilter": ("hold", "vdda", 16, 16, 0),
     "xdamp_cap": ("damp", "vssa", 40, 40, 0),
     "xref_cap": ("vref_pair", "vssa", 26, 26, 0),
-    "xload_cap": ("load", "vssa", 8.1, 8.1, 4),
 }
 
 TESTCAP_DEVICES = {
@@ -69,9 +66,9 @@ CSA_ROWS = [
     ("nmos", "vssa", []),
     ("nmos", "vssa", ["xktail"]),
     ("nmos", "vssa", ["xsink1", "xsink2", "xsink2", "xsink1", "xdecap_cn"]),
-    ("nmos", "vssa", ["xcasn1", "xcasn2", "xload_n", "xdamp_pre", "xinv_n", "xref_bypass", "xdecap_bns", "xdecap_br"]),
+    ("nmos", "vssa", ["xcasn1", "xcasn2", "xdamp_pre", "xinv_n", "xref_bypass", "xdecap_bns", "xdecap_br"]),
     ("nmos", "vssa", ["xrcancel", "xkrum_fbk", "xkrum_out", "xrsink"]),
-    ("pmos", "vdda", ["xdamp", "xdamp_pre_p", "xinv_p", "xload_p", "xref_series", "xcasp1", "xcasp2", "xtop1", "xtop2", "xtop2", "xtop1"]),
+    ("pmos", "vdda", ["xdamp", "xdamp_pre_p", "xinv_p", "xref_series", "xcasp1", "xcasp2", "xtop1", "xtop2", "xtop2", "xtop1"]),
     ("pmos", "vdda", ["xcomp", "xdiode", "xreplica", "xseries"]),
     ("pmos", "tail", ["dummy:xin1", "xin1", "xin2", "xin2", "xin1", "xin1", "xin2", "xin2", "xin1", "dummy:xin1"]),
     ("pmos", "vdda", ["xtail", "xdecap_bp"]),
