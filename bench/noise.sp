@@ -40,7 +40,6 @@ let cascodes = sqrt(onoise_total_n.xchan.xcsa.xcasn1.nsg13_lv_nmos_idid^2 + onoi
 let comp = sqrt(onoise_total_n.xchan.xcsa.xcomp.nsg13_lv_pmos_idid^2 + onoise_total_n.xchan.xcsa.xcomp.nsg13_lv_pmos_flicker^2 + onoise_total_n.xchan.xcsa.xcomp.nsg13_lv_pmos_igig^2)
 let filter = sqrt(onoise_total_n.xchan.xcsa.xdiode.nsg13_lv_pmos_idid^2 + onoise_total_n.xchan.xcsa.xdiode.nsg13_lv_pmos_flicker^2 + onoise_total_n.xchan.xcsa.xdiode.nsg13_lv_pmos_igig^2 + onoise_total_n.xchan.xcsa.xseries.nsg13_lv_pmos_idid^2 + onoise_total_n.xchan.xcsa.xseries.nsg13_lv_pmos_flicker^2 + onoise_total_n.xchan.xcsa.xseries.nsg13_lv_pmos_igig^2 + onoise_total_n.xchan.xcsa.xreplica.nsg13_lv_pmos_idid^2 + onoise_total_n.xchan.xcsa.xreplica.nsg13_lv_pmos_flicker^2 + onoise_total_n.xchan.xcsa.xreplica.nsg13_lv_pmos_igig^2 + onoise_total_n.xchan.xcsa.xrsink.nsg13_lv_nmos_idid^2 + onoise_total_n.xchan.xcsa.xrsink.nsg13_lv_nmos_flicker^2 + onoise_total_n.xchan.xcsa.xrsink.nsg13_lv_nmos_igig^2 + onoise_total_n.xchan.xcsa.xrcancel.nsg13_lv_nmos_idid^2 + onoise_total_n.xchan.xcsa.xrcancel.nsg13_lv_nmos_flicker^2 + onoise_total_n.xchan.xcsa.xrcancel.nsg13_lv_nmos_igig^2)
 let ref_filter = sqrt(onoise_total_n.xchan.xcsa.xref_series.nsg13_lv_pmos_idid^2 + onoise_total_n.xchan.xcsa.xref_series.nsg13_lv_pmos_flicker^2 + onoise_total_n.xchan.xcsa.xref_series.nsg13_lv_pmos_igig^2 + onoise_total_n.xchan.xcsa.xref_bypass.nsg13_lv_nmos_idid^2 + onoise_total_n.xchan.xcsa.xref_bypass.nsg13_lv_nmos_flicker^2 + onoise_total_n.xchan.xcsa.xref_bypass.nsg13_lv_nmos_igig^2)
-let load_switch = sqrt(onoise_total_n.xchan.xcsa.xload_n.nsg13_lv_nmos_idid^2 + onoise_total_n.xchan.xcsa.xload_n.nsg13_lv_nmos_flicker^2 + onoise_total_n.xchan.xcsa.xload_n.nsg13_lv_nmos_igig^2 + onoise_total_n.xchan.xcsa.xload_p.nsg13_lv_pmos_idid^2 + onoise_total_n.xchan.xcsa.xload_p.nsg13_lv_pmos_flicker^2 + onoise_total_n.xchan.xcsa.xload_p.nsg13_lv_pmos_igig^2)
 let vref_line = onoise_total_r.xperiphery.xline_ref.rline
 let shot = onoise_total_rshot
 
@@ -62,7 +61,6 @@ let enc_filter = noise2.filter/gain
 let enc_shot = noise2.shot/gain
 let enc_vref = noise2.vref_line/gain
 let enc_ref_filter = noise2.ref_filter/gain
-let enc_load_switch = noise2.load_switch/gain
 let gain_mv_per_ke = gain*1e6
 echo "enc_e = $&enc"
 echo "enc_pair_e = $&enc_pair"
@@ -77,7 +75,6 @@ echo "enc_filter_e = $&enc_filter"
 echo "enc_leakage_e = $&enc_shot"
 echo "enc_vref_line_e = $&enc_vref"
 echo "enc_ref_filter_e = $&enc_ref_filter"
-echo "enc_load_switch_e = $&enc_load_switch"
 echo "noise_gain_mv_per_ke = $&gain_mv_per_ke"
 .endc
 

@@ -32,13 +32,6 @@ xkrum_out diode out ksrc vssa sg13_lv_nmos w=0.5u l=20u $ moderate inversion at 
 xkrum_fbk in vfbk ksrc vssa sg13_lv_nmos w=0.5u l=20u $ matches xkrum_out
 xktail ksrc vkrum vssa vssa sg13_lv_nmos w=0.5u l=80u $ copy of the periphery master, 60 nA in strong inversion
 
-* output load
-* the load narrows the noise band while enabled and is switched off in power-down, where it cost the
-* trickle loop about 10 degrees of phase margin
-xload_n out pdb load vssa sg13_lv_nmos w=1u l=0.13u $ minimum length to keep its junction on out small
-xload_p out pd_local load vdda sg13_lv_pmos w=2u l=0.13u $ pmos half, because the nmos alone is weak at the baseline at 1.08 V
-xload_cap load vssa cap_cmim w=8.1u l=8.1u $ about 100 fF
-
 * leakage compensation
 xdiode diode diode vdda vdda sg13_lv_pmos w=0.5u l=30u $ strong inversion at 27 nA, short enough to leave the krummenacher drain 0.1 V at 1.08 V
 xcomp in hold vdda vdda sg13_lv_pmos w=0.5u l=30u $ matches xdiode, strong inversion for low noise into the input
