@@ -146,11 +146,10 @@ the logs of a clean-clone run. Cases DR15 to DR22 came from that review.
        operating point that left the compensation node unsettled, and at
        slow_cold the fallback ended in NaN, so four rows had no figure there.
      - blocking
-     - Every node has a 1 TOhm shunt, gmin stepping is skipped in favour of
-       source stepping, and every bench uses the sparse solver. The trim
-       search has no retry and fails a sample whose log shows a transient
-       operating point or a stop. The trim ramps integrate with backward
-       Euler.
+     - Every node has a 1 TOhm shunt and every bench uses the sparse solver.
+       The trim search has no retry, fails a sample whose log shows a
+       transient operating point or a stop, and ramps with a 5 ns step
+       limit.
      - Every bench log at every corner and trim sample, searched for
        'Transient op started' after the sign-off run. Every binding row has a
        slow_cold figure.
@@ -158,16 +157,24 @@ the logs of a clean-clone run. Cases DR15 to DR22 came from that review.
      - ENC was 226 e- at typical and 251.5 e- at slow on the schematic,
        with the vref line and the top mirror outside the budget.
      - serious
-     - Redesign of the preamplifier's noise terms (see the noise section of
-       the README), with the worst corner aimed at 200 e- on the schematic.
-     - ``enc`` row at every corner, ``csa_enc`` on the extracted core, the
-       noise bench's term-by-term breakdown.
+     - vref is filtered inside the pixel (about 10 MOhm and 1 pF), which
+       removes the line's 55 e-. The other levers tried are recorded with
+       their figures in the noise reference and the failure notes. The
+       200 e- aimed at on the schematic is not reached (246.7 e- at slow).
+     - ``enc`` row at every corner on the extracted core, ``csa_enc`` on the
+       extracted core alone, the ``noise_terms`` block bench's term-by-term
+       breakdown on the schematic.
    * - DR17
      - The preamplifier tail lost saturation at slow_cold.
      - serious
-     - Sizes and levels reworked in the preamplifier and bias block.
+     - Not fixed. The margins were measured: the top mirror at slow_cold,
+       the Krummenacher feedback device at fast and the vbr diode are below
+       50 mV. Lowering vref frees the tail but takes the Krummenacher device
+       out of saturation, so the fix needs a vref or cascode gates that track
+       the corner. It stands in the pending list.
      - ``csa_headroom`` and ``bias_headroom`` block benches print the
-       saturation margin of every signal-path device at each corner.
+       saturation margin (the model's vds - vdss) of every signal-path
+       device at each corner.
    * - DR18
      - The wake figure compared the baseline with its own late value, which
        the photons themselves move.
@@ -181,8 +188,10 @@ the logs of a clean-clone run. Cases DR15 to DR22 came from that review.
      - The power-down current rises by 1 nA for each nA less of sensor
        leakage, and was taken 150 us after pd.
      - serious
-     - Measured after 1 ms of power-down at 0 and 5 nA, the worse held.
-     - ``pd_current`` row.
+     - Measured after 1 ms of power-down at 0 and 5 nA, the worse held. The
+       bias block's switches and trickle copies were reworked so that no off
+       leakage is copied into a mirror.
+     - ``pd_current`` row, ``current.idd_pd_0_na`` and ``idd_pd_5_na``.
    * - DR20
      - The damping capacitor's precharge device, an NMOS passing vfbk,
        left the capacitor near 0.5 V at 1.08 V.
@@ -200,5 +209,7 @@ the logs of a clean-clone run. Cases DR15 to DR22 came from that review.
      - The compensation filter's time constant was 27 us at fast against the
        40 us planned.
      - minor
-     - Recorded at each corner in the README.
-     - ``return`` row at fast.
+     - Not restored. The time constant is 66, 133, 122 and 29 us at typical,
+       slow, slow_cold and fast (``csa_headroom`` block bench, schematic).
+       The return row holds at fast; the train check waits for the model.
+     - ``return`` row at fast. It stands in the pending list.
