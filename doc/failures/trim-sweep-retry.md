@@ -7,6 +7,6 @@ With a 20 ns step limit, a few of thirty trim samples stopped with 'timestep too
 | 20 ns limit, sparse solver | 3 of 24 |
 | 20 ns limit, backward Euler for the whole deck | 2 of 12; the gain pulse also read 3.2 % low at 1 ns steps |
 | 20 ns limit, 1 pF on each periphery master | 8 of 30 |
-| 5 ns limit | none of 29 that completed their operating point |
+| 5 ns limit | none; sample 25 fell back to a transient operating point |
 
-A failing ramp completed after any small change to the deck (another solver, another step limit, another integration method), so the stops are numerical. The ramps now run with a 5 ns step limit, and a run whose log shows a stop or a transient operating point fails its sample.
+These runs found their operating points by source stepping alone, which the final configuration no longer does (see the note on the operating point of the whole channel). A failing ramp completed after any small change to the deck (another solver, another step limit, another integration method), so the stops are numerical. The ramps now run with a 5 ns step limit, and a run whose log shows a stop or a transient operating point fails its sample.
