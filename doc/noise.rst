@@ -6,25 +6,27 @@ analysis (1 kHz to 1 GHz, at ``xchan.out``) divided by the gain that a 2 ke-
 photon from the sensor gives in a transient of the same deck. The sensor is
 100 fF with 5 nA of leakage, whose shot noise is added through a noiseless
 transconductance because the ideal leakage source makes none. The figures are
-from the schematic with the estimated wire loads (20 fF at the input, 10 fF at
-the output) and are an estimate, as every .noise figure of this channel is.
+an estimate, as every .noise figure of this channel is. The channel places
+estimated wire loads outside the drawn core (20 fF at the input, 10 fF at
+the output).
 No shaper follows the preamplifier, so the whole output band counts.
 
 The gate of xin2 is fed from vref through a filter of about 10 MOhm
 (xref_series, a PMOS in triode) and 1 pF (xref_cap), whose corner near
 16 kHz lies well below the band in which the input sees series noise with a
 gain of (C_in + C_f)/C_f. Without it the 10 kOhm vref line added 55 e- at
-typical. The filter's own noise is 17 e- at fast. The series device alone
+typical. The filter's own noise is 11 e- at typical. The series device alone
 would take hundreds of microseconds to charge the capacitor from a cold
 start, so xref_bypass shorts the filter in power-down.
 
 Each term is the root sum of squares of the channel (``idid``), flicker and
-induced gate (``igig``) noise of its devices, printed by the noise bench
-(``noise.enc_*_e``). The terms do not add up to the total exactly, because the
-discriminators, the bias lines and the test capacitor switch contribute a few
+induced gate (``igig``) noise of its devices, printed by the ``noise_terms`` block
+bench on the schematic, because the extracted core renames its devices. The
+``noise`` bench of the sign-off run prints the total on the extracted core.
+The terms do not add up to the total exactly, because the discriminators, the bias lines and the test capacitor switch contribute a few
 electrons that no term lists.
 
-.. list-table:: ENC by term, noise bench, schematic (e- rms)
+.. list-table:: ENC by term, noise_terms block bench, schematic (e- rms)
    :header-rows: 1
    :widths: 30 40 15 15
 
@@ -35,7 +37,7 @@ electrons that no term lists.
    * - Input pair
      - xin1, xin2
      - 129.6
-     - 142.0
+     - 141.7
    * - Compensation device
      - xcomp
      - 99.9
@@ -46,20 +48,16 @@ electrons that no term lists.
      - 91.4
    * - Folding sinks
      - xsink1, xsink2
-     - 66.4
-     - 72.3
-   * - vref line
-     - the periphery's 10 kOhm line resistor
-     - 0.3
-     - 0.3
-   * - Input tail
-     - xtail
-     - 47.9
-     - 48.2
+     - 66.3
+     - 72.2
    * - Top mirror
      - xtop1, xtop2
      - 49.6
      - 60.2
+   * - Input tail
+     - xtail
+     - 48.0
+     - 48.1
    * - Krummenacher tail
      - xktail
      - 44.1
@@ -67,23 +65,31 @@ electrons that no term lists.
    * - Leakage shot noise
      - 5 nA
      - 38.5
-     - 45.0
+     - 44.9
    * - Filter
      - xdiode, xseries, xreplica, xrsink, xrcancel
      - 29.4
-     - 33.2
+     - 33.1
    * - Cascodes
      - xcasn1, xcasn2, xcasp1, xcasp2
      - 15.1
-     - 23.7
+     - 23.8
+   * - Reference filter
+     - xref_series, xref_bypass
+     - 11.1
+     - 10.8
+   * - vref line
+     - the periphery's 10 kOhm line resistor
+     - 0.3
+     - 0.3
    * - Total
-     -
+     - 
      - 220.7
-     - 247.0
+     - 246.7
 
-The slow corner (ss, 1.08 V, 85 C, passives at their worst case) is the worst
-of the four. The other two give 220.9 e- at slow_cold and 245.0 e- at fast.
-The gain is 8.47 mV/ke- at typical and 7.21 mV/ke- at slow.
+The table comes from `signoff sim bench/blocks.toml noise_terms --corner
+typical,slow` on the design as signed off. The gain is 8.47 mV/ke- at typical and 7.21 mV/ke- at slow. The extracted figures
+of every corner are in the README's results.
 
 At typical, the induced gate noise of the long devices is about as large as
 their channel noise: 73 e- of the compensation device's 99 e- against 67 e- of
