@@ -183,7 +183,10 @@ the logs of a clean-clone run. Cases DR15 to DR22 came from that review.
        low from the operating point, and each photon's baseline is held to
        that reference run within 100 e-.
      - ``wake`` and ``startup`` rows. ``tests/test_post.py`` and
-       ``tests/test_events.py`` check the per-photon reference.
+       ``tests/test_events.py`` check the per-photon reference. Against
+       the reference the wake row is missed at slow (23 us): the baseline
+       relaxes with the compensation filter's time constant after wake. It
+       stands in the pending list.
    * - DR19
      - The power-down current rises by 1 nA for each nA less of sensor
        leakage, and was taken 150 us after pd.
