@@ -13,28 +13,38 @@ Laupix is a photon-counting pixel channel for the spectral dosimeter die of a we
 
 ## Results
 
-Every figure below is from the schematic, made by `signoff run signoff/laupix.toml` in a run of `.ci/run` on a clean clone of this revision, with the whole channel in ngspice and the logic co-simulated in Verilator. Each row gives its worst corner over typical, slow, slow_cold and fast, or the corner that the specification names.
+Every figure below comes from one run of `.ci/run` on a clean clone of this revision: `signoff run signoff/laupix.toml` for the channel and `signoff run signoff/csa.toml` for the drawn core. In the channel the preamplifier core and the test capacitor are simulated from their extracted layout (Magic, capacitance only), and the other blocks (bias, discriminators, trim DACs) from their schematics with estimated wire loads. The logic is co-simulated in Verilator. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 85 C).
 
-| Row | Limit | Figure | Worst corner | Status |
+| Row | Limit | Typical | Slow | Slow_cold | Fast | Status |
+|---|---|---|---|---|---|---|
+| ENC, 100 fF and 5 nA, from .noise (e-) | at most 250 | 221.7 | 247.6 | 220.2 | 247.3 | met |
+| Peak-amplitude nonlinearity, 1 to 30 ke- (%) | at most 3 | 0.19 | 0.23 | 0.37 | 0.59 | met |
+| Return to 1 % after 30 ke-, 5 nA compensated (us) | at most 1 | 0.63 | 0.44 | 0.62 | 0.67 | met |
+| Wake after 1 ms of power-down (us) | at most 20 | 9 | 23 | 11 | 17 | unmet at slow, pending |
+| Counting below, inside and above the window (errors) | 0 | 0 | 0 | 0 | 0 | met |
+| Preamplifier loop phase margin (deg) | at least 45 | 54.2 | 60.4 | 51.5 | 52.5 | met |
+| Start-up from discharged nodes (us) | at most 500 | 76 | 286 | | | met |
+| Analog supply current, enabled (uA) | at most 20, typical | 18.16 | | | | met |
+| Analog supply current, power-down (nA) | at most 200, fast | | | | 172.9 | met |
+
+| Row at typical, 30 mismatch samples | Limit | Low threshold | High threshold | Status |
 |---|---|---|---|---|
-| ENC, 100 fF and 5 nA, from .noise | at most 250 e- | 251.5 e- (typical 226, fast 250.0) | slow | unmet, no figure at slow_cold, pending |
-| Peak-amplitude nonlinearity, 1 to 30 ke- | at most 3 % | 0.92 % | typical | met |
-| Return to 1 % after 30 ke-, 5 nA compensated | at most 1 us | 0.80 us | slow | met |
-| Threshold dispersion after trim, low and high | at most 120 e- | 34 e- and 37 e- over 29 samples | typical | sample 29 of 30 does not converge, pending |
-| Threshold dispersion before trim, low and high | reported | 470 e- and 480 e- over 29 samples | typical | reported |
-| Wake after 1 ms of power-down | at most 20 us | 9 us (typical and fast 5 us) | slow | no figure at slow_cold, pending |
-| Analog supply current, enabled | at most 20 uA | 18.85 uA | typical | met |
-| Analog supply current, power-down | at most 200 nA | 198.1 nA | fast | met |
-| Counting below, inside and above the window | 0 errors | 0 | typical, slow, fast | no figure at slow_cold, pending |
-| Long counting sequence, both modes | 0 errors | 0 | typical | met |
-| Preamplifier loop phase margin | at least 45 deg | 50.7 deg (slow 57.5, fast 53.1) | typical | no figure at slow_cold, pending |
-| Start-up from discharged nodes | at most 500 us | 251 us | slow | met |
-| Logic bench, reset test | 0 failures, 0 unknowns | 0, 0 | RTL | met |
-| Model gain, logic flow | | not built | | pending |
+| Threshold dispersion after trim (e- rms) | at most 120 | 35.6 | 41.7 | met |
+| Threshold dispersion before trim (e- rms) | reported | 503.8 | 682.3 | reported |
+| Long counting sequence, both modes (errors) | 0 | 0 | | met |
+| Logic bench and reset test (failures, unknowns) | 0, 0 | 0, 0 | | met |
 
-At slow_cold (ss, 1.08 V, 0 C) the operating point of the whole channel converges in some benches and not in others (noise, loop, and the counting and wake runs after their window is set from the baseline), so those rows have no figure there. The startup bench, which starts from discharged nodes without an operating point, counts correctly there after 221 us.
+The stretch row of 180 e- is missed (247.6 e- at slow). The model's gain and the logic's flow rows have no bench yet. Every run log of the sign-off run was searched for ngspice's 'Transient op started' and none holds it.
 
-The typical gain is 8.5 mV/ke- for a 2 ke- photon from the sensor. The compensated 5 nA of leakage moves the baseline about 11 mV below vfbk and every threshold by about 1.15 ke- (trim bench, typical), so thresholds are trimmed at the operating leakage.
+ENC is worst at slow and fast. Its terms on the schematic are listed in the preamplifier noise reference (`doc/noise.rst`), where the input pair (130 e- at typical), the compensation device (100 e-) and the Krummenacher pair (82 e-) lead. vref reaches the input pair through a filter of about 10 MOhm and 1 pF inside the pixel, which removed the 55 e- of the periphery's line. The schematic figure aimed at, 200 e- at the worst corner, is not reached (246.7 e- at slow in the `noise_terms` block bench), and stands in the pending list.
+
+The wake row is held to a run of the same photons with pd held low, in the same deck. After 1 ms of power-down the baseline comes back 70 to 100 e- above that run and relaxes with the compensation filter's time constant, which is 66, 133, 122 and 29 us at typical, slow, slow_cold and fast (`csa_headroom` block bench, schematic). At slow it is within 100 e- only 23 us after pd falls. Every photon from 5 us after wake on is counted exactly once at every corner.
+
+The power-down current is taken 1 ms after pd rises, at 0 and at 5 nA of sensor leakage, and the worse is held. Without leakage it is 172.9 nA at fast, and with 5 nA it is 5 nA less, because the Krummenacher branches draw Ikrum less the leakage.
+
+The saturation margin of the signal-path devices is printed by the `csa_headroom` and `bias_headroom` block benches. It is below 50 mV for the preamplifier's top mirror (down to -137 mV at slow_cold), its Krummenacher feedback device at fast (-80 mV) and the bias block's vbr diode at fast (-94 mV), and stands in the pending list.
+
+The typical gain is 7.4 mV/ke- for a 10 ke- photon on the extracted core (wake bench), against 8.5 mV/ke- on the schematic. The compensated 5 nA of leakage moves every threshold by about 1.2 ke- (trim bench, typical), so thresholds are trimmed at the operating leakage.
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
 
@@ -50,10 +60,10 @@ Every device size and net is in one table at the top of the script, copied from 
 
 | Row | Limit | Typical | Slow | Slow_cold | Fast | Status |
 |---|---|---|---|---|---|---|
-| ENC of the extracted preamplifier, 100 fF and 5 nA, from .noise | at most 250 e- | 228.0 | 254.0 | 226.6 | 251.2 | unmet at slow and fast, pending |
-| Test capacitor, charge per volt of the test line | 7.2 to 9.6 fF | 8.59 | 9.36 | 9.36 | 7.83 | met |
+| ENC of the extracted preamplifier, 100 fF and 5 nA, from .noise (e-) | at most 250 | | 247.6 | 220.2 | | met |
+| Test capacitor, charge per volt of the test line (fF) | 7.2 to 9.6 | | 9.36 | | 7.83 | met |
 
-The schematic gives 251.5 e- at slow and 250.0 e- at fast in the same bench, so the extracted wiring adds about 1 %. The extracted gain is lower than the schematic's (7.47 against 8.57 mV/ke- at typical), mostly through the wiring of out and ota. The test capacitor's limits are the specification's 8 fF with the kit's 10 % cap_cmim corners, and 0.8 fF more at the top for the fringe and the top-plate tap that the extraction adds to the model's own perimeter term. The core measures 105 um by 85 um (8790 um2), and the test capacitor 24 um by 9 um (175 um2). The noise bench starts its operating point from the reference levels (in at vref, out at vfbk). Without that start, changes of a few tenths of a fF in the floor plan decided whether the operating point converged at slow_cold (DR15).
+The configuration ends SIGNOFF PASS, with the planted fault of Cf's plates swapped caught by LVS. The test capacitor's limits are the specification's 8 fF with the kit's 10 % cap_cmim corners, and 0.8 fF more at the top for the fringe and the top-plate tap that the extraction adds to the model's own perimeter term. The core measures 107 um by 91 um, and the test capacitor 24 um by 9 um (175 um2). The 2.4 pF damping capacitor and the 1 pF reference filter stand over the transistor rows. The drawn wiring adds about 55 fF and 41 fF to the folding nodes, which run on nA in power-down, so the damping capacitor was raised from 860 fF to keep the power-down phase margin (see the design failure notes).
 
 The estimated wire loads (20 fF on in, 10 fF on out) are in `spice/channel.sp` beside xcsa, and in the two benches that hold csa alone (loop, bias_pd). They stand for the wiring outside the core, the bump connection and the line to both discriminators, so they remain when the extracted core replaces the schematic, whose netlist carries the core's own wiring.
 
@@ -80,6 +90,12 @@ Run the main job, the long counting sequence at the typical corner (window mode,
 make count
 ```
 
+Run each block's shortest bench at the crossings of supply and temperature beyond the sign-off corners, and the wake after 10 ms of power-down at fast, outside CI (figures in `doc/crossings.rst`):
+
+```
+make crossings
+```
+
 Run the tests, pytest and then the sign-off of every configuration in `signoff/`:
 
 ```
@@ -88,7 +104,7 @@ make test
 
 `signoff` is a tool the project needs: it is installed on the design machines and in CI, and it runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-CI (`.ci/run`) installs what it uses, builds the co-simulation library and the logic benches, runs `make test` and prints `signoff/pending`. A run on a clean clone took 1551 s (about 26 minutes) on 8 cores, most of it in the sign-off run of the channel.
+CI (`.ci/run`) installs what it uses, builds the co-simulation library and the logic benches, runs `make test` and prints `signoff/pending`. A run on a clean clone took CITIME on 8 cores, most of it in the sign-off run of the channel, whose start-up, wake and trim benches are the longest. This is above the 30 minutes aimed at.
 
 ## Layout of the repository
 
@@ -96,9 +112,9 @@ CI (`.ci/run`) installs what it uses, builds the co-simulation library and the l
 |---|---|
 | spice/ | one block a file (csa, bias, disc, trimdac, testcap) and channel.sp above them |
 | layout/ | klayout.db script of the drawn core, and the script of its picture |
-| bench/ | ngspice decks of the rows, block benches (blocks.toml) and their fixtures |
+| bench/ | ngspice decks of the rows, block benches (blocks.toml), the crossings (crossings.toml) and their fixtures |
 | rtl/, tb/ | pixel logic, its Verilator and Icarus benches, the d_cosim wrapper |
 | laupix/ | measurements: shifted-count decoding, wake timing, trim search |
 | tests/ | pytest, planted faults |
 | signoff/ | sign-off configurations (laupix, csa), copies of the locked limits, pending list |
-| doc/ | design review, notes on design failures, picture of the drawn core |
+| doc/ | design review, preamplifier noise, crossings, notes on design failures, picture of the drawn core |
