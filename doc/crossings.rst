@@ -122,3 +122,13 @@ row stay within it: the nonlinearity is under 3 %, and the trim span covers
 the untrimmed dispersion (500 and 680 e- rms, low and high, at typical) with room at every
 crossing. The mid-code trim offset of 650 to 735 e- at the fast crossings
 is taken up by the trim search like any other offset.
+
+Wake after 10 ms of power-down
+------------------------------
+
+The wake bench with 10 ms of power-down at the fast corner did not finish.
+Its first run stopped at the sign-off tool's limit of 30 minutes for one
+bench, inside the power-down, because the whole 10 ms runs at the deck's
+20 ns step limit (about 100 minutes on this machine). The bench entry now
+allows 180 minutes, and the run stands in the pending list until it is
+recorded here.
