@@ -9,4 +9,4 @@ Held to a run of the same photons with pd held low, the wake row reads 9, 23, 11
 | Without the reference filter on vref | 21 us |
 | Damping resistor held on (gate on vssa) behind a minimum switch, so that its channel charge does not move on wake | 23 us |
 
-None of the three brings slow under 20 us, so neither the trickle ratios, the reference filter nor the damping device's channel charge is the cause. The remaining candidates are the power-down offset of the trickle-biased OTA, which sets the input and so the currents of the Krummenacher and compensation devices through their output conductance, and the filter's long time constant at slow. The row stands in the pending list.
+None of the three brings slow under 20 us. The first two take 2 us off and the third nothing, so the trickle ratios and the reference filter add a little and the damping device's channel charge nothing. The remaining candidates, not tried yet, are the power-down offset of the trickle-biased OTA, which sets the input and so the currents of the Krummenacher and compensation devices through their output conductance, and the filter's long time constant at slow. The row stands in the pending list.
