@@ -60,8 +60,8 @@ Every device size and net is in one table at the top of the script, copied from 
 
 | Row | Limit | Typical | Slow | Slow_cold | Fast | Status |
 |---|---|---|---|---|---|---|
-| ENC of the extracted preamplifier, 100 fF and 5 nA, from .noise (e-) | at most 250 | | 247.6 | 220.2 | | met |
-| Test capacitor, charge per volt of the test line (fF) | 7.2 to 9.6 | | 9.36 | | 7.83 | met |
+| ENC of the extracted preamplifier, 100 fF and 5 nA, from .noise (e-) | at most 250 | 221.7 | 247.6 | 220.2 | 247.3 | met |
+| Test capacitor, charge per volt of the test line (fF) | 7.2 to 9.6 | 8.59 | 9.36 | 9.36 | 7.83 | met |
 
 The configuration ends SIGNOFF PASS, with the planted fault of Cf's plates swapped caught by LVS. The test capacitor's limits are the specification's 8 fF with the kit's 10 % cap_cmim corners, and 0.8 fF more at the top for the fringe and the top-plate tap that the extraction adds to the model's own perimeter term. The core measures 107 um by 91 um, and the test capacitor 24 um by 9 um (175 um2). The 2.4 pF damping capacitor and the 1 pF reference filter stand over the transistor rows. The drawn wiring adds about 55 fF and 41 fF to the folding nodes, which run on nA in power-down, so the damping capacitor was raised from 860 fF to keep the power-down phase margin (see the design failure notes).
 
