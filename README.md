@@ -23,7 +23,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this revi
 | Wake after 1 ms of power-down (us) | at most 20 | 9 | 23 | 11 | 17 | unmet at slow, pending |
 | Counting below, inside and above the window (errors) | 0 | 0 | 0 | 0 | 0 | met |
 | Preamplifier loop phase margin (deg) | at least 45 | 54.2 | 60.4 | 51.5 | 52.5 | met |
-| Start-up from discharged nodes (us) | at most 500 | 76 | 286 | | | met |
+| Start-up from discharged nodes (us) | at most 500 | 141 | 286 | 251 | no figure | met where measured, pending at fast |
 | Analog supply current, enabled (uA) | at most 20, typical | 18.16 | | | | met |
 | Analog supply current, power-down (nA) | at most 200, fast | | | | 172.9 | met |
 
@@ -34,7 +34,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this revi
 | Long counting sequence, both modes (errors) | 0 | 0 | | met |
 | Logic bench and reset test (failures, unknowns) | 0, 0 | 0, 0 | | met |
 
-The stretch row of 180 e- is missed (247.6 e- at slow). The model's gain and the logic's flow rows have no bench yet. Every run log of the sign-off run was searched for ngspice's 'Transient op started' and none holds it.
+The start-up run at fast stops with 'timestep too small' 0.2 us after pd falls, in the clamp diode of the bench's periphery model, so that row has no figure there and stands in the pending list. The stretch row of 180 e- is missed (247.6 e- at slow). The model's gain and the logic's flow rows have no bench yet. Every run log of the sign-off run was searched for ngspice's 'Transient op started', and none holds it.
 
 ENC is worst at slow and fast. Its terms on the schematic are listed in the preamplifier noise reference (`doc/noise.rst`), where the input pair (130 e- at typical), the compensation device (100 e-) and the Krummenacher pair (82 e-) lead. vref reaches the input pair through a filter of about 10 MOhm and 1 pF inside the pixel, which removed the 55 e- of the periphery's line. The schematic figure aimed at, 200 e- at the worst corner, is not reached (246.7 e- at slow in the `noise_terms` block bench), and stands in the pending list.
 
@@ -104,7 +104,7 @@ make test
 
 `signoff` is a tool the project needs: it is installed on the design machines and in CI, and it runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-CI (`.ci/run`) installs what it uses, builds the co-simulation library and the logic benches, runs `make test` and prints `signoff/pending`. A run on a clean clone took CITIME on 8 cores, most of it in the sign-off run of the channel, whose start-up, wake and trim benches are the longest. This is above the 30 minutes aimed at.
+CI (`.ci/run`) installs what it uses, builds the co-simulation library and the logic benches, runs `make test` and prints `signoff/pending`. A run on a clean clone took 2111 s (35 minutes) on 8 cores, most of it in the sign-off run of the channel, whose start-up, wake and trim benches are the longest. This is above the 30 minutes aimed at.
 
 ## Layout of the repository
 
