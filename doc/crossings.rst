@@ -119,7 +119,7 @@ case, and no pulse on wake.
 
 The block benches have no limits of their own. The figures that bear on a
 row stay within it: the nonlinearity is under 3 %, and the trim span covers
-the untrimmed dispersion (500 and 680 e- rms, low and high, at typical) with room at every
+the untrimmed dispersion (504 and 682 e- rms, low and high, at typical) with room at every
 crossing. The mid-code trim offset of 650 to 735 e- at the fast crossings
 is taken up by the trim search like any other offset.
 

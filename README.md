@@ -17,20 +17,20 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this revi
 
 | Row | Limit | Typical | Slow | Slow_cold | Fast | Status |
 |---|---|---|---|---|---|---|
-| ENC, 100 fF and 5 nA, from .noise (e-) | at most 250 | 221.7 | 247.6 | 220.2 | 247.3 | met |
+| ENC, 100 fF and 5 nA, from .noise (e-) | at most 250 | 221.6 | 247.6 | 220.2 | 247.3 | met |
 | Peak-amplitude nonlinearity, 1 to 30 ke- (%) | at most 3 | 0.19 | 0.23 | 0.37 | 0.59 | met |
-| Return to 1 % after 30 ke-, 5 nA compensated (us) | at most 1 | 0.63 | 0.44 | 0.62 | 0.67 | met |
+| Return to 1 % after 30 ke-, 5 nA compensated (us) | at most 1 | 0.64 | 0.44 | 0.64 | 0.68 | met |
 | Wake after 1 ms of power-down (us) | at most 20 | 9 | 23 | 11 | 17 | unmet at slow, pending |
 | Counting below, inside and above the window (errors) | 0 | 0 | 0 | 0 | 0 | met |
-| Preamplifier loop phase margin (deg) | at least 45 | 54.2 | 60.4 | 51.5 | 52.5 | met |
+| Preamplifier loop phase margin (deg) | at least 45 | 54.2 | 60.3 | 51.5 | 52.5 | met |
 | Start-up from discharged nodes (us) | at most 500 | 141 | 286 | 251 | no figure | met where measured, pending at fast |
 | Analog supply current, enabled (uA) | at most 20, typical | 18.16 | | | | met |
 | Analog supply current, power-down (nA) | at most 200, fast | | | | 172.9 | met |
 
 | Row at typical, 30 mismatch samples | Limit | Low threshold | High threshold | Status |
 |---|---|---|---|---|
-| Threshold dispersion after trim (e- rms) | at most 120 | 35.6 | 41.7 | met |
-| Threshold dispersion before trim (e- rms) | reported | 503.8 | 682.3 | reported |
+| Threshold dispersion after trim (e- rms) | at most 120 | 36.0 | 41.9 | met |
+| Threshold dispersion before trim (e- rms) | reported | 504.3 | 682.4 | reported |
 | Long counting sequence, both modes (errors) | 0 | 0 | | met |
 | Logic bench and reset test (failures, unknowns) | 0, 0 | 0, 0 | | met |
 
