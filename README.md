@@ -104,7 +104,7 @@ make test
 
 `signoff` is a tool the project needs: it is installed on the design machines and in CI, and it runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-CI (`.ci/run`) installs what it uses, builds the co-simulation library and the logic benches, runs `make test` and prints `signoff/pending`. A run on a clean clone took 2111 s (35 minutes) on 8 cores, most of it in the sign-off run of the channel, whose start-up, wake and trim benches are the longest. This is above the 30 minutes aimed at.
+CI (`.ci/run`) installs what it uses, builds the co-simulation library and the logic benches, runs `make test` and prints `signoff/pending`. A run on a clean clone took 2132 s (36 minutes) on 8 cores, most of it in the sign-off run of the channel, whose start-up, wake and trim benches are the longest. This is above the 30 minutes aimed at.
 
 ## Layout of the repository
 
