@@ -49,15 +49,17 @@ set wr_singlescale
 set wr_vecnames
 
 * reference, enabled throughout from the operating point
+* the baselines are sampled 50 ns before each photon, where the output moves slowly, and the
+* pulses are resolved by the step control, so a 500 ns step limit gives the figures of 50 ns
 alterparam cold = 0
 reset
-tran 1n 525u 0 50n
+tran 1n 525u 0 500n
 wrdata startup_reference.txt v(xchan.out) v(counted)
 
 * start-up from discharged nodes
 alterparam cold = 1
 reset
-tran 1n 525u 0 50n uic
+tran 1n 525u 0 500n uic
 wrdata startup.txt v(xchan.out) v(counted)
 .endc
 .end

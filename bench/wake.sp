@@ -46,10 +46,12 @@ set wr_singlescale
 set wr_vecnames
 
 * reference, enabled throughout
+* a 100 ns step limit keeps the baselines sampled within 2 us of wake, where the output still
+* moves fast, to the figures of 20 ns, and the power-down no longer takes 50000 steps
 alterparam sleep = 0
 alterparam first = 3u
 reset
-tran 1n 44u 0 20n
+tran 1n 44u 0 100n
 wrdata wake_reference.txt v(xchan.out) v(counted)
 
 * wake after the power-down
@@ -59,7 +61,7 @@ set first_photon = "$&first_photon"
 alterparam sleep = 1
 alterparam first = $first_photon
 reset
-tran 1n $&stop 0 20n
+tran 1n $&stop 0 100n
 wrdata wake.txt v(xchan.out) v(counted)
 .endc
 .end

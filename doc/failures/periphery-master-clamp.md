@@ -1,5 +1,19 @@
 # Transient stops at the periphery's bias master
 
-The supply-current run at typical stopped with 'timestep too small' 0.5 us after pd rose, naming the periphery's bias master (xperiphery.master_bn) as the node in trouble, and the trim ramps had stopped the same way. Each master is fed by an ideal current source, which nothing limits in an iterate far from the solution. A kit diode (dpantenna) from each master to the periphery's supply now stands for the source's compliance, and the supply-current run completes at typical and fast (sign-off run).
+The supply-current run at typical stopped with 'timestep too small' 0.5 us after pd rose, naming the periphery's bias master (xperiphery.master_bn) as the node in trouble, and the trim ramps had stopped the same way. Each master was fed by an ideal current source, which nothing limits in an iterate far from the solution. A kit diode (dpantenna) from each master to the periphery's supply was then added to stand for the source's compliance, and the supply-current run completed at typical and fast (sign-off run).
 
-The start-up run at fast then stopped 0.2 us after pd fell, naming the clamp diode on master_bn (sign-off run). That run starts from discharged nodes while the supplies ramp; why the clamp stops it there was not found. The row has no figure at fast and stands in the pending list; 141, 286 and 251 us at typical, slow and slow_cold.
+The start-up run at fast then stopped 30.215 us into the run, 0.2 us after pd fell, with the step down to 6e-20 s and the area diode of the clamp on master_bn named (extracted core, start-up bench). No node of the periphery was moving at the stop. master_bn sat at its operating level of 0.306 V, 1 V below the supply, so the clamp was reverse biased and carried nothing, and master_bn moved by less than 1 mV over the last 0.1 us. The fast nodes were those of the waking channel: the hysteresis nodes of both discriminators fell from 1.1 V to 20 mV and the preamplifier's top mirror and vcn moved. The clamp had worked only during the supply ramp, when master_bn reached 0.306 V within 1 us while the supply stood at 0.14 V, and carried the excess until the supply passed the master at about 2.3 us.
+
+The cold run alone, to 34 us at fast, was repeated with copies of the clamp.
+
+| Periphery masters | Cold run at fast, to 34 us |
+|---|---|
+| ideal source and dpantenna clamp | stops at 30.215 us, clamp's area diode named |
+| ideal source, clamp without its series resistance | completes |
+| ideal source, clamp without its junction capacitance | completes |
+| ideal source, no clamp | completes |
+| source with compliance, no clamp | completes |
+
+The stop needs both the series resistance and the junction capacitance of the kit diode. Each of its three diodes has an internal node between them (about 280 kOhm and 0.5 fF in the area diode, a time constant near 0.1 ns). The diode's convergence test includes the current of that capacitance, which grows as C over the step, so once the waking channel forces short steps the test fails at ever shorter steps. The clamp is a numerical hazard of the fixture, not a property of the channel.
+
+Each master is now fed by a behavioural source with the compliance of a PMOS current source: its current is the nominal value times a smooth step of the voltage left across it, which falls away over the last 0.3 V below the supply and never reverses. It delivers 1 uA, 60 nA and 12.1 nA to within 4 ppm at every corner, where at least 0.64 V is left across it (operating point, extracted core), and it is noiseless like the DC current of the periphery model. During the supply ramp the masters now rise with the supply instead of above it, which is the more pessimistic start for the channel.
