@@ -46,8 +46,8 @@ set wr_singlescale
 set wr_vecnames
 
 * reference, enabled throughout
-* a 100 ns step limit keeps the baselines sampled within 2 us of wake, where the output still
-* moves fast, to the figures of 20 ns, and the power-down no longer takes 50000 steps
+* with a 100 ns step limit the baselines sampled from 5 us after wake on agree with those of
+* a 20 ns limit to 2 e-, and the power-down no longer takes 50000 steps
 alterparam sleep = 0
 alterparam first = 3u
 reset

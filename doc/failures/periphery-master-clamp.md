@@ -14,6 +14,26 @@ The cold run alone, to 34 us at fast, was repeated with copies of the clamp.
 | ideal source, no clamp | completes |
 | source with compliance, no clamp | completes |
 
-The stop needs both the series resistance and the junction capacitance of the kit diode. Each of its three diodes has an internal node between them (about 280 kOhm and 0.5 fF in the area diode, a time constant near 0.1 ns). The diode's convergence test includes the current of that capacitance, which grows as C over the step, so once the waking channel forces short steps the test fails at ever shorter steps. The clamp is a numerical hazard of the fixture, not a property of the channel.
+The stop needs both the series resistance and the junction capacitance of the kit diode. Each of its three diodes has an internal node between them (about 280 kOhm and 0.5 fF in the area diode, a time constant near 0.1 ns). The likely mechanism is the diode's convergence test, which includes the current of that capacitance. That current grows as C over the step, so once the waking channel forces short steps the test fails at ever shorter steps. The clamp is a numerical hazard of the fixture, not a property of the channel.
 
-Each master is now fed by a behavioural source with the compliance of a PMOS current source: its current is the nominal value times a smooth step of the voltage left across it, which falls away over the last 0.3 V below the supply and never reverses. It delivers 1 uA, 60 nA and 12.1 nA to within 4 ppm at every corner, where at least 0.64 V is left across it (operating point, extracted core), and it is noiseless like the DC current of the periphery model. During the supply ramp the masters now rise with the supply instead of above it, which is the more pessimistic start for the channel.
+Each master is now fed by a behavioral source with the compliance of a PMOS current source: its current is the nominal value times a smooth step of the voltage left across it, which falls away over the last 0.3 V below the supply and never reverses. It delivers 1 uA, 60 nA and 12.1 nA to within 4 ppm at every corner, where at least 0.64 V is left across it (operating point, extracted core), and it is noiseless like the DC current of the periphery model. During the supply ramp the masters now rise with the supply instead of above it, which is the more pessimistic start for the channel.
+
+## Figures with the new source
+
+| Bench and corner (extracted core) | Ideal source and clamp | Source with compliance |
+|---|---|---|
+| Start-up, typical (us) | 141 | 151 |
+| Start-up, slow (us) | 286 | 286 |
+| Start-up, slow_cold (us) | 251 | 256 |
+| Start-up, fast (us) | no figure | 76 |
+| Wake, typical, slow, slow_cold, fast (us) | 9, 23, 11, 17 | 9, 23, 11, 17 |
+| Supply current enabled, typical (uA) | 18.16 | 18.16 |
+| Supply current in power-down, fast (nA) | 172.9 | 172.9 |
+| Counting errors, typical | 0 | 0 |
+| ENC, typical (e-) | 221.56 | 221.67 |
+
+No run log holds 'Transient op started' or 'timestep too small'.
+
+Start-up takes 10 us longer at typical and 5 us longer at slow_cold. The masters no longer stand at their levels from the first microsecond of the ramp but follow the supply up (vkrum 0.31 V against 0.33 V at 10 us, typical), so the compensation filter, which settles on the power-down loop while pd is held, is 32 mV further from its level when pd falls (the compensation device's gate at 0.522 V against 0.490 V at 30 us, and 0.364 V enabled). Every photon is counted once from 66 us on at typical, and the figure is set by the baseline, which comes within 100 e- of the enabled run two photons later than before. A real periphery's currents cannot appear before its supply, so the new figures are the fairer ones.
+
+The output noise is unchanged. The ENC moved by 0.11 e- because the gain that the noise bench takes from a short transient moved from 7.349 to 7.345 mV/ke-.
