@@ -31,9 +31,14 @@ Each master is now fed by a behavioral source with the compliance of a PMOS curr
 | Supply current in power-down, fast (nA) | 172.9 | 172.9 |
 | Counting errors, typical | 0 | 0 |
 | ENC, typical (e-) | 221.56 | 221.67 |
+| Return to 1 % after 30 ke-, typical (us) | 0.639 | 0.627 |
+| Phase margin, typical (deg) | 54.2 | 54.2 |
+| Nonlinearity, typical (%) | 0.19 | 0.19 |
 
 No run log holds 'Transient op started' or 'timestep too small'.
 
 Start-up takes 10 us longer at typical and 5 us longer at slow_cold. The masters no longer stand at their levels from the first microsecond of the ramp but follow the supply up (vkrum 0.31 V against 0.33 V at 10 us, typical), so the compensation filter, which settles on the power-down loop while pd is held, is 32 mV further from its level when pd falls (the compensation device's gate at 0.522 V against 0.490 V at 30 us, and 0.364 V enabled). Every photon is counted once from 66 us on at typical, and the figure is set by the baseline, which comes within 100 e- of the enabled run two photons later than before. A real periphery's currents cannot appear before its supply, so the new figures are the fairer ones.
 
 The output noise is unchanged. The ENC moved by 0.11 e- because the gain that the noise bench takes from a short transient moved from 7.349 to 7.345 mV/ke-.
+
+The return time moved by less than one step of its measure, which takes the last saved timepoint outside the 1 % band at a 20 ns step limit. Both outputs cross the band near 645 ns after the photon and agree there to 0.01 mV.
