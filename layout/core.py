@@ -21,10 +21,14 @@ CSA_DEVICES = {
     "xktail": ("nmos", "ksrc", "vkrum", "vssa", "vssa", 0.5, 80, 1),
     "xdiode": ("pmos", "diode", "diode", "vdda", "vdda", 0.5, 30, 1),
     "xcomp": ("pmos", "in", "hold", "vdda", "vdda", 0.5, 30, 1),
-    "xseries": ("pmos", "diode", "rgate", "hold", "vdda", 0.5, 10, 1),
+    "xseries": ("pmos", "filter_tap", "rgate", "hold", "vdda", 0.5, 10, 1),
     "xreplica": ("pmos", "rgate", "rgate", "diode", "vdda", 1, 1, 1),
     "xrsink": ("nmos", "rgate", "vbr", "vssa", "vssa", 1, 8, 1),
     "xrcancel": ("nmos", "in", "vbr", "vssa", "vssa", 1, 8, 1),
+    "xasleep": ("pmos", "diode", "pdb", "filter_tap", "vdda", 0.15, 0.13, 1),
+    "xsettle": ("pmos", "diode", "settle", "filter_tap", "vdda", 0.15, 0.13, 1),
+    "xsettle_up": ("pmos", "settle", "pdb", "vdda", "vdda", 0.15, 0.5, 1),
+    "xsettle_sink": ("nmos", "settle", "vbr", "vssa", "vssa", 1, 8, 1),
     "xdecap_bp": ("pmos", "vdda", "vbp", "vdda", "vdda", 10, 10, 2),
     "xdecap_bns": ("nmos", "vssa", "vbns", "vssa", "vssa", 10, 10, 2),
     "xdecap_cn": ("nmos", "vssa", "vcn", "vssa", "vssa", 5, 10, 1),
@@ -44,6 +48,7 @@ CSA_CAPS = {
     "xfilter": ("hold", "vdda", 16, 16, 0),
     "xdamp_cap": ("damp", "vssa", 40, 40, 0),
     "xref_cap": ("vref_pair", "vssa", 26, 26, 0),
+    "xsettle_cap": ("settle", "vssa", 2.6, 2.6, 7),
 }
 
 TESTCAP_DEVICES = {
@@ -67,9 +72,9 @@ CSA_ROWS = [
     ("nmos", "vssa", ["xktail"]),
     ("nmos", "vssa", ["xsink1", "xsink2", "xsink2", "xsink1", "xdecap_cn"]),
     ("nmos", "vssa", ["xcasn1", "xcasn2", "xdamp_pre", "xinv_n", "xref_bypass", "xdecap_bns", "xdecap_br"]),
-    ("nmos", "vssa", ["xrcancel", "xkrum_fbk", "xkrum_out", "xrsink"]),
+    ("nmos", "vssa", ["xsettle_sink", "xrcancel", "xkrum_fbk", "xkrum_out", "xrsink"]),
     ("pmos", "vdda", ["xdamp", "xdamp_pre_p", "xinv_p", "xref_series", "xcasp1", "xcasp2", "xtop1", "xtop2", "xtop2", "xtop1"]),
-    ("pmos", "vdda", ["xcomp", "xdiode", "xreplica", "xseries"]),
+    ("pmos", "vdda", ["xsettle_up", "xasleep", "xsettle", "xseries", "xcomp", "xdiode", "xreplica"]),
     ("pmos", "tail", ["dummy:xin1", "xin1", "xin2", "xin2", "xin1", "xin1", "xin2", "xin2", "xin1", "dummy:xin1"]),
     ("pmos", "vdda", ["xtail", "xdecap_bp"]),
 ]

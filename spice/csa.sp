@@ -35,11 +35,22 @@ xktail ksrc vkrum vssa vssa sg13_lv_nmos w=0.5u l=80u $ copy of the periphery ma
 * leakage compensation
 xdiode diode diode vdda vdda sg13_lv_pmos w=0.5u l=30u $ strong inversion at 27 nA, short enough to leave the krummenacher drain 0.1 V at 1.08 V
 xcomp in hold vdda vdda sg13_lv_pmos w=0.5u l=30u $ matches xdiode, strong inversion for low noise into the input
-xseries diode rgate hold vdda sg13_lv_pmos w=0.5u l=10u $ weak inversion, a twentieth of xreplica, about 150 Mohm for tau_c near 60 us at typical
+xseries filter_tap rgate hold vdda sg13_lv_pmos w=0.5u l=10u $ weak inversion, a twentieth of xreplica, about 150 Mohm for tau_c near 60 us at typical
 xreplica rgate rgate diode vdda sg13_lv_pmos w=1u l=1u $ sets the gate of xseries one weak-inversion drop below diode
 xrsink rgate vbr vssa vssa sg13_lv_nmos w=1u l=8u $ replica current, about 1.5 nA, long against drain-induced leakage at 85 C
 xrcancel in vbr vssa vssa sg13_lv_nmos w=1u l=8u $ takes from the input what xrsink adds to the mirror
 xfilter hold vdda cap_cmim w=16u l=16u $ about 400 fF, with the gate of xcomp the filter capacitance
+
+* filter opening on wake
+* the ota's wake transient lifts diode by up to 90 mV for a few us, and the filter would keep part of
+* it as a baseline step that relaxes with tau_c. The filter is therefore opened on wake and closed again
+* when settle has ramped down on the replica current, about 7 us later at slow. The two switches are
+* equal, so the channel charge of one turning off is taken back by the other turning on.
+xasleep diode pdb filter_tap vdda sg13_lv_pmos w=0.15u l=0.13u $ closes the filter in power-down, so the loop keeps the leakage compensated
+xsettle diode settle filter_tap vdda sg13_lv_pmos w=0.15u l=0.13u $ matches xasleep, closes the filter once settle has fallen
+xsettle_up settle pdb vdda vdda sg13_lv_pmos w=0.15u l=0.5u $ holds settle at vdda in power-down, long against off leakage at 85 C
+xsettle_sink settle vbr vssa vssa sg13_lv_nmos w=1u l=8u $ replica current ramps settle down after wake
+xsettle_cap settle vssa cap_cmim w=2.6u l=2.6u $ about 10 fF, sets the ramp with the node's own few fF
 
 * bias line decoupling
 xdecap_bp vdda vbp vdda vdda sg13_lv_pmos w=10u l=10u ng=2 $ about 1 pF, filters the tail diode's noise above 1 MHz
