@@ -28,7 +28,7 @@ CSA_DEVICES = {
     "xasleep": ("pmos", "diode", "pdb", "filter_tap", "vdda", 0.15, 0.13, 1),
     "xsettle": ("pmos", "diode", "settle", "filter_tap", "vdda", 0.15, 0.13, 1),
     "xsettle_up": ("pmos", "settle", "pdb", "vdda", "vdda", 0.15, 0.5, 1),
-    "xsettle_sink": ("nmos", "settle", "vbr", "vssa", "vssa", 1, 8, 1),
+    "xsettle_sink": ("nmos", "settle", "vbr", "vssa", "vssa", 2, 8, 1),
     "xdecap_bp": ("pmos", "vdda", "vbp", "vdda", "vdda", 10, 10, 2),
     "xdecap_bns": ("nmos", "vssa", "vbns", "vssa", "vssa", 10, 10, 2),
     "xdecap_cn": ("nmos", "vssa", "vcn", "vssa", "vssa", 5, 10, 1),

@@ -44,13 +44,13 @@ xfilter hold vdda cap_cmim w=16u l=16u $ about 400 fF, with the gate of xcomp th
 * filter opening on wake
 * the ota's wake transient lifts diode by up to 90 mV for a few us, and the filter would keep part of
 * it as a baseline step that relaxes with tau_c. The filter is therefore opened on wake and closed again
-* when settle has ramped down on the replica current, about 7 us later at slow. The two switches are
-* equal, so the channel charge of one turning off is taken back by the other turning on.
+* as settle ramps down on the replica current, about 8 us later at slow on the drawn core. The two
+* switches are equal, so the charge that one releases on turning off is taken back by the other.
 xasleep diode pdb filter_tap vdda sg13_lv_pmos w=0.15u l=0.13u $ closes the filter in power-down, so the loop keeps the leakage compensated
 xsettle diode settle filter_tap vdda sg13_lv_pmos w=0.15u l=0.13u $ matches xasleep, closes the filter once settle has fallen
 xsettle_up settle pdb vdda vdda sg13_lv_pmos w=0.15u l=0.5u $ holds settle at vdda in power-down, long against off leakage at 85 C
-xsettle_sink settle vbr vssa vssa sg13_lv_nmos w=1u l=8u $ replica current ramps settle down after wake
-xsettle_cap settle vssa cap_cmim w=2.6u l=2.6u $ about 10 fF, sets the ramp with the node's own few fF
+xsettle_sink settle vbr vssa vssa sg13_lv_nmos w=2u l=8u $ twice the replica current, so the filter misses no more than a few photons after wake
+xsettle_cap settle vssa cap_cmim w=2.6u l=2.6u $ about 10 fF, sets the ramp with the wiring of settle
 
 * bias line decoupling
 xdecap_bp vdda vbp vdda vdda sg13_lv_pmos w=10u l=10u ng=2 $ about 1 pF, filters the tail diode's noise above 1 MHz
