@@ -19,7 +19,10 @@ iphoton 0 in pulse(0 {30000*1.602e-19/5n} 200n 1n 1n 4n 1)
 .options method=gear
 
 * margin is the model's own vds - vdss (psp vsat), which psp signs so that positive means saturated for
-* either polarity; the diode-connected devices and xseries, which works as a resistor, are left out
+* either polarity. xseries works as a resistor near zero drain voltage and is left out.
+* xdiode and xreplica are diode-connected and held to a margin of 0 and not 50 mV, because a diode's drain
+* follows its own gate and never swings. In weak inversion psp's vdss is close to 4 kT/q, the drain voltage
+* above which the channel current no longer depends on it, so the same figure is the test there.
 .control
 op
 let margin_min = 1
@@ -33,6 +36,13 @@ foreach device sink1 sink2 casn1 casn2 krum_out krum_fbk ktail rsink rcancel
   echo "csa_margin_{$device}_v = $&margin"
   let margin_min = min(margin_min, margin)
 end
+let diode_min = 1
+foreach device diode replica
+  let margin = @n.xchan.xcsa.x{$device}.nsg13_lv_pmos[vsat]
+  echo "csa_margin_{$device}_v = $&margin"
+  let diode_min = min(diode_min, margin)
+end
+echo "csa_diode_margin_min_v = $&diode_min"
 echo "csa_margin_min_v = $&margin_min"
 let baseline_v = v(xchan.out)
 echo "csa_baseline_v = $&baseline_v"

@@ -19,10 +19,10 @@ xcasn1 ota vcn fold1 vssa sg13_lv_nmos w=2u l=0.5u $ 1 uA branch, low saturation
 xcasn2 mirror vcn fold2 vssa sg13_lv_nmos w=2u l=0.5u $ matches xcasn1
 
 * low-voltage cascode mirror on top
-xtop1 top1 mirror vdda vdda sg13_lv_pmos w=1u l=2.5u $ 1 uA at gm/id near 8
-xtop2 top2 mirror vdda vdda sg13_lv_pmos w=1u l=2.5u $ matches xtop1
-xcasp1 ota vcp top1 vdda sg13_lv_pmos w=2u l=0.5u $ 1 uA branch, low saturation voltage
-xcasp2 mirror vcp top2 vdda sg13_lv_pmos w=2u l=0.5u $ matches xcasp1
+xtop1 top1 mirror vdda vdda sg13_lv_pmos w=1.5u l=2.5u $ 1 uA at gm/id near 8
+xtop2 top2 mirror vdda vdda sg13_lv_pmos w=1.5u l=2.5u $ matches xtop1
+xcasp1 ota vcp top1 vdda sg13_lv_pmos w=4u l=0.5u $ 1 uA branch, low saturation voltage
+xcasp2 mirror vcp top2 vdda sg13_lv_pmos w=4u l=0.5u $ matches xcasp1
 
 * feedback capacitor
 xcf in out cap_cmim w=4.05u l=4.05u $ 25 fF, because the krummenacher channel charge takes about 5 fF off the feedback
