@@ -16,7 +16,7 @@ xup_p vbpr pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ power-down pull-up, minim
 * sink diode
 xsrc_n nsrc_n vbpr vdda vdda sg13_lv_pmos w=2u l=2u $ one tail unit, 0.5 uA
 xsw_n nsrc_n pdd vbns vdda sg13_lv_pmos w=0.5u l=0.13u $ power-down switch, minimum length
-xdiode_n vbns vbns vssa vssa sg13_lv_nmos w=1u l=40u $ a tenth of each folding sink
+xdiode_n vbns vbns vssa vssa sg13_lv_nmos w=1u l=40u $ a tenth of each folding sink, 1 um wide because a 0.4 um diode drifted 20 % against the 4 um sinks over the corners
 
 * tail diode from the sink gate
 * the tail is mirrored from vbns so that on wake it rises with the folding sinks. A tail that
@@ -25,7 +25,7 @@ xcopy_tail vbp vbns nstack_tail vssa sg13_lv_nmos w=1u l=40u $ two units of the 
 xstack_tail nstack_tail vbns nsw_tail vssa sg13_lv_nmos w=1u l=40u $ lower unit of the pair
 xsw_tail nsw_tail pdb nsw2_tail vssa sg13_lv_nmos w=0.5u l=0.13u $ power-down switch at the foot, so its leakage is stacked under the long units and not copied 38 times
 xsw2_tail nsw2_tail pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u $ second switch in series, its off leakage would still be copied 38 times at the fast corner
-xdiode_tail vbp vbp vdda vdda sg13_lv_pmos w=0.9u l=2u $ half a unit of the preamplifier tail, 38 to 1
+xdiode_tail vbp vbp vdda vdda sg13_lv_pmos w=0.95u l=2u $ 38 to 0.95 against the preamplifier tail, leaves about 0.7 uA in each folded branch
 
 * power-down tail from the sink gate
 * the stack is ten units long because the drawn core's folding nodes carry about 50 fF of wiring,
@@ -45,13 +45,13 @@ xpd_tailsw npd_tail10 pdd vssa vssa sg13_lv_nmos w=0.3u l=0.13u $ on in power-do
 * nmos cascode gate
 xsrc_cn nsrc_cn vbpr vdda vdda sg13_lv_pmos w=1u l=2u $ half a tail unit, 0.25 uA
 xsw_cn nsrc_cn pdd vcn vdda sg13_lv_pmos w=0.5u l=0.13u $ power-down switch, minimum length
-xdiode_cn vcn vcn ncn vssa sg13_lv_nmos w=1u l=0.5u $ replica of the cascode at a denser current
-xbase_cn ncn ncn vssa vssa sg13_lv_nmos w=0.5u l=16u $ lifts vcn so the folding nodes sit near 0.3 V, dense enough to stay 70 mV into saturation at the fast corner
+xdiode_cn vcn vcn ncn vssa sg13_lv_nmos w=1u l=10u $ replica of the cascode at a denser current
+xbase_cn ncn ncn vssa vssa sg13_lv_nmos w=0.5u l=3.5u $ lifts vcn so the folding nodes sit near 0.3 V, dense enough to stay 70 mV into saturation at the fast corner
 
 * pmos cascode gate
 xref_cp nref_cp vbn vssa vssa sg13_lv_nmos w=0.5u l=8u $ a quarter of the master, 0.25 uA
 xsw_cp vcp pdb nref_cp vssa sg13_lv_nmos w=0.5u l=0.13u $ power-down switch, minimum length, nmos because vcp sits near 0.4 V at 1.08 V
-xdiode_cp vcp vcp nhead_cp vdda sg13_lv_pmos w=0.75u l=8u $ vcp about 0.65 V below vdda, keeps the top pair and its cascodes saturated
+xdiode_cp vcp vcp nhead_cp vdda sg13_lv_pmos w=0.5u l=8u $ vcp about 0.65 V below vdda, keeps the top pair and its cascodes saturated
 xhead_cp nhead_cp pdd nhead2_cp vdda sg13_lv_pmos w=1u l=0.13u $ power-down switch, minimum length, wide for a small drop
 xhead2_cp nhead2_cp pdd vdda vdda sg13_lv_pmos w=1u l=0.13u $ second switch in series, cuts the off leakage by the stack effect
 xdown_cp vcp pdd vssa vssa sg13_lv_nmos w=0.3u l=0.13u $ closes the pmos cascodes in power-down
