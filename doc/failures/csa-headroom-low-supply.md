@@ -19,21 +19,32 @@ With the first-cut sizes the top mirror was at -0.048, -0.064, -0.137 and 0.028 
 
 ## Changes that held
 
-The sink diode and the tail copy were 0.4 um wide against the 4 um sinks, and the narrow-width shift moved the sink ratio from 9.4 at fast to 11.8 at slow_cold, so the current left in each folded branch ran from 0.73 to 1.86 uA. The diode and both tail copy units are now 1 um wide and 40 um long at the same W/L, which holds the ratio between 9.85 and 10.15. The tail diode went from 1 to 0.95 um, so the pair takes about 5 % more and each folded branch carries about 0.75 uA. The top mirror went from 1/2.5 to 1.5/2.5 um and the pmos cascodes from 2 to 4 um wide. The lower current and the wider mirror lower the mirror's saturation voltage and its gate voltage, which lifts the mirror node for xcasn2.
+The sink diode and the tail copy were 0.4 um wide against the 4 um sinks, and the narrow-width shift moved the sink ratio from 9.4 at fast to 11.8 at slow_cold, so the current left in each folded branch ran from 0.73 to 1.86 uA. The diode and both tail copy units are now 1 um wide and 40 um long at the same W/L, which holds the ratio between 9.85 and 10.15. The tail diode went from 1 to 0.95 um, so the pair takes about 5 % more and each folded branch carries about 0.7 uA (0.6 to 0.9 uA over the corners). The top mirror went from 1/2.5 to 1.5/2.5 um and the pmos cascodes from 2 to 4 um wide. The lower current and the wider mirror lower the mirror's saturation voltage and its gate voltage, which lifts the mirror node for xcasn2.
 
 ## Attempts
 
 | Attempt | Result | Kept |
 |---|---|---|
-| cascode base as a sink unit at half the sinks' density, cascode diode at the cascode's length | folding nodes 0.09 V higher, sinks 0.04 V or more at every corner, but xcasn1 0.1 V into triode at the 30 ke- floor: nonlinearity 2.78 % at typical and 2.46 % at slow (extracted core, linearity bench) against 0.19 and 0.23 %, and ENC at fast 1.2 e- worse (noise_terms) | no |
-| tail diode at 0.9 um, each branch near 0.5 uA | phase margin 42.3 deg at slow and 42.4 at typical on the extracted core (loop bench) | no |
+| cascode base as a sink unit at half the sinks' density and the cascode diode at the cascode's length, with a 0.9 um tail diode (each branch near 0.5 uA) and a 0.75 um pmos cascode diode | folding nodes 0.09 V higher and the sinks 0.04 V or more into saturation at every corner, but xcasn1 0.1 V into triode at the 30 ke- floor: nonlinearity 2.78 % at typical and 2.46 % at slow against 0.19 and 0.23 %, and phase margin 42.3 deg at slow and 42.4 deg at typical (extracted core, linearity and loop benches) | no |
+| the same, sink base widened in steps | every 10 mV of sink margin at fast costs about 1 e- there: sinks at -0.005, 0.040 and 0.066 V give 240.6, 244.6 and 245.9 e- at fast (noise_terms) | no |
 | sinks in 0.4 um fingers (ng 10) to match the diode | ratio held, but the sink row grew the core to 367 um wide | no |
 | top mirror 1/1.25 um, same W/L in a quarter of the area | ENC 251.5 e- at slow and 253.3 at fast (noise_terms) | no |
-| pmos cascode diode 0.75 um wide | xcasp1 at slow rises by 0.04 V, the top mirror at slow_cold and typical falls by as much | no |
+| pmos cascode diode 0.75 um wide, vcp about 45 mV higher | the least of xtop1, xcasp1 and xcasp2 goes to 0.026, 0.003, -0.002 and 0.036 V at typical, slow, slow_cold and fast, against 0.071, -0.046, 0.040 and 0.006 V with the 0.5 um diode | no |
 
 ## Open
 
-The tail and xkrum_fbk share the span between vref and vfbk: the tail needs vref low and xkrum_fbk needs it high. With the changes above, and vref set in a scratch copy of the periphery (schematic, csa_headroom), the tail reaches 50 mV below a vref of about 0.48 V at slow and 0.46 V at slow_cold, and xkrum_fbk above 0.62 V at slow, 0.54 V at slow_cold, 0.60 V at typical and 0.69 V at fast. Their two margins add to -0.03 V at slow and 0.03 V at slow_cold whatever vref is, so at 1.08 V no vref serves both. A vref that tracks the corner (0.60 to 0.63 V at typical, 0.69 V or more at fast) closes typical and fast.
+The tail and xkrum_fbk share the span between vref and vfbk: the tail needs vref low and xkrum_fbk needs it high. With vref set in a scratch copy of the periphery (schematic, the same operating point as csa_headroom), the margins in volts are:
+
+| vref (V) | Typical, tail / xkrum_fbk | Slow | Slow_cold | Fast |
+|---|---|---|---|---|
+| 0.45 | 0.231 / -0.089 | 0.090 / -0.104 | 0.068 / -0.038 | 0.415 / -0.156 |
+| 0.50 | 0.182 / -0.047 | 0.041 / -0.062 | 0.019 / 0.010 | 0.366 / -0.120 |
+| 0.55 | 0.133 / 0.001 | -0.008 / -0.015 | -0.029 / 0.059 | 0.316 / -0.080 |
+| 0.60 | 0.083 / 0.051 | -0.054 / 0.034 | -0.071 / 0.109 | 0.267 / -0.035 |
+| 0.65 | 0.034 / 0.100 | -0.094 / 0.083 | -0.102 / 0.157 | 0.217 / 0.013 |
+| 0.70 | -0.015 / 0.150 | -0.124 / 0.130 | -0.118 / 0.193 | 0.168 / 0.063 |
+
+Both reach 50 mV for vref between 0.60 and 0.63 V at typical and from 0.69 V at fast. At slow the tail needs vref below 0.49 V and xkrum_fbk above 0.62 V, at slow_cold below 0.47 V and above 0.54 V, so at 1.08 V no vref serves both. A vref that tracks the corner closes typical and fast only. Below a vref of 0.50 V at fast xkrum_fbk leaves saturation far enough that the output baseline falls 50 to 90 mV under vfbk.
 
 Above the output the top mirror and xcasp1 share vdda - out, which is 0.37 V at 1.08 V, and on the mirror side the top mirror's gate voltage is split between xtop2 and xcasp2. At slow the margins of xtop1 and xcasp1 add to 0.04 V, and at fast those of xtop2 and xcasp2 to 0.09 V, so vcp alone cannot bring both to 50 mV. A lower saturation voltage of the top mirror needs a lower branch current, which costs phase margin, or a higher gm/Id, which costs noise (the top mirror's thermal noise dominates its ENC term).
 
