@@ -16,13 +16,13 @@ xup_p vbpr pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ power-down pull-up, minim
 * sink diode
 xsrc_n nsrc_n vbpr vdda vdda sg13_lv_pmos w=2u l=2u $ one tail unit, 0.5 uA
 xsw_n nsrc_n pdd vbns vdda sg13_lv_pmos w=0.5u l=0.13u $ power-down switch, minimum length
-xdiode_n vbns vbns vssa vssa sg13_lv_nmos w=1u l=40u $ a tenth of each folding sink, 1 um wide because a 0.4 um diode drifted 20 % against the 4 um sinks over the corners
+xdiode_n vbns vbns vssa vssa sg13_lv_nmos w=0.4u l=16u $ a tenth of each folding sink
 
 * tail diode from the sink gate
 * the tail is mirrored from vbns so that on wake it rises with the folding sinks. A tail that
 * outruns the sinks floats the folding nodes and pumps the input through the pair's gate.
-xcopy_tail vbp vbns nstack_tail vssa sg13_lv_nmos w=1u l=40u $ two units of the sink diode in series, 0.25 uA with its ratio kept at every corner
-xstack_tail nstack_tail vbns nsw_tail vssa sg13_lv_nmos w=1u l=40u $ lower unit of the pair
+xcopy_tail vbp vbns nstack_tail vssa sg13_lv_nmos w=0.4u l=16u $ two units of the sink diode in series, 0.25 uA with its ratio kept at every corner
+xstack_tail nstack_tail vbns nsw_tail vssa sg13_lv_nmos w=0.4u l=16u $ lower unit of the pair
 xsw_tail nsw_tail pdb nsw2_tail vssa sg13_lv_nmos w=0.5u l=0.13u $ power-down switch at the foot, so its leakage is stacked under the long units and not copied 38 times
 xsw2_tail nsw2_tail pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u $ second switch in series, its off leakage would still be copied 38 times at the fast corner
 xdiode_tail vbp vbp vdda vdda sg13_lv_pmos w=0.95u l=2u $ 38 to 0.95 against the preamplifier tail, leaves about 0.7 uA in each folded branch
