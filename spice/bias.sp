@@ -25,7 +25,7 @@ xcopy_tail vbp vbns nstack_tail vssa sg13_lv_nmos w=0.4u l=16u $ two units of th
 xstack_tail nstack_tail vbns nsw_tail vssa sg13_lv_nmos w=0.4u l=16u $ lower unit of the pair
 xsw_tail nsw_tail pdb nsw2_tail vssa sg13_lv_nmos w=0.5u l=0.13u $ power-down switch at the foot, so its leakage is stacked under the long units and not copied 38 times
 xsw2_tail nsw2_tail pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u $ second switch in series, its off leakage would still be copied 38 times at the fast corner
-xdiode_tail vbp vbp vdda vdda sg13_lv_pmos w=0.95u l=2u $ 38 to 0.95 against the preamplifier tail, leaves about 0.7 uA in each folded branch
+xdiode_tail vbp vbp vdda vdda sg13_lv_pmos w=0.95u l=2u $ 38 to 0.95 against the preamplifier tail, leaves about 1 uA in each folded branch at typical
 
 * power-down tail from the sink gate
 * the stack is ten units long because the drawn core's folding nodes carry about 50 fF of wiring,

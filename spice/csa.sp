@@ -13,13 +13,13 @@ xref_cap vref_pair vssa cap_cmim w=26u l=26u $ about 1 pF, corner near 16 kHz, m
 xref_bypass vref_pair pd_local vref vssa sg13_lv_nmos w=0.15u l=0.13u $ minimum size, keeps the injection on wake near 0.2 fC
 
 * folding sinks and cascodes
-xsink1 fold1 vbns vssa vssa sg13_lv_nmos w=4u l=16u $ 5.4 uA at gm/id near 5, strong inversion for noise, leaves about 0.7 uA in each branch
+xsink1 fold1 vbns vssa vssa sg13_lv_nmos w=4u l=16u $ 5.8 uA at gm/id near 5, strong inversion for noise, leaves about 1 uA in each branch
 xsink2 fold2 vbns vssa vssa sg13_lv_nmos w=4u l=16u $ matches xsink1
-xcasn1 ota vcn fold1 vssa sg13_lv_nmos w=2u l=0.5u $ 0.7 uA branch, low saturation voltage
+xcasn1 ota vcn fold1 vssa sg13_lv_nmos w=2u l=0.5u $ 1 uA branch, low saturation voltage
 xcasn2 mirror vcn fold2 vssa sg13_lv_nmos w=2u l=0.5u $ matches xcasn1
 
 * low-voltage cascode mirror on top
-xtop1 top1 mirror vdda vdda sg13_lv_pmos w=1.5u l=2.5u $ 0.7 uA at gm/id near 10, low gate voltage so the mirror node leaves xcasn2 its drain voltage at 1.08 V
+xtop1 top1 mirror vdda vdda sg13_lv_pmos w=1.5u l=2.5u $ 1 uA at gm/id near 9, low gate voltage so the mirror node leaves xcasn2 its drain voltage at 1.08 V
 xtop2 top2 mirror vdda vdda sg13_lv_pmos w=1.5u l=2.5u $ matches xtop1
 xcasp1 ota vcp top1 vdda sg13_lv_pmos w=4u l=0.5u $ weak inversion for a saturation voltage near 4 kT/q
 xcasp2 mirror vcp top2 vdda sg13_lv_pmos w=4u l=0.5u $ matches xcasp1

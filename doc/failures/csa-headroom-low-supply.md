@@ -19,7 +19,7 @@ With the first-cut sizes the top mirror was at -0.048, -0.064, -0.137 and 0.028 
 
 ## Changes that held
 
-The top mirror went from 1/2.5 to 1.5/2.5 um and the pmos cascodes from 2 to 4 um wide, which lowers the mirror's saturation voltage and its gate voltage and lifts the mirror node for xcasn2. The tail diode went from 1 to 0.95 um, so the pair takes about 5 % more and each folded branch carries less, which also lowers the top mirror's saturation voltage and pays for its higher gm/Id in noise.
+The top mirror went from 1/2.5 to 1.5/2.5 um and the pmos cascodes from 2 to 4 um wide, which lowers the mirror's saturation voltage and its gate voltage and lifts the mirror node for xcasn2. The tail diode went from 1 to 0.95 um, so the pair takes about 5 % more and each folded branch carries less (1.0 uA at typical and 0.54 uA at fast), which also lowers the top mirror's saturation voltage and pays for its higher gm/Id in noise.
 
 ## Attempts
 
