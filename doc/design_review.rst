@@ -167,26 +167,31 @@ the logs of a clean-clone run. Cases DR15 to DR22 came from that review.
    * - DR17
      - The preamplifier tail lost saturation at slow_cold.
      - serious
-     - Not fixed. The margins were measured: the top mirror at slow_cold,
-       the Krummenacher feedback device at fast and the vbr diode are below
-       50 mV. Lowering vref frees the tail but takes the Krummenacher device
-       out of saturation, so the fix needs a vref or cascode gates that track
-       the corner. It stands in the pending list.
-     - ``csa_headroom`` and ``bias_headroom`` block benches print the
-       saturation margin (the model's vds - vdss) of every signal-path
-       device at each corner.
+     - Partly fixed. The top mirror is 1.5/2.5 um with 4 um cascodes and the
+       tail diode 0.95 um, which raised the top mirror at slow_cold from
+       -137 to -36 mV. At 1.08 V the input tail and the Krummenacher feedback
+       device share the span between vref and vfbk, and no vref gives both
+       50 mV at slow or slow_cold, so the margin stays under 50 mV at every
+       corner (least -80 mV, xkrum_fbk at fast). It stands in the pending
+       list with the attempts in the headroom failure note.
+     - ``csa_headroom``, ``bias_headroom`` and ``disc_headroom`` block
+       benches print the saturation margin (the model's vds - vdss) of every
+       signal-path device at each corner. A diode-connected device is held
+       to zero, because its drain follows its own gate.
    * - DR18
      - The wake figure compared the baseline with its own late value, which
        the photons themselves move.
      - serious
      - The wake and start-up decks first run the same stimulus with pd held
        low from the operating point, and each photon's baseline is held to
-       that reference run within 100 e-.
-     - ``wake`` and ``startup`` rows. ``tests/test_post.py`` and
-       ``tests/test_events.py`` check the per-photon reference. Against
-       the reference the wake row is missed at slow (23 us): the baseline
-       relaxes with the compensation filter's time constant after wake. It
-       stands in the pending list.
+       that reference run within 100 e-. Against the reference the wake
+       was 23 us at slow, because the OTA's wake transient pushed the
+       compensation diode up and the filter kept part of it. The filter is
+       now opened on wake and closed again about 8 us later by a ramp on the
+       replica current.
+     - ``wake`` and ``startup`` rows at every corner. ``tests/test_post.py``
+       and ``tests/test_events.py`` check the per-photon reference. The
+       ``wake_probe`` block bench prints the filter node's error after wake.
    * - DR19
      - The power-down current rises by 1 nA for each nA less of sensor
        leakage, and was taken 150 us after pd.
@@ -212,7 +217,9 @@ the logs of a clean-clone run. Cases DR15 to DR22 came from that review.
      - The compensation filter's time constant was 27 us at fast against the
        40 us planned.
      - minor
-     - Not restored. The time constant is 66, 133, 122 and 29 us at typical,
-       slow, slow_cold and fast (``csa_headroom`` block bench, schematic).
-       The return row holds at fast; the train check waits for the model.
+     - Not restored. The time constant is 66.5, 133, 121 and 30 us at
+       typical, slow, slow_cold and fast (``csa_headroom`` block bench,
+       schematic). At fast the vbr diode sits at 34 mV and the replica sinks
+       draw 2.1 times its current. The return row holds at fast, and the
+       train check waits for the model.
      - ``return`` row at fast. It stands in the pending list.

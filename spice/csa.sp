@@ -46,12 +46,12 @@ xfilter hold vdda cap_cmim w=16u l=16u $ about 400 fF, with the gate of xcomp th
 * it as a baseline step that relaxes with tau_c. The filter is therefore opened on wake and closed again
 * as settle ramps down on the replica current, about 8 us later at slow on the drawn core. The two
 * switches are equal, so the charge that one releases on turning off is taken back by the other.
+* The sink stays on in power-down (about 12 nA at fast). Every switch tried in its path made the loop's
+* power-down operating point fail at slow_cold or pulled vbr down on wake.
 xasleep diode pdb filter_tap vdda sg13_lv_pmos w=0.15u l=0.13u $ closes the filter in power-down, so the loop keeps the leakage compensated
 xsettle diode settle filter_tap vdda sg13_lv_pmos w=0.15u l=0.13u $ matches xasleep, closes the filter once settle has fallen
 xsettle_up settle pdb vdda vdda sg13_lv_pmos w=0.15u l=0.5u $ holds settle at vdda in power-down, long against off leakage at 85 C
-xsettle_sink settle settle_gate vssa vssa sg13_lv_nmos w=2u l=8u $ twice the replica current, so the filter misses no more than a few photons after wake
-xsettle_pass settle_gate pdb vbr vssa sg13_lv_nmos w=0.15u l=0.13u $ vbr to the sink while enabled, minimum size
-xsettle_off settle_gate pd_local vssa vssa sg13_lv_nmos w=0.15u l=0.13u $ turns the sink off in power-down, where settle is held at vdda anyway
+xsettle_sink settle vbr vssa vssa sg13_lv_nmos w=2u l=8u $ twice the replica current, so the filter misses no more than a few photons after wake
 xsettle_cap settle vssa cap_cmim w=2.6u l=2.6u $ about 10 fF, sets the ramp with the wiring of settle
 
 * bias line decoupling

@@ -17,7 +17,7 @@ The filter is opened on wake and closed again once the OTA has settled. Two equa
 | Wake, wake bench (us) | 11 | 7 | 13 | 5 |
 | Power-down current, current bench (nA) | | | | 187.8 |
 
-The filter misses the photons that arrive while it is open, and each photon moves the reference's baseline by about 10 e-. The baseline therefore dips below the reference after wake (170 e- at typical 7 us after wake, 144 e- at slow_cold after 9 us), and the wake at typical and slow_cold is 2 us longer than before. The sink draws its current in power-down as well, which raises the power-down current at fast from 172.9 to 187.8 nA.
+The filter misses the photons that arrive while it is open, and each photon moves the reference's baseline by about 10 e-. The baseline therefore dips below the reference after wake (170 e- at typical 7 us after wake, 144 e- at slow_cold after 9 us), and the wake at typical and slow_cold is 2 us longer than before. The sink draws its current in power-down as well, which raises the power-down current at fast from 172.9 to 187.8 nA. Three switches to cut it were tried and removed. A minimum switch (gate pdb) under the sink left the node between switch and sink defined only by leakage in power-down, and the loop bench's power-down operating point at slow_cold then failed gmin and source stepping and fell back to a transient operating point. A switch above the sink (0.15/0.5 um, gate pdb) gave 176.9 nA at fast and the same wake figures, but the same loop run fell back again. Switching the sink at its gate instead (a minimum pass device from vbr and a pull-down to vssa in power-down) converged everywhere and gave 179.4 nA at fast, but on wake the sink's gate, about 130 fF, was charged from vbr, which moved the replica current and with it the filter. That wake became 17, 19, 27 and 19 us at typical, slow, slow_cold and fast, and the start-up 161, 301, 316 and 86 us (sign-off run, extracted core). The sink is therefore left on in power-down, and with the headroom sizes of the preamplifier the wake is 11, 7, 13 and 9 us and the power-down current at fast 188.3 nA (wake and current benches, extracted core).
 
 The switches and the series device stand at the left end of their row, so the gate lines of pdb and settle are short. First drawn at the right end, those lines ran beside rgate along the whole row (13 and 15 fF), and on wake rgate was lifted by 213 mV and hold by 6.7 mV (wake probe deck, extracted, slow). The new row order adds 2.9 fF to the extracted input node, mostly from rgate, and the extracted ENC at slow rose from 247.6 to 249.1 e- (`signoff/csa.toml`, csa_enc).
 
