@@ -217,7 +217,7 @@ the logs of a clean-clone run. Cases DR15 to DR22 came from that review.
      - The compensation filter's time constant was 27 us at fast against the
        40 us planned.
      - minor
-     - Not restored. The time constant is 66.5, 133, 121 and 30 us at
+     - Not restored. The time constant is 66.5, 133, 121 and 29 us at
        typical, slow, slow_cold and fast (``csa_headroom`` block bench,
        schematic). At fast the vbr diode sits at 34 mV and the replica sinks
        draw 2.1 times its current. The return row holds at fast, and the

@@ -36,47 +36,47 @@ electrons that no term lists.
      - Slow
    * - Input pair
      - xin1, xin2
-     - 129.6
-     - 141.7
+     - 128.3
+     - 143.1
    * - Compensation device
      - xcomp
-     - 99.9
-     - 115.3
+     - 99.6
+     - 114.1
    * - Krummenacher pair
      - xkrum_out, xkrum_fbk
-     - 81.9
-     - 91.4
+     - 81.7
+     - 90.6
    * - Folding sinks
      - xsink1, xsink2
-     - 66.3
-     - 72.2
+     - 64.5
+     - 71.1
    * - Top mirror
      - xtop1, xtop2
-     - 49.6
-     - 60.2
+     - 51.2
+     - 63.2
    * - Input tail
      - xtail
-     - 48.0
-     - 48.1
+     - 47.8
+     - 47.6
    * - Krummenacher tail
      - xktail
-     - 44.1
-     - 50.4
+     - 43.9
+     - 49.5
    * - Leakage shot noise
      - 5 nA
-     - 38.5
-     - 44.9
+     - 38.4
+     - 44.3
    * - Filter
      - xdiode, xseries, xreplica, xrsink, xrcancel
-     - 29.4
-     - 33.1
+     - 29.3
+     - 32.6
    * - Cascodes
      - xcasn1, xcasn2, xcasp1, xcasp2
-     - 15.1
-     - 23.8
+     - 14.1
+     - 21.7
    * - Reference filter
      - xref_series, xref_bypass
-     - 11.1
+     - 11.0
      - 10.8
    * - vref line
      - the periphery's 10 kOhm line resistor
@@ -84,11 +84,11 @@ electrons that no term lists.
      - 0.3
    * - Total
      - 
-     - 220.7
-     - 246.7
+     - 219.1
+     - 246.0
 
 The table comes from `signoff sim bench/blocks.toml noise_terms --corner
-typical,slow` on the design as signed off. The gain is 8.47 mV/ke- at typical and 7.21 mV/ke- at slow. The extracted figures
+typical,slow` on the design as signed off. The gain is 8.51 mV/ke- at typical and 7.36 mV/ke- at slow. The extracted figures
 of every corner are in the README's results.
 
 At typical, the induced gate noise of the long devices is about as large as
