@@ -126,9 +126,17 @@ is taken up by the trim search like any other offset.
 Wake after 10 ms of power-down
 ------------------------------
 
-The wake bench with 10 ms of power-down at the fast corner did not finish.
-Its first run stopped at the sign-off tool's limit of 30 minutes for one
-bench, inside the power-down, because the whole 10 ms runs at the deck's
-20 ns step limit (about 100 minutes on this machine). The bench entry now
-allows 180 minutes, and the run stands in the pending list until it is
-recorded here.
+The wake bench with 10 ms of power-down at the fast corner (schematic) gave
+19 us against the 20 us of the wake row, with every photon counted once
+(``make crossings``, second command). That run was made on a revision whose
+filter settle sink had a switch at its source, which was later removed for the
+loop's power-down operating point, so it stands in the pending list until it
+is repeated on the present revision. The first attempt stopped at the
+sign-off tool's limit of 30 minutes for one bench, because the whole 10 ms
+ran at a 20 ns step limit; the wake deck now runs at 100 ns and the
+power-down takes about 15 minutes.
+
+The block benches above were run before the filter's wake switches and the
+headroom sizes of the preamplifier (wider top mirror and PMOS cascodes, a
+narrower tail diode). The bias and linearity figures are not repeated on the
+present revision yet.

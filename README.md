@@ -17,34 +17,34 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this revi
 
 | Row | Limit | Typical | Slow | Slow_cold | Fast | Status |
 |---|---|---|---|---|---|---|
-| ENC, 100 fF and 5 nA, from .noise (e-) | at most 250 | 221.6 | 247.6 | 220.2 | 247.3 | met |
-| Peak-amplitude nonlinearity, 1 to 30 ke- (%) | at most 3 | 0.19 | 0.23 | 0.37 | 0.59 | met |
-| Return to 1 % after 30 ke-, 5 nA compensated (us) | at most 1 | 0.64 | 0.44 | 0.64 | 0.68 | met |
-| Wake after 1 ms of power-down (us) | at most 20 | 9 | 23 | 11 | 17 | unmet at slow, pending |
+| ENC, 100 fF and 5 nA, from .noise (e-) | at most 250 | 219.8 | 246.3 | 222.1 | 247.9 | met |
+| Peak-amplitude nonlinearity, 1 to 30 ke- (%) | at most 3 | 0.43 | 0.36 | 0.26 | 0.62 | met |
+| Return to 1 % after 30 ke-, 5 nA compensated (us) | at most 1 | 0.65 | 0.44 | no figure | 0.71 | met where measured, pending at slow_cold |
+| Wake after 1 ms of power-down (us) | at most 20 | 11 | 7 | 13 | 9 | met |
 | Counting below, inside and above the window (errors) | 0 | 0 | 0 | 0 | 0 | met |
-| Preamplifier loop phase margin (deg) | at least 45 | 54.2 | 60.3 | 51.5 | 52.5 | met |
-| Start-up from discharged nodes (us) | at most 500 | 141 | 286 | 251 | no figure | met where measured, pending at fast |
-| Analog supply current, enabled (uA) | at most 20, typical | 18.16 | | | | met |
-| Analog supply current, power-down (nA) | at most 200, fast | | | | 172.9 | met |
+| Preamplifier loop phase margin (deg) | at least 45 | 51.8 | 58.9 | 49.0 | 47.2 | met |
+| Start-up from discharged nodes (us) | at most 500 | no figure | 291 | 276 | 76 | met where measured, pending at typical |
+| Analog supply current, enabled (uA) | at most 20, typical | 18.17 | | | | met |
+| Analog supply current, power-down (nA) | at most 200, fast | | | | 188.3 | met |
 
 | Row at typical, 30 mismatch samples | Limit | Low threshold | High threshold | Status |
 |---|---|---|---|---|
-| Threshold dispersion after trim (e- rms) | at most 120 | 36.0 | 41.9 | met |
-| Threshold dispersion before trim (e- rms) | reported | 504.3 | 682.4 | reported |
+| Threshold dispersion after trim (e- rms) | at most 120 | 42.4 | 40.1 | met |
+| Threshold dispersion before trim (e- rms) | reported | 474.4 | 646.8 | reported |
 | Long counting sequence, both modes (errors) | 0 | 0 | | met |
 | Logic bench and reset test (failures, unknowns) | 0, 0 | 0, 0 | | met |
 
-The start-up run at fast stops with 'timestep too small' 0.2 us after pd falls, in the clamp diode of the bench's periphery model, so that row has no figure there and stands in the pending list. The stretch row of 180 e- is missed (247.6 e- at slow). The model's gain and the logic's flow rows have no bench yet. Every run log of the sign-off run was searched for ngspice's 'Transient op started', and none holds it.
+The start-up run at typical and the recovery run at slow_cold stop with 'timestep too small', naming the bias master of the bench's periphery model (master_bn), so those rows have no figure there and stand in the pending list. The same stop moved between benches and corners with every change of the netlist, and a variant of the preamplifier with one more switch gave 146 us and 0.66 us there. The stretch row of 180 e- is missed (247.9 e- at fast). The model's gain and the logic's flow rows have no bench yet. Every run log of the sign-off run was searched for ngspice's 'Transient op started', and none holds it.
 
-ENC is worst at slow and fast. Its terms on the schematic are listed in the preamplifier noise reference (`doc/noise.rst`), where the input pair (130 e- at typical), the compensation device (100 e-) and the Krummenacher pair (82 e-) lead. vref reaches the input pair through a filter of about 10 MOhm and 1 pF inside the pixel, which removed the 55 e- of the periphery's line. The schematic figure aimed at, 200 e- at the worst corner, is not reached (246.7 e- at slow in the `noise_terms` block bench), and stands in the pending list.
+ENC is worst at slow and fast. Its terms on the schematic are listed in the preamplifier noise reference (`doc/noise.rst`), where the input pair (128 e- at typical), the compensation device (100 e-) and the Krummenacher pair (82 e-) lead. vref reaches the input pair through a filter of about 10 MOhm and 1 pF inside the pixel, which removed the 55 e- of the periphery's line. The schematic figure aimed at, 200 e- at the worst corner, is not reached (246.0 e- at slow in the `noise_terms` block bench), and stands in the pending list.
 
-The wake row is held to a run of the same photons with pd held low, in the same deck. After 1 ms of power-down the baseline comes back 70 to 100 e- above that run and relaxes with the compensation filter's time constant, which is 66, 133, 122 and 29 us at typical, slow, slow_cold and fast (`csa_headroom` block bench, schematic). At slow it is within 100 e- only 23 us after pd falls. Every photon from 5 us after wake on is counted exactly once at every corner.
+The wake row is held to a run of the same photons with pd held low, in the same deck. On wake the OTA's bias lines take 2 to 3 us to settle, and while they do the output dips and the compensation diode rises by up to 90 mV. The compensation filter is therefore opened on wake and closed again about 8 us later at slow, as a node ramps down on twice the filter's replica current, so the filter keeps the leakage state it held through power-down. Without it the baseline came back 70 to 100 e- above the reference and the wake took 23 us at slow. The filter's time constant is 66, 133, 121 and 29 us at typical, slow, slow_cold and fast (`csa_headroom` block bench, schematic), short of the 40 us planned at fast.
 
-The power-down current is taken 1 ms after pd rises, at 0 and at 5 nA of sensor leakage, and the worse is held. Without leakage it is 172.9 nA at fast, and with 5 nA it is 5 nA less, because the Krummenacher branches draw Ikrum less the leakage.
+The power-down current is taken 1 ms after pd rises, at 0 and at 5 nA of sensor leakage, and the worse is held. Without leakage it is 188.3 nA at fast, and with 5 nA it is 5 nA less, because the Krummenacher branches draw Ikrum less the leakage.
 
-The saturation margin of the signal-path devices is printed by the `csa_headroom` and `bias_headroom` block benches. It is below 50 mV for the preamplifier's top mirror (down to -137 mV at slow_cold), its Krummenacher feedback device at fast (-80 mV) and the bias block's vbr diode at fast (-94 mV), and stands in the pending list.
+The saturation margin of the signal-path devices is printed by the `csa_headroom`, `bias_headroom` and `disc_headroom` block benches. It is below 50 mV at every corner: the least is 1 mV at typical and -41, -36 and -80 mV at slow, slow_cold and fast (the Krummenacher devices and the top mirror), and the vbr diode reaches -95 mV at fast. At 1.08 V the input tail and the Krummenacher feedback device share the span between vref and vfbk, and no vref gives both 50 mV at slow or slow_cold, so the row stands in the pending list with the attempts in the headroom failure note.
 
-The typical gain is 7.4 mV/ke- for a 10 ke- photon on the extracted core (wake bench), against 8.5 mV/ke- on the schematic. The compensated 5 nA of leakage moves every threshold by about 1.2 ke- (trim bench, typical), so thresholds are trimmed at the operating leakage.
+The typical gain is 7.5 mV/ke- for a 10 ke- photon on the extracted core (wake bench), against 8.5 mV/ke- on the schematic. The compensated 5 nA of leakage moves every threshold by about 1.2 ke- (trim bench, typical), so thresholds are trimmed at the operating leakage.
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
 
@@ -63,7 +63,7 @@ Every device size and net is in one table at the top of the script, copied from 
 | ENC of the extracted preamplifier, 100 fF and 5 nA, from .noise (e-) | at most 250 | 221.7 | 247.6 | 220.2 | 247.3 | met |
 | Test capacitor, charge per volt of the test line (fF) | 7.2 to 9.6 | 8.59 | 9.36 | 9.36 | 7.83 | met |
 
-The configuration ends SIGNOFF PASS, with the planted fault of Cf's plates swapped caught by LVS. The test capacitor's limits are the specification's 8 fF with the kit's 10 % cap_cmim corners, and 0.8 fF more at the top for the fringe and the top-plate tap that the extraction adds to the model's own perimeter term. The core measures 107 um by 91 um, and the test capacitor 24 um by 9 um (175 um2). The 2.4 pF damping capacitor and the 1 pF reference filter stand over the transistor rows. The drawn wiring adds about 55 fF and 41 fF to the folding nodes, which run on nA in power-down, so the damping capacitor was raised from 860 fF to keep the power-down phase margin (see the design failure notes).
+The configuration ends SIGNOFF PASS, with the planted fault of Cf's plates swapped caught by LVS. The test capacitor's limits are the specification's 8 fF with the kit's 10 % cap_cmim corners, and 0.8 fF more at the top for the fringe and the top-plate tap that the extraction adds to the model's own perimeter term. The core measures 109 um by 97 um, and the test capacitor 24 um by 9 um (175 um2). The 2.4 pF damping capacitor and the 1 pF reference filter stand over the transistor rows. The drawn wiring adds about 55 fF and 41 fF to the folding nodes, which run on nA in power-down, so the damping capacitor was raised from 860 fF to keep the power-down phase margin (see the design failure notes).
 
 The estimated wire loads (20 fF on in, 10 fF on out) are in `spice/channel.sp` beside xcsa, and in the two benches that hold csa alone (loop, bias_pd). They stand for the wiring outside the core, the bump connection and the line to both discriminators, so they remain when the extracted core replaces the schematic, whose netlist carries the core's own wiring.
 
