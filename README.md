@@ -60,7 +60,7 @@ Every device size and net is in one table at the top of the script, copied from 
 
 | Row | Limit | Typical | Slow | Slow_cold | Fast | Status |
 |---|---|---|---|---|---|---|
-| ENC of the extracted preamplifier, 100 fF and 5 nA, from .noise (e-) | at most 250 | 221.7 | 247.6 | 220.2 | 247.3 | met |
+| ENC of the extracted preamplifier, 100 fF and 5 nA, from .noise (e-) | at most 250 | 219.9 | 246.3 | 222.0 | 247.9 | met |
 | Test capacitor, charge per volt of the test line (fF) | 7.2 to 9.6 | 8.59 | 9.36 | 9.36 | 7.83 | met |
 
 The configuration ends SIGNOFF PASS, with the planted fault of Cf's plates swapped caught by LVS. The test capacitor's limits are the specification's 8 fF with the kit's 10 % cap_cmim corners, and 0.8 fF more at the top for the fringe and the top-plate tap that the extraction adds to the model's own perimeter term. The core measures 109 um by 97 um, and the test capacitor 24 um by 9 um (175 um2). The 2.4 pF damping capacitor and the 1 pF reference filter stand over the transistor rows. The drawn wiring adds about 55 fF and 41 fF to the folding nodes, which run on nA in power-down, so the damping capacitor was raised from 860 fF to keep the power-down phase margin (see the design failure notes).
@@ -104,7 +104,7 @@ make test
 
 `signoff` is a tool the project needs: it is installed on the design machines and in CI, and it runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-CI (`.ci/run`) installs what it uses, builds the co-simulation library and the logic benches, runs `make test` and prints `signoff/pending`. A run on a clean clone took 2132 s (36 minutes) on 8 cores, most of it in the sign-off run of the channel, whose start-up, wake and trim benches are the longest. This is above the 30 minutes aimed at.
+CI (`.ci/run`) installs what it uses, builds the co-simulation library and the logic benches, runs `make test` and prints `signoff/pending`. A run on a clean clone took 36 minutes on 8 cores, 31 of them in the sign-off run of the channel, whose trim, start-up and wake benches are the longest. This is above the 30 minutes aimed at.
 
 ## Layout of the repository
 
