@@ -44,6 +44,12 @@ cvtg vtg 0 10f
 
 * power-down rises at 5 us
 vpd_src pd_src 0 pulse(0 {vddd} 5u 1n 1n 1 2)
+
+* breakpoints every 5 ns across the rise of pd, so that no step spans the switching of the
+* power-down devices
+vbound bound 0 pulse(0 1m 4.99u 5n 5n 0 10n 101)
+rbound bound 0 1k
+
 xpd_driver pd pd_src vddd 0 sg13g2_buf_1
 
 xcsa in out out vref vfbk vkrum vbp vbns vcn vcp vbr pdb vdda 0 csa
@@ -51,7 +57,9 @@ cin_wire in 0 20f
 cout_wire out 0 10f
 xbias vbn vkrum vtrim pd vbp vbns vcn vcp vbr ibd_l ibd_h vtg pdd pdb vdda 0 bias
 
-.options method=gear
+* the default reltol of 1e-3 stopped the run 74 ns after the rise of pd at the crossing of the
+* slow process with the best passives, with steps of a few ns
+.options method=gear reltol=1e-4
 .save i(vdda)
 
 * the power-down window starts 150 us after pd rises, because the decoupled bias lines relax with tens of us at trickle currents

@@ -14,6 +14,11 @@ analog supply current, enabled and in power-down
 * power-down from 5 us
 vpd_src pd_source 0 pwl(0 0 5u 0 5.001u {vddd})
 
+* breakpoints every 5 ns across the rise of pd, so that no step spans a regenerative
+* edge of a discriminator going to sleep
+vbound bound 0 pulse(0 1m 4.99u 5n 5n 0 10n 101)
+rbound bound 0 1k
+
 .options method=gear
 .save i(vdda)
 

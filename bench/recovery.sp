@@ -16,6 +16,11 @@ vpd_src pd_source 0 0
 * 30 ke- photon at 1 us; the run starts from the operating point, where the compensation loop is already settled
 iphoton 0 in pulse(0 {30000*1.602e-19/5n} 1u 1n 1n 4n 1)
 
+* breakpoints every 5 ns from just before the photon until both discriminators have
+* switched back, so that no step spans a regenerative edge of a discriminator
+vbound bound 0 pulse(0 1m 0.99u 5n 5n 0 10n 201)
+rbound bound 0 1k
+
 .options method=gear
 .save v(xchan.out)
 

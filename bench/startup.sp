@@ -26,6 +26,13 @@ vpd_src pd_source 0 pwl(0 0 10u {cold*vddd} 30u {cold*vddd} 30.001u 0
 * 10 ke- photons every 5 us from 1 us after pd falls
 iphoton 0 in pulse(0 {10000*1.602e-19/5n} 31u 1n 1n 4n 5u 98)
 
+* breakpoints every 5 ns across each change of pd and the photon after it, so that no
+* step spans a regenerative edge of a waking or sleeping discriminator
+vbound_wake bound_wake 0 pulse(0 1m 29.99u 5n 5n 0 10n 201)
+rbound_wake bound_wake 0 1k
+vbound_sleep bound_sleep 0 pulse(0 1m 59.99u 5n 5n 0 10n 251)
+rbound_sleep bound_sleep 0 1k
+
 * reset once the supplies are up, shutter open from 15 us
 vrst_src rst_source 0 pwl(0 0 11u 0 11.001u {vddd} 11.5u {vddd} 11.501u 0 12u 0 12.001u {vddd})
 vshutter_src shutter_source 0 pwl(0 0 15u 0 15.001u {vddd})

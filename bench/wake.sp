@@ -23,6 +23,13 @@ vpd_src pd_source 0 pwl(0 0 20u 0 20.001u {sleep*vddd} {asleep + 20u} {sleep*vdd
 * 10 ke- photons every 2 us from 1 us after pd falls
 iphoton 0 in pulse(0 {10000*1.602e-19/5n} {first} 1n 1n 4n 2u 20)
 
+* breakpoints every 5 ns across each change of pd and the photon after wake, so that no
+* step spans a regenerative edge of a sleeping or waking discriminator
+vbound_sleep bound_sleep 0 pulse(0 1m 19.99u 5n 5n 0 10n 101)
+rbound_sleep bound_sleep 0 1k
+vbound_wake bound_wake 0 pulse(0 1m {asleep + 19.99u} 5n 5n 0 10n 201)
+rbound_wake bound_wake 0 1k
+
 * reset, then one exposure through the whole run
 vrst_src rst_source 0 pwl(0 {vddd} 50n {vddd} 51n 0 300n 0 301n {vddd})
 vshutter_src shutter_source 0 pwl(0 0 1u 0 1.001u {vddd})

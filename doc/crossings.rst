@@ -49,9 +49,17 @@ not repeated here.
 Results
 -------
 
-Every run converged without the transient-op fallback, and no block stopped
+No run fell back to a transient operating point, and no block stopped
 working. The discriminator counted one pulse for each test charge in every
 case, and no pulse on wake.
+
+In the first run the ``bias_pd`` bench stopped at slow_passives_best with
+'timestep too small' 74 ns after the rise of pd. The stop is numerical: the
+design failure note on numerical stops at the regenerative edges of the
+discriminators, section on the power-down stack of the bias block, gives the
+analysis and the attempts. The bench now runs at reltol 1e-4 and completes at
+every crossing and sign-off corner; its figures below are from that run
+(``signoff sim bench/crossings.toml bias_pd`` at the four crossings).
 
 .. list-table:: Block benches at the crossings (schematic)
    :header-rows: 1
@@ -102,41 +110,41 @@ case, and no pulse on wake.
      - 0
      - 0.06
    * - Preamplifier and bias supply, enabled (uA) and power-down (nA)
-     - 15.66, 145.0
-     - 14.34, 146.1
-     - 13.57, 145.9
-     - 15.00, 148.8
+     - 15.67, 156.6
+     - 14.40, 160.5
+     - 13.62, 152.6
+     - 15.06, 164.3
    * - Peak nonlinearity, 1 to 30 ke- (%)
-     - 1.29
-     - 0.30
-     - 0.95
-     - 0.37
+     - 1.28
+     - 0.45
+     - 0.90
+     - 0.38
    * - Gain (mV/ke-) and 10 to 90 % rise (ns)
-     - 9.62, 15.0
-     - 8.81, 20.6
-     - 8.83, 21.5
-     - 7.41, 17.8
+     - 9.69, 15.4
+     - 8.97, 22.0
+     - 9.03, 20.5
+     - 7.56, 19.7
 
 The block benches have no limits of their own. The figures that bear on a
 row stay within it: the nonlinearity is under 3 %, and the trim span covers
-the untrimmed dispersion (504 and 682 e- rms, low and high, at typical) with room at every
+the untrimmed dispersion (474 and 647 e- rms, low and high, at typical, in the
+trim bench of the sign-off run) with room at every
 crossing. The mid-code trim offset of 650 to 735 e- at the fast crossings
 is taken up by the trim search like any other offset.
 
 Wake after 10 ms of power-down
 ------------------------------
 
-The wake bench with 10 ms of power-down at the fast corner (schematic) gave
-19 us against the 20 us of the wake row, with every photon counted once
-(``make crossings``, second command). That run was made on a revision whose
-filter settle sink had a switch at its source, which was later removed for the
-loop's power-down operating point, so it stands in the pending list until it
-is repeated on the present revision. The first attempt stopped at the
-sign-off tool's limit of 30 minutes for one bench, because the whole 10 ms
-ran at a 20 ns step limit; the wake deck now runs at 100 ns and the
-power-down takes about 15 minutes.
+The wake bench with 10 ms of power-down at the fast corner (schematic) gives
+17 us against the 20 us of the wake row, with no photon missed before ready
+and the last baseline 17.7 e- from the reference run
+(``signoff sim bench/crossings.toml wake_10ms --corner fast --at asleep=10m``,
+the second command of ``make crossings``, 15.7 minutes on one thread). The
+sign-off run's wake after 1 ms at fast is taken on the extracted core and is
+not a like-for-like comparison; the schematic wake after 1 ms at fast was not
+run here.
 
-The block benches above were run before the filter's wake switches and the
-headroom sizes of the preamplifier (wider top mirror and PMOS cascodes, a
-narrower tail diode). The bias and linearity figures are not repeated on the
-present revision yet.
+An earlier run on a revision with a switch under the filter's settle sink gave
+19 us. A first attempt stopped at the sign-off tool's limit of 30 minutes for
+one bench, because the whole 10 ms ran at a 20 ns step limit; the wake deck
+runs at 100 ns.

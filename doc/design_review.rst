@@ -26,7 +26,8 @@ stands in the pending list of the sign-off configuration.
        with the Krummenacher tail and the compensation device at their
        operating currents. Wake includes the baseline within 100 e-.
      - ``wake`` row after 1 ms of power-down at every corner, ``startup`` row.
-       The off-CI wake after 10 ms at the fast corner is not run yet.
+       The off-CI wake after 10 ms at the fast corner gives 17 us (schematic,
+       ``make crossings``).
    * - DR2
      - A shutter edge hands the counter clock between disc_l and clk with a
        glitch, so an exposure that ends inside a photon reads a random state.
@@ -149,7 +150,9 @@ the logs of a clean-clone run. Cases DR15 to DR22 came from that review.
      - Every node has a 1 TOhm shunt and every bench uses the sparse solver.
        The trim search has no retry, fails a sample whose log shows a
        transient operating point or a stop, and ramps with a 5 ns step
-       limit.
+       limit. The recovery, start-up, wake and supply-current benches bound
+       the step to 5 ns across the discriminator edges they schedule, where
+       steps at the limit had stopped runs with 'timestep too small'.
      - Every bench log at every corner and trim sample, searched for
        'Transient op started' after the sign-off run. Every binding row has a
        slow_cold figure.

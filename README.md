@@ -19,11 +19,11 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this revi
 |---|---|---|---|---|---|---|
 | ENC, 100 fF and 5 nA, from .noise (e-) | at most 250 | 219.8 | 246.3 | 222.1 | 247.9 | met |
 | Peak-amplitude nonlinearity, 1 to 30 ke- (%) | at most 3 | 0.43 | 0.36 | 0.26 | 0.62 | met |
-| Return to 1 % after 30 ke-, 5 nA compensated (us) | at most 1 | 0.65 | 0.44 | no figure | 0.71 | met where measured, pending at slow_cold |
+| Return to 1 % after 30 ke-, 5 nA compensated (us) | at most 1 | 0.65 | 0.44 | 0.64 | 0.71 | met |
 | Wake after 1 ms of power-down (us) | at most 20 | 11 | 7 | 13 | 9 | met |
 | Counting below, inside and above the window (errors) | 0 | 0 | 0 | 0 | 0 | met |
 | Preamplifier loop phase margin (deg) | at least 45 | 51.8 | 58.9 | 49.0 | 47.2 | met |
-| Start-up from discharged nodes (us) | at most 500 | no figure | 291 | 276 | 76 | met where measured, pending at typical |
+| Start-up from discharged nodes (us) | at most 500 | 146 | 291 | 276 | 76 | met |
 | Analog supply current, enabled (uA) | at most 20, typical | 18.17 | | | | met |
 | Analog supply current, power-down (nA) | at most 200, fast | | | | 188.3 | met |
 
@@ -34,7 +34,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this revi
 | Long counting sequence, both modes (errors) | 0 | 0 | | met |
 | Logic bench and reset test (failures, unknowns) | 0, 0 | 0, 0 | | met |
 
-The start-up run at typical and the recovery run at slow_cold stop with 'timestep too small', naming the bias master of the bench's periphery model (master_bn), so those rows have no figure there and stand in the pending list. The same stop moved between benches and corners with every change of the netlist, and a variant of the preamplifier with one more switch gave 146 us and 0.66 us there. The stretch row of 180 e- is missed (247.9 e- at fast). The model's gain and the logic's flow rows have no bench yet. Every run log of the sign-off run was searched for ngspice's 'Transient op started', and none holds it.
+Runs had stopped with 'timestep too small' where a step at the bench's step limit spanned a regenerative edge of a discriminator (the node that ngspice named, the periphery's bias master, only comes first in its order). The recovery, start-up, wake and supply-current benches now bound the step to 5 ns across the discriminator edges they schedule, as the trim ramps already did, and every run gives its figure; the analysis and the block runs behind it are in the failure note on numerical stops at the regenerative edges of the discriminators. The stretch row of 180 e- is missed (247.9 e- at fast). The model's gain and the logic's flow rows have no bench yet. Every run log of the sign-off run was searched for ngspice's 'Transient op started', and none holds it.
 
 ENC is worst at slow and fast. Its terms on the schematic are listed in the preamplifier noise reference (`doc/noise.rst`), where the input pair (128 e- at typical), the compensation device (100 e-) and the Krummenacher pair (82 e-) lead. vref reaches the input pair through a filter of about 10 MOhm and 1 pF inside the pixel, which removed the 55 e- of the periphery's line. The schematic figure aimed at, 200 e- at the worst corner, is not reached (246.0 e- at slow in the `noise_terms` block bench), and stands in the pending list.
 

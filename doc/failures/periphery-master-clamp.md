@@ -43,4 +43,6 @@ The output noise is unchanged. The ENC moved by 0.11 e- because the gain that th
 
 The return time moved by less than one step of its measure, which takes the last saved timepoint outside the 1 % band at a 20 ns step limit. Both outputs cross the band near 645 ns after the photon and agree there to 0.01 mV.
 
-The compliance source did not remove every stop at master_bn. With the filter's wake switches and the headroom sizes of the preamplifier, the start-up run at typical stopped with 'timestep too small' 0.1 us after pd fell, again naming master_bn (start-up bench, extracted core), while slow, slow_cold and fast completed. Variants of the same circuit with one more minimum switch completed at typical (146 us) but stopped the supply-current run at typical at the same node. The stop moves with any change of the netlist, and its cause at that node was not found. The row has no figure at typical and stands in the pending list.
+The compliance source did not remove every stop at master_bn. With the filter's wake switches and the headroom sizes of the preamplifier, the start-up run at typical stopped with 'timestep too small' 0.1 us after pd fell, again naming master_bn (start-up bench, extracted core), while slow, slow_cold and fast completed. Variants of the same circuit with one more minimum switch completed at typical (146 us) but stopped the supply-current run at typical at the same node. The stop moves with any change of the netlist.
+
+The node named was not the cause of any of these stops: ngspice names the first node in its order that fails the convergence test, and master_bn is the first node of the channel benches after the supplies. The stops came from steps that spanned a regenerative edge of a discriminator, and the benches now bound the step across those edges (see the note on numerical stops at the regenerative edges of the discriminators). The compliance source stays, as the fairer model of the periphery during the supply ramp.

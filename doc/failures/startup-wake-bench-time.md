@@ -16,3 +16,5 @@ The wake bench at a 500 ns limit took 3m01s at typical with the same figures, bu
 The reference run of the start-up bench cannot be shortened without changing its criterion. Every photon from the ready time to the end is compared with its own reference baseline, and at slow the reference settles to within 2 e- only about 300 us after its first photon.
 
 ngspice lowers the truncation tolerance (trtol) from 7 to 1 when XSPICE devices are present. With `xtrtol=7` a 81 us piece of the start-up reference took half the iterations, but the cold start-up run at typical then stopped with 'timestep too small' at 31.8 us, so the option is not used.
+
+The trim search spends about 45 % of each sample in operating points of the whole channel, one for each of its eleven transients. Ramps at one leakage were tried as segments of one transient, the threshold falling back between them and the trim code changing while both discriminators were off, which saves four operating points a sample. Sample 1 at typical then read its mid-code threshold 144 e- lower and its leakage shift 144 e- larger than with a transient of its own, because a ramp that followed a code change of 16 steps began 0.4 us after the change, and a longer settling time would cost what the saved operating points save. The trim search keeps one transient a ramp.
