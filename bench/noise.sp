@@ -29,9 +29,11 @@ noise v(xchan.out) iphoton dec 50 1k 1g 1
 setplot noise2
 let total = onoise_total
 
-tran 0.1n 1.2u 0 0.2n
+* the output passes 90 % of its peak within 55 ns of the photon at every corner (linearity
+* bench), and the run ends 250 ns after the photon
+tran 0.1n 350n 0 0.2n
 meas tran base avg v(xchan.out) from=50n to=99n
-meas tran low min v(xchan.out) from=100n to=1.2u
+meas tran low min v(xchan.out) from=100n to=350n
 let gain = (base - low)/2000
 
 let enc = noise2.total/gain

@@ -84,9 +84,9 @@ def deck(header, netlist, probes, vddd):
             lines.append(f"vt{side}{bit}_src t{side}{bit}_source 0 {{t{side}{bit}}}")
     lines += [".options method=gear", ".control", "set wr_singlescale", "set wr_vecnames"]
 
-    # gain from a 10 ke- photon
+    # gain from a 10 ke- photon at 100 ns, whose peak comes within 55 ns at every corner
     lines += [f"alterparam amplitude = {GAIN_CHARGE * ELECTRON / 4e-9:.6g}", "reset",
-              "tran 0.2n 600n 0 1n", "meas tran baseline avg v(xchan.out) from=50n to=99n",
+              "tran 0.2n 350n 0 1n", "meas tran baseline avg v(xchan.out) from=50n to=99n",
               "let dip = baseline - vecmin(v(xchan.out))", f"let gain = dip / {GAIN_CHARGE}",
               "echo \"baseline_v = $&baseline\"", "echo \"gain_v_per_e = $&gain\"",
               f"let low = baseline - {SWEEP_SPAN}", f"let high = baseline + {SWEEP_SPAN}",
