@@ -104,7 +104,7 @@ make test
 
 `signoff` is a tool the project needs: it is installed on the design machines and in CI, and it runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-CI (`.ci/run`) installs what it uses, builds the co-simulation library and the logic benches, runs `make test` and prints `signoff/pending`. A run on a clean clone took 36 minutes on 8 cores, 31 of them in the sign-off run of the channel, whose trim, start-up and wake benches are the longest. This is above the 30 minutes aimed at.
+CI (`.ci/run`) installs what it uses, builds the co-simulation library and the logic benches, runs `make test` and prints `signoff/pending`. A run on a clean clone of these circuits and benches took 33.5 minutes on 8 cores, 28 of them in the channel's spec check and 2.6 in its planted faults; a run of the revision before, which differs only in the noise bench and the trim search's gain pulse ending 250 ns after the photon with the same figures, took 31 minutes. The trim search (30 samples of about 3.5 minutes) and the start-up bench are the longest, and the start-up bench runs last, about 9 minutes on four threads after the rest. This is above the 30 minutes aimed at.
 
 ## Layout of the repository
 

@@ -51,12 +51,12 @@ With the bound, the recovery run gives a figure at every corner: 0.65, 0.44, 0.6
 
 ## The power-down stack of the bias block
 
-The bias_pd stop at slow_passives_best did not move with the bound: it came again at 5.074 us with steps of a few ns. In the saved points before it, the rise of pd turns on the switch at the foot of the power-down tail stack (xpd_tailsw) and pulls the source of the bottom unit from 0.53 V to 0 within 1 ns. The unit's gate-source voltage grows by 0.5 V, and the quasi-static model draws part of the new channel charge (about 25 fC in a 0.4 by 16 um unit) from its drain node, which carries only junctions: npd_tail9 rose to 7.5 V, and the next nodes up the stack to 2.6 and 1.4 V, before they fell back within 70 ns. The same swing follows every rise of pd at every corner; it ends long before the power-down current is read, 150 us later in bias_pd and 1.05 ms later in the current bench.
+The bias_pd stop at slow_passives_best did not move with the bound: it came again at 5.074 us with steps of a few ns. In the saved points before it, the rise of pd turns on the switch at the foot of the power-down tail stack (xpd_tailsw) and pulls the source of the bottom unit from 0.53 V to 0 within 1 ns. The unit's gate-source voltage grows by 0.5 V, and the quasi-static model draws part of the new channel charge (about 25 fC in a 0.4 by 16 um unit) from its drain node, which carries only junctions. The swing passed up the stack: npd_tail9 reached 7.5 V within about 0.5 ns of the switch turning on, npd_tail8 2.6 V about 20 ns later and npd_tail7 1.4 V about 60 ns later, where the run stopped. The same mechanism acts at every rise of pd; its size was looked at only at this crossing. The power-down current is read long after it, 150 us later in bias_pd and 1.05 ms later in the current bench.
 
 | Attempt (bias_pd, schematic) | Result |
 |---|---|
-| switch moved to the drain end of the stack, PMOS gated by pdb | swing gone (stack nodes within -0.04 and 0.93 V at slow_passives_best); the bias block's operating point failed at slow_cold in bias_headroom, and bias_pd stopped at slow_cold at the rise of pd |
-| same, NMOS gated by pdd | bias_pd completed at slow_cold; the operating point of bias_headroom failed there |
+| switch moved to the drain end of the stack, PMOS gated by pdb | swing gone (stack nodes within -0.02 and 0.93 V at slow_passives_best); the bias block's operating point failed at slow_cold in bias_headroom, and bias_pd stopped at slow_cold at the rise of pd |
+| same, NMOS gated by pdd | swing gone (within -0.05 and 0.78 V at slow_passives_best); bias_pd completed at slow_cold; the operating point of bias_headroom failed there |
 | same, transmission gate | every operating point converged; bias_pd stopped at fast and at fast_passives_worst 0.3 ns into the edge of pd, before any node of the bias block moved, and completed there with reltol 1e-4 |
 | switch at the foot as designed, reltol 1e-4 in bias_pd | completes at the four sign-off corners and the four crossings, with the swing |
 
