@@ -17,4 +17,4 @@ The reference run of the start-up bench cannot be shortened without changing its
 
 ngspice lowers the truncation tolerance (trtol) from 7 to 1 when XSPICE devices are present. With `xtrtol=7` a 81 us piece of the start-up reference took half the iterations, but the cold start-up run at typical then stopped with 'timestep too small' at 31.8 us, so the option is not used.
 
-The trim search spends about 45 % of each sample in operating points of the whole channel, one for each of its eleven transients. Ramps at one leakage were tried as segments of one transient, the threshold falling back between them and the trim code changing while both discriminators were off, which saves four operating points a sample. Sample 1 at typical then read its mid-code threshold 144 e- lower and its leakage shift 144 e- larger than with a transient of its own, because a ramp that followed a code change of 16 steps began 0.4 us after the change, and a longer settling time would cost what the saved operating points save. The trim search keeps one transient a ramp.
+The trim search spends about 45 % of each sample in operating points (timed on the coarse run of sample 1 at typical, extracted core) of the whole channel, one for each of its eleven transients. Ramps at one leakage were tried as segments of one transient, the threshold falling back between them and the trim code changing while both discriminators were off, which saves four operating points a sample. Sample 1 at typical (extracted core, the trim command run alone on that sample's netlist from a sign-off run) then read its mid-code threshold 144 e- lower and its leakage shift 144 e- larger than with a transient of its own, because a ramp that followed a code change of 16 steps began 0.4 us after the change, and a longer settling time would cost what the saved operating points save. The trim search keeps one transient a ramp.
