@@ -151,7 +151,7 @@ the logs of a clean-clone run. Cases DR15 to DR22 came from that review.
        The trim search has no retry, fails a sample whose log shows a
        transient operating point or a stop, and ramps with a 5 ns step
        limit. The recovery, start-up, wake and supply-current benches bound
-       the step to 5 ns across the discriminator edges they schedule, where
+       the step to 5 ns across the discriminator and pd edges they schedule, where
        steps at the limit had stopped runs with 'timestep too small'.
      - Every bench log at every corner and trim sample, searched for
        'Transient op started' after the sign-off run. Every binding row has a

@@ -45,4 +45,4 @@ The return time moved by less than one step of its measure, which takes the last
 
 The compliance source did not remove every stop at master_bn. With the filter's wake switches and the headroom sizes of the preamplifier, the start-up run at typical stopped with 'timestep too small' 0.1 us after pd fell, again naming master_bn (start-up bench, extracted core), while slow, slow_cold and fast completed. Variants of the same circuit with one more minimum switch completed at typical (146 us) but stopped the supply-current run at typical at the same node. The stop moves with any change of the netlist.
 
-The node named was not the cause of any of these stops: ngspice names the first node in its order that fails the convergence test, and master_bn is the first node of the channel benches after the supplies. The stops came from steps that spanned a regenerative edge of a discriminator, and the benches now bound the step across those edges (see the note on numerical stops at the regenerative edges of the discriminators). The compliance source stays, as the fairer model of the periphery during the supply ramp.
+The node named was not the cause of any of these stops: ngspice names the first node in its order that fails the convergence test, and master_bn is the first node of the channel benches after the supplies. The recovery stop at slow_cold came in a step that spanned a regenerative edge of a discriminator; the start-up and supply-current stops came at edges of pd, which were not looked at as closely. The benches now bound the step across the discriminator and pd edges they schedule (see the note on numerical stops at the regenerative edges of the discriminators). The compliance source stays, as the fairer model of the periphery during the supply ramp.

@@ -11,4 +11,4 @@ With a 20 ns step limit, a few of thirty trim samples stopped with 'timestep too
 
 These runs found their operating points by source stepping alone, which the final configuration no longer does (see the note on the operating point of the whole channel). A failing ramp completed after any small change to the deck (another solver, another step limit, another integration method), so the stops are numerical. The ramps now run with a 5 ns step limit, and a run whose log shows a stop or a transient operating point fails its sample.
 
-With the periphery's masters fed by a source with a compliance instead of an ideal source and a clamp (see the note on the periphery master clamp), a 20 ns limit was tried again on the thirty samples (extracted core, typical). Two samples (17 in the coarse ramps, 21 in the fine ramps) still stopped with 'timestep too small' at master_bn, so the clamp was not the cause of these stops and the 5 ns limit stays. The node is named only because it comes first in ngspice's order; the stops come from steps that span a regenerative edge of a discriminator (see the note on numerical stops at the regenerative edges of the discriminators).
+With the periphery's masters fed by a source with a compliance instead of an ideal source and a clamp (see the note on the periphery master clamp), a 20 ns limit was tried again on the thirty samples (extracted core, typical). Two samples (17 in the coarse ramps, 21 in the fine ramps) still stopped with 'timestep too small' at master_bn, so the clamp was not the cause of these stops and the 5 ns limit stays. The node is named only because it comes first in ngspice's order; the stops came at discriminator edges, where a step that spans the regenerative edge can stop a run (see the note on numerical stops at the regenerative edges of the discriminators).
