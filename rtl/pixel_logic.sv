@@ -5,20 +5,19 @@ module pixel_logic (
   input  logic       rst_n,
   input  logic       shutter,
   input  logic       din,
+  input  logic       load,
   input  logic       disc_l,
   input  logic       disc_h,
-  // driven by the benches until the configuration latches exist
-  /* verilator lint_off UNUSEDSIGNAL */
-  input  logic [4:0] trim_l,
-  input  logic [4:0] trim_h,
-  input  logic       test_en,
-  /* verilator lint_on UNUSEDSIGNAL */
-  input  logic       mask,
-  input  logic       single,
+  output logic [4:0] trim_l,
+  output logic [4:0] trim_h,
+  output logic       test_en,
   output logic       dout
 );
 
   localparam logic [12:0] SEED = 13'h1fff;
+
+  // mid-code trims, unmasked, test injection off, window mode
+  localparam logic [12:0] CONFIG_RESET = {1'b0, 1'b0, 1'b0, 5'd16, 5'd16};
 
   // the state whose successor is the seed, 8190 counts after it
   localparam logic [12:0] FULL = {SEED[0] ^ SEED[1] ^ SEED[3] ^ SEED[4], SEED[12:1]};
@@ -26,6 +25,23 @@ module pixel_logic (
   logic [12:0] count;
   logic        feedback;
   logic        full;
+
+  // configuration latches
+  // transparent while load is high with shutter at 0, so the word shifted in last is
+  // held from the falling edge of load. a load with shutter high is ignored, because a
+  // moving test_en or trim during an exposure injects charge at the input.
+  logic [12:0] config_word;
+  logic        config_open;
+  logic        mask;
+  logic        single;
+
+  assign config_open = load & ~shutter;
+
+  always_latch
+    if (!rst_n)           config_word = CONFIG_RESET;
+    else if (config_open) config_word = count;
+
+  assign {single, test_en, mask, trim_h, trim_l} = config_word;
 
   // veto
   // set by the level of disc_h, so a disc_h that rises first still vetoes. it is
@@ -88,15 +104,15 @@ module pixel_logic (
   // counter and shift register
   // the seed is held from the rising edge of shutter until the first photon starts
   logic counter_clock;
-  logic load_n;
+  logic seed_n;
 
   assign counter_clock = photon_gated | shift_gated;
-  assign load_n        = rst_n & ~(shutter & fresh);
+  assign seed_n        = rst_n & ~(shutter & fresh);
   assign feedback      = count[12] ^ count[3] ^ count[2] ^ count[0];
   assign full          = count == FULL;
 
-  always_ff @(posedge counter_clock or negedge load_n)
-    if (!load_n) count <= SEED;
+  always_ff @(posedge counter_clock or negedge seed_n)
+    if (!seed_n) count <= SEED;
     else         count <= {count[11:0], shift_enable ? din : feedback};
 
   assign dout = count[12];
