@@ -21,6 +21,8 @@ iphoton 0 in pulse(0 {charge*1.602e-19/5n} 100n 1n 1n 4n 1)
 .save v(xchan.out)
 
 .control
+set wr_singlescale
+set wr_vecnames
 let charges = vector(8)
 let charges[0] = 1000
 let charges[1] = 2000
@@ -41,6 +43,7 @@ while index < 8
 * the output passes 90 % of its peak within 55 ns of the photon at every corner, and the
 * run ends 250 ns after the photon
   tran 0.1n 350n 0 0.2n
+  wrdata pulse{$&index}.txt v(xchan.out)
   meas tran base avg v(xchan.out) from=50n to=99n
   meas tran low min v(xchan.out) from=100n to=350n
   let peaks[index] = base - low

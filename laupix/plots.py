@@ -1,0 +1,105 @@
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .waves import WaveError, read_table
+
+CHARGES = [1000, 2000, 5000, 10000, 15000, 20000, 25000, 30000]
+CORNERS = ["typical", "slow", "slow_cold", "fast"]
+PHOTON_TIME = 100e-9
+SIZE = (6.0, 3.6)
+
+
+def pulses(run_folder):
+    """Output against time for each charge of the linearity bench, baseline removed."""
+    shapes = {}
+    for index, charge in enumerate(CHARGES):
+        table = read_table(Path(run_folder) / f"pulse{index}.txt", ["v(xchan.out)"])
+        time, out = table["time"], table["v(xchan.out)"]
+        baseline = float(np.mean(out[(time > 50e-9) & (time < 99e-9)]))
+        shapes[charge] = (time - PHOTON_TIME, out - baseline)
+    return shapes
+
+
+def peaks(shapes):
+    return np.array([-shapes[charge][1].min() for charge in CHARGES])
+
+
+def plot_pulses(pyplot, shapes, run, path):
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    for charge in CHARGES:
+        time, out = shapes[charge]
+        axes.plot(time * 1e9, out * 1e3, label=f"{charge / 1000:g} ke-")
+    axes.set_xlabel("time after the photon (ns)")
+    axes.set_ylabel("output from baseline (mV)")
+    axes.set_xlim(-20, 250)
+    axes.legend(fontsize=7, ncol=2)
+    axes.set_title(f"Pulse shapes, {run}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+def plot_linearity(pyplot, corner_peaks, run, path):
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    charges = np.array(CHARGES, dtype=float)
+    for corner, values in corner_peaks.items():
+        slope, offset = np.polyfit(charges, values, 1)
+        residual = 100 * (values - (slope * charges + offset)) / (slope * 30000 + offset)
+        axes.plot(charges / 1000, residual, marker="o", label=f"{corner}, {slope * 1e6:.2f} mV/ke-")
+    axes.axhline(0, color="grey", linewidth=0.5)
+    axes.set_xlabel("charge (ke-)")
+    axes.set_ylabel("residual of the peak (% of full scale)")
+    axes.legend(fontsize=7)
+    axes.set_title(f"Linearity, {run}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+def plot_wake(pyplot, run_folder, run, path):
+    wake = read_table(Path(run_folder) / "wake.txt", ["v(xchan.out)"])
+    reference = read_table(Path(run_folder) / "wake_reference.txt", ["v(xchan.out)"])
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    start = wake["time"][0]
+    axes.plot((reference["time"] - reference["time"][0]) * 1e6, reference["v(xchan.out)"], color="grey",
+              linewidth=0.6, label="pd held low")
+    axes.plot((wake["time"] - start) * 1e6, wake["v(xchan.out)"], linewidth=0.6, label="after 1 ms of power-down")
+    axes.set_xlabel("time from the start of the record (us)")
+    axes.set_ylabel("preamplifier output (V)")
+    axes.legend(fontsize=7)
+    axes.set_title(f"Wake at typical, {run}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+def write(build, run, folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    spec = Path(build) / "laupix" / "spec"
+    folder = Path(folder)
+    shapes = pulses(spec / "linearity" / "typical")
+    plot_pulses(pyplot, shapes, run, folder / "pulses.png")
+    corner_peaks = {corner: peaks(pulses(spec / "linearity" / corner)) for corner in CORNERS}
+    plot_linearity(pyplot, corner_peaks, run, folder / "linearity.png")
+    plot_wake(pyplot, spec / "wake" / "typical", run, folder / "wake.png")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m laupix.plots")
+    parser.add_argument("--build", default="build/signoff", help="folder of the sign-off runs")
+    parser.add_argument("--run", required=True, help="the run that made the figures, as the plots name it")
+    parser.add_argument("--out", default="doc", help="folder of the pictures")
+    arguments = parser.parse_args(argv)
+    try:
+        write(arguments.build, arguments.run, arguments.out)
+    except WaveError as error:
+        print(f"laupix.plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
