@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv test pytest signoff count block crossings layout layout-picture clean
+.PHONY: all venv test pytest signoff count block crossings layout layout-picture flow clean
 
 all: logic layout
 
@@ -41,6 +41,10 @@ crossings: all
 	    --corner $(CROSSINGS) --out build/crossings/blocks
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml wake_10ms --corner fast --at asleep=10m \
 	    --out build/crossings/wake_10ms
+
+# the logic through the stock ORFS flow, in build/flow
+flow: venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH flow/run
 
 # drawn core, written to build/layout
 PDK_ROOT ?= /opt/pdk
