@@ -1,0 +1,295 @@
+Laupix pixel channel
+====================
+
+Laupix is a photon-counting pixel channel for a hybrid X-ray detector with a
+bump-bonded silicon sensor that collects holes. It is a hard macro on IHP
+SG13G2 (sg13_lv devices) for a supply of 1.08 to 1.32 V and a temperature of
+0 to 85 C, and it is tiled under every bump of the sensor. A Krummenacher
+charge preamplifier with leakage compensation turns each photon's charge into
+a negative pulse on its baseline. Two discriminators, each with a 5-bit trim
+DAC, compare the pulse with two global thresholds, and the pixel logic counts
+the photons whose charge falls between them in a 13-bit pseudo-random counter.
+The counter is also the pixel's shift register, through which the count is
+read and the configuration written. Between exposures the channel is powered
+down with its preamplifier loop kept closed, so that the leakage compensation
+holds through a power-down of any length.
+
+Block diagram
+-------------
+
+::
+
+     sensor ──in──┬── csa ──out──┬── disc (low)  ──disc_l──┐
+     100 fF       │  Cf 25 fF    │   OTA + current comp.   ├── pixel_logic: window, veto,
+     leakage      │  Krummenacher│                         │   13-bit LFSR, shutter, shift,
+     vtest ─ testcap (8 fF)      └── disc (high) ──disc_h──┘   configuration latches
+                                     ▲ trimdac (5 bit) x 2 ◄── trim_l, trim_h
+     bias: mirrors of vbn, vkrum and vtrim; pd keeps the preamplifier loop alive
+
+.. list-table:: Blocks
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - Block
+     - Source
+     - Function
+   * - Preamplifier
+     - ``spice/csa.sp``
+     - Folded-cascode OTA with a PMOS input pair, a 25 fF MIM feedback
+       capacitor, a Krummenacher pair for the constant-current return, and a
+       compensation device that supplies the sensor's leakage through a filter
+       of about 60 us. Drawn and extracted.
+   * - Discriminator (two)
+     - ``spice/disc.sp``
+     - OTA gain stage driving a current comparator with hysteresis, CMOS
+       output at the logic supply.
+   * - Trim DAC (two)
+     - ``spice/trimdac.sp``
+     - 5-bit binary-weighted current sink into the comparator node, each unit
+       a device of its own for matching.
+   * - Bias
+     - ``spice/bias.sp``
+     - Mirrors of the periphery's master gates into every branch, cascode
+       bias, and the power-down switching.
+   * - Test capacitor
+     - ``spice/testcap.sp``
+     - 8 fF MIM capacitor from the test line through a transmission gate
+       enabled by test_en, its line-side plate grounded when disabled. Drawn
+       and extracted.
+   * - Pixel logic
+     - ``rtl/pixel_logic.sv``
+     - Window logic, 13-bit LFSR counter and shift register, shutter and
+       shift modes, configuration latches. Kit standard cells.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 20 50
+
+   * - Port
+     - Kind
+     - Nominal
+     - Use
+   * - vdda, vssa
+     - supply
+     - 1.2 V
+     - analog supply
+   * - vddd, vssd
+     - supply
+     - 1.2 V
+     - logic supply, also the level of every digital port
+   * - in
+     - analog
+     - at vref
+     - sensor bump; hole charge flows in
+   * - vref
+     - analog in
+     - 0.55 V
+     - non-inverting input of the preamplifier, the DC level of in
+   * - vfbk
+     - analog in
+     - 0.72 V
+     - output baseline, through the Krummenacher pair
+   * - vthl, vthh
+     - analog in
+     - below vfbk
+     - global low and high thresholds
+   * - vbn
+     - analog in
+     - 1 uA master
+     - gate of the periphery's NMOS diode for the master bias
+   * - vkrum
+     - analog in
+     - 60 nA master
+     - gate of the periphery's NMOS diode for the Krummenacher tail
+   * - vtrim
+     - analog in
+     - 12.1 nA master
+     - gate of the periphery's NMOS diode for the trim DAC unit
+   * - vtest
+     - analog in
+     - 0.2 V rest
+     - test pulse line
+   * - pd
+     - digital in
+     -
+     - 1 powers the channel down
+   * - clk
+     - digital in
+     - 50 MHz
+     - shift clock
+   * - rst_n
+     - digital in
+     -
+     - 0 resets the counter to its seed and the configuration to its reset
+       value
+   * - shutter
+     - digital in
+     -
+     - 1 acquires, 0 shifts
+   * - din, dout
+     - digital in, out
+     -
+     - serial data from the previous pixel and to the next
+   * - load
+     - digital in
+     -
+     - configuration strobe, taken only with shutter at 0
+
+The periphery drives each master gate from a diode-connected device and
+every level from a source, each through about 10 kOhm and 1 pF of line. The
+benches model it so.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Least
+     - Nominal
+     - Greatest
+   * - Supply vdda, vddd (V)
+     - 1.08
+     - 1.2
+     - 1.32
+   * - Temperature (C)
+     - 0
+     - 27
+     - 85
+   * - Sensor capacitance at in (fF)
+     -
+     - 100
+     -
+   * - Sensor hole leakage (nA)
+     - 0
+     - 5
+     - 5
+   * - Photon charge for the nonlinearity figure (ke-)
+     - 1
+     -
+     - 30
+
+Operation
+---------
+
+A hole charge Q pulls the preamplifier output down from vfbk by about
+Q/Cf. While the Krummenacher pair is linear the output decays with
+tau_f = Cf/gm_k, and the peak falls short of Q/Cf by the ballistic deficit
+of the rise against tau_f. Past the pair's linear range the output returns
+at the constant current (Ikrum - Ileak)/2. The compensation device supplies
+the leakage, and the loop settles with the pair unbalanced by the leakage,
+so the baseline and every threshold in charge move with it (see Baseline
+shifts).
+
+Each discriminator trips when the output crosses its threshold. The window
+logic counts a photon on the falling edge of disc_l unless disc_h rose while
+disc_l was high. In single-threshold mode disc_h is ignored and every photon
+above the low threshold counts. The counter is a Fibonacci LFSR,
+x^13 + x^4 + x^3 + x + 1, loaded with the seed 0x1FFF on reset and when
+shutter rises. It stops 8190 counts after the seed, which reads as full
+scale. A count is decoded by stepping the LFSR from the seed until it
+matches (``laupix.lfsr``).
+
+Configuration
+-------------
+
+The 13 configuration bits are shifted into the counter register with shutter
+at 0 and copied into latches while load is high. The latches hold the word
+from the falling edge of load. A load with shutter at 1 is ignored, because
+a trim or test_en that changes during an exposure injects charge at the
+input.
+
+.. list-table:: Configuration word (bit 12 is shifted in first)
+   :header-rows: 1
+   :widths: 12 14 14 60
+
+   * - Bits
+     - Name
+     - Reset
+     - Meaning
+   * - 4:0
+     - trim_l
+     - 16
+     - low threshold trim code; each step moves the threshold by one LSB
+   * - 9:5
+     - trim_h
+     - 16
+     - high threshold trim code
+   * - 10
+     - mask
+     - 0
+     - 1 stops the counter
+   * - 11
+     - test_en
+     - 0
+     - 1 connects the test capacitor to vtest
+   * - 12
+     - single
+     - 0
+     - 1 selects single-threshold mode
+
+.. include:: configuration-timing.rst
+
+Power-down and wake
+-------------------
+
+With pd at 1 the bias block switches the preamplifier OTA to a trickle
+branch of about 20 nA, keeps the Krummenacher tail and the compensation
+device at their operating currents, and turns the discriminators and the
+trim DACs off. The preamplifier loop stays closed, so the compensation node
+and the baseline are held by the loop for any length of power-down, with no
+sampled node to droop. On wake the OTA's bias lines settle in 2 to 3 us. The
+compensation filter is opened on wake and closed again as an internal node
+ramps down, so that the dip of the output while the bias lines settle is not
+kept as a baseline step.
+
+The wake time is measured from pd falling, with photons every 2 us, until
+every later photon counts exactly once and the baseline stays within 100 e-
+of a run of the same photons with pd held low. It is given after 1 ms of
+power-down in the table below. The steady power-down state, which stands for
+a power-down of any length, is not yet run by the wake bench, and stands in
+the sign-off's pending list.
+
+Electrical characteristics
+--------------------------
+
+.. include:: characteristics.rst
+
+Baseline shifts
+---------------
+
+The compensated leakage leaves the Krummenacher pair unbalanced by the
+leakage, so the baseline moves by about Ileak x tau_f / 2 in charge. Every
+threshold moves with it, and the thresholds must therefore be trimmed at the
+operating leakage. Each photon also disturbs the compensation filter, which
+leaves the output above its baseline by about tau_f/tau_c of the peak until
+the filter recovers, so the baseline moves with the photon rate.
+
+.. include:: baseline-shifts.rst
+
+Layout
+------
+
+The preamplifier core (csa with Cf) and the test capacitor are drawn by
+``layout/core.py``, a klayout.db script that places the kit's PCells and
+wires them with explicit metal. Both pass the kit's KLayout DRC and an LVS
+by Magic and netgen in the sign-off of the drawn core, and the channel is
+simulated with their extracted capacitance. The core measures 109 um by
+97 um and the test capacitor 24 um by 9 um. The bias block, the
+discriminators, the trim DACs and the logic are not drawn; their schematics
+carry estimated wire loads.
+
+.. figure:: layout-csa.png
+
+   Preamplifier core, drawn by ``layout/core.py`` and rendered by
+   ``make layout-picture``.
+
+Comparison with Medipix2
+------------------------
+
+.. include:: comparison.rst
