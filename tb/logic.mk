@@ -8,11 +8,13 @@ NGSPICE ?= ngspice
 .PHONY: logic logic-build logic-bench logic-reset logic-check cosim cosim-demo
 
 # self-checking bench
-# build output goes to a log, so that the run targets print only the benches' figures
+# build output goes to a log, so that the run targets print only the benches' figures.
+# the bench's initial block is kept in one C++ function, because Verilator 5.046 split it
+# and lost the declaration of a fork's sync variable.
 $(LOGIC_BUILD)/bench/logic_bench: tb/logic_tb.sv $(LOGIC_RTL)
 	@mkdir -p $(@D)
 	@{ $(VERILATOR) --lint-only -Wall $(LOGIC_RTL) && \
-	  $(VERILATOR) --binary --timing -j 2 -Wno-ZERODLY \
+	  $(VERILATOR) --binary --timing -j 2 -Wno-ZERODLY --output-split-cfuncs 0 \
 	  --top-module logic_tb --Mdir $(@D) -o logic_bench tb/logic_tb.sv $(LOGIC_RTL); } \
 	  > $(LOGIC_BUILD)/bench.log 2>&1 || { cat $(LOGIC_BUILD)/bench.log; exit 1; }
 

@@ -3,7 +3,9 @@
 module logic_tb;
 
   localparam logic [12:0] SEED = 13'h1fff;
+  localparam logic [12:0] CONFIG_RESET = {1'b0, 1'b0, 1'b0, 5'd16, 5'd16};
   localparam int FULL_COUNT = 8190;
+  localparam int CHAIN = 4;
   localparam realtime CLOCK_PERIOD = 20.0;
 
   // sweeps, held in variables because Icarus takes no unpacked array parameters
@@ -17,14 +19,40 @@ module logic_tb;
   logic       din = 1'b0;
   logic       disc_l = 1'b0;
   logic       disc_h = 1'b0;
-  logic [4:0] trim_l = 5'd0;
-  logic [4:0] trim_h = 5'd0;
-  logic       test_en = 1'b0;
-  logic       mask = 1'b0;
-  logic       single = 1'b0;
+  logic       load = 1'b0;
+  logic [4:0] trim_l;
+  logic [4:0] trim_h;
+  logic       test_en;
   logic       dout;
 
   pixel_logic dut (.*);
+
+  // three more pixels after the bench's own, dout to din, on the same photons
+  logic [CHAIN-1:0] chain_data;
+  logic [4:0]       chain_trim_l[CHAIN];
+  logic [4:0]       chain_trim_h[CHAIN];
+  logic             chain_test_en[CHAIN];
+
+  assign chain_data[0] = dout;
+  assign chain_trim_l[0] = trim_l;
+  assign chain_trim_h[0] = trim_h;
+  assign chain_test_en[0] = test_en;
+
+  for (genvar pixel = 1; pixel < CHAIN; pixel++) begin : chain
+    pixel_logic neighbour (
+      .clk     (clk),
+      .rst_n   (rst_n),
+      .shutter (shutter),
+      .din     (chain_data[pixel-1]),
+      .load    (load),
+      .disc_l  (disc_l),
+      .disc_h  (disc_h),
+      .trim_l  (chain_trim_l[pixel]),
+      .trim_h  (chain_trim_h[pixel]),
+      .test_en (chain_test_en[pixel]),
+      .dout    (chain_data[pixel])
+    );
+  end
 
   int checks = 0;
   int failures = 0;
@@ -52,18 +80,35 @@ module logic_tb;
   logic [12:0] full_state;
   initial full_state = lfsr_advance(FULL_COUNT);
 
+  // configuration word
+  function automatic logic [12:0] config_word(bit single, bit test_en, bit mask,
+                                              logic [4:0] trim_h, logic [4:0] trim_l);
+    return {single, test_en, mask, trim_h, trim_l};
+  endfunction
+
   // reference model
   // a photon counts when disc_l rises and falls inside the shutter, the pixel
   // is not masked and, in window mode, disc_h was never high between the rise
-  // and the fall of disc_l (a disc_h already high at the rise included)
+  // and the fall of disc_l (a disc_h already high at the rise included).
+  // the latches follow the register while load is high with shutter at 0.
   logic [12:0] model = SEED;
+  logic [12:0] model_config;
   bit photon_open = 1'b0;
   bit photon_veto = 1'b0;
+  bit mask;
+  bit single;
+
+  assign single = model_config[12];
+  assign mask = model_config[10];
 
   always @(negedge rst_n) begin
     model = SEED;
     photon_open = 1'b0;
   end
+
+  always_latch
+    if (!rst_n)                model_config = CONFIG_RESET;
+    else if (load && !shutter) model_config = model;
 
   always @(posedge shutter) if (rst_n) model = SEED;
   always @(negedge shutter) photon_open = 1'b0;
@@ -103,6 +148,19 @@ module logic_tb;
     $display("%s_failures = %0d", group, group_failures);
   endtask
 
+  task automatic check_config(logic [12:0] expected, string when);
+    check({test_en, trim_h, trim_l} === {expected[11], expected[9:0]},
+          $sformatf("test_en, trim_h, trim_l %b_%b_%b %s, expected %b_%b_%b", test_en, trim_h,
+                    trim_l, when, expected[11], expected[9:5], expected[4:0]));
+  endtask
+
+  task automatic check_pixel(int pixel, logic [12:0] expected);
+    check({chain_test_en[pixel], chain_trim_h[pixel], chain_trim_l[pixel]} === {expected[11], expected[9:0]},
+          $sformatf("pixel %0d holds %b_%b_%b, expected %b_%b_%b", pixel, chain_test_en[pixel],
+                    chain_trim_h[pixel], chain_trim_l[pixel], expected[11], expected[9:5],
+                    expected[4:0]));
+  endtask
+
   // shutter and readout
   // clk is held low for a whole period around every shutter edge, as the periphery does
   task automatic open_shutter();
@@ -115,16 +173,52 @@ module logic_tb;
     #(CLOCK_PERIOD);
   endtask
 
+  // the last pixel of the chain is read at the same moments
+  logic [12:0] chain_word;
+
   task automatic shift(input logic [12:0] fill, output logic [12:0] word);
     for (int i = 12; i >= 0; i--) begin
       din = fill[i];
       #(CLOCK_PERIOD / 4);
       word[i] = dout;
+      chain_word[i] = chain_data[CHAIN-1];
       check(dout === model[12], $sformatf("dout bit %0d against the model", i));
+      check_config(model_config, $sformatf("at bit %0d", i));
       #(CLOCK_PERIOD / 4) clk = 1'b1;
       #(CLOCK_PERIOD / 2) clk = 1'b0;
     end
     din = 1'b0;
+  endtask
+
+  // load rises half a period after the last shift edge and stays high for two periods
+  task automatic load_pulse();
+    #(CLOCK_PERIOD / 2) load = 1'b1;
+    #(2 * CLOCK_PERIOD) load = 1'b0;
+    #(CLOCK_PERIOD / 2);
+  endtask
+
+  // load rises after the shift edge numbered rise_after and falls after fall_after
+  task automatic shift_loading(logic [12:0] fill, int rise_after, int fall_after);
+    for (int shift_edge = 1; shift_edge <= 13; shift_edge++) begin
+      din = fill[13 - shift_edge];
+      #(CLOCK_PERIOD / 4);
+      check(dout === model[12], $sformatf("dout before shift edge %0d against the model", shift_edge));
+      check_config(model_config, $sformatf("before shift edge %0d", shift_edge));
+      if (load) check_config(model, $sformatf("following the register before shift edge %0d", shift_edge));
+      #(CLOCK_PERIOD / 4) clk = 1'b1;
+      #(CLOCK_PERIOD / 2) clk = 1'b0;
+      if (shift_edge == rise_after) load = 1'b1;
+      if (shift_edge == fall_after) load = 1'b0;
+    end
+    din = 1'b0;
+  endtask
+
+  task automatic configure(logic [12:0] setting);
+    logic [12:0] word;
+    shift(setting, word);
+    load_pulse();
+    check_config(setting, "after load");
+    check(mask == setting[10] && single == setting[12], "mask and single of the model");
   endtask
 
   task automatic read_expect(int expected, input logic [12:0] fill = 13'h0);
@@ -144,6 +238,7 @@ module logic_tb;
   task automatic reset_pulse();
     rst_n = 1'b0;
     #(CLOCK_PERIOD);
+    check_config(CONFIG_RESET, "in reset");
     rst_n = 1'b1;
     #(CLOCK_PERIOD);
   endtask
@@ -225,8 +320,89 @@ module logic_tb;
     end
   endtask
 
+  // load with shutter high
+  // the counter passes states with the mask and single bits set, which an accepted load
+  // would take, and the vetoed photon counts only in single mode
+  task automatic load_in_exposure();
+    logic [12:0] setting = config_word(0, 1, 0, 5'd5, 5'd27);
+    begin_group("load_in_exposure");
+    configure(setting);
+    open_shutter();
+    for (int n = 0; n < 12; n++) begin
+      photons_inside(1);
+      load = 1'b1;
+      #(CLOCK_PERIOD) load = 1'b0;
+      check_config(setting, "after a load with shutter high");
+    end
+    fork
+      photon(1, 30.0, 2.0, 12.0);
+      begin
+        #(10.0) load = 1'b1;
+        #(20.0) load = 1'b0;
+      end
+    join
+    photons_inside(2);
+    close_shutter();
+    check_config(setting, "after the exposure");
+    read_expect(14);
+    end_group();
+  endtask
+
+  // load during shifting
+  // the latches follow the register while load is high and hold what it held at the
+  // falling edge of load: here the old word's five low bits and the new word's eight high bits
+  task automatic load_in_shift();
+    logic [12:0] setting = config_word(0, 0, 0, 5'd9, 5'd22);
+    logic [12:0] fill = 13'h0b5a;
+    begin_group("load_in_shift");
+    configure(setting);
+    shift_loading(fill, 3, 8);
+    check_config(13'((setting << 8) | (fill >> 5)), "after load fell in the shift");
+    load_pulse();
+    check_config(fill, "after a full load");
+    configure(CONFIG_RESET);
+    end_group();
+  endtask
+
+  // a chain of pixels, dout to din
+  // the last pixel's word goes in first, and its count comes out first
+  task automatic chain_of_pixels();
+    logic [12:0] settings[CHAIN];
+    int counts[CHAIN];
+    logic [12:0] word;
+    settings[0] = config_word(0, 1, 0, 5'd3, 5'd29);
+    settings[1] = config_word(0, 0, 1, 5'd7, 5'd21);
+    settings[2] = config_word(1, 1, 0, 5'd11, 5'd13);
+    settings[3] = config_word(0, 0, 0, 5'd30, 5'd1);
+    counts[0] = 6;
+    counts[1] = 0;
+    counts[2] = 8;
+    counts[3] = 6;
+
+    begin_group("chain");
+    for (int pixel = CHAIN - 1; pixel >= 0; pixel--) shift(settings[pixel], word);
+    load_pulse();
+    for (int pixel = 0; pixel < CHAIN; pixel++) check_pixel(pixel, settings[pixel]);
+    open_shutter();
+    photons_inside(5);
+    photon(1, 30.0, 2.0, 12.0);
+    photon(1, 30.0, -1.0, 40.0);
+    photons_inside(1);
+    close_shutter();
+    for (int pixel = CHAIN - 1; pixel >= 0; pixel--) begin
+      shift(13'h0000, word);
+      check(lfsr_decode(chain_word) == counts[pixel],
+            $sformatf("pixel %0d read %0d counts through the chain, expected %0d", pixel,
+                      lfsr_decode(chain_word), counts[pixel]));
+    end
+    for (int pixel = 0; pixel < CHAIN; pixel++) check_pixel(pixel, settings[pixel]);
+    configure(CONFIG_RESET);
+    end_group();
+  endtask
+
   initial begin
     logic [12:0] word;
+    logic [12:0] setting;
     int number;
 
     // reset by a falling edge, because a two-state simulator sees no edge on a reset that starts low
@@ -236,10 +412,28 @@ module logic_tb;
 
     // reset and an empty exposure
     begin_group("reset");
+    check_config(CONFIG_RESET, "after reset");
+    check(dut.mask === 1'b0 && dut.single === 1'b0, "mask and single after reset");
     read_expect(0);
     open_shutter();
     close_shutter();
     read_expect(0);
+    end_group();
+
+    // reset values after another configuration, and a veto counted only in single mode
+    begin_group("config_reset");
+    configure(config_word(1, 1, 1, 5'd31, 5'd0));
+    reset_pulse();
+    check_config(CONFIG_RESET, "after reset");
+    check(dut.mask === 1'b0 && dut.single === 1'b0, "mask and single after reset");
+    configure(config_word(1, 1, 0, 5'd0, 5'd31));
+    reset_pulse();
+    check_config(CONFIG_RESET, "after reset");
+    open_shutter();
+    photons_inside(2);
+    photon(1, 30.0, 2.0, 12.0);
+    close_shutter();
+    read_expect(2);
     end_group();
 
     // window
@@ -281,7 +475,7 @@ module logic_tb;
 
     // single-threshold mode
     begin_group("single_mode");
-    single = 1'b1;
+    configure(config_word(1, 0, 0, 5'd16, 5'd16));
     foreach (high_delays[i]) begin
       open_shutter();
       photon(1, 30.0, high_delays[i], 15.0);
@@ -290,7 +484,7 @@ module logic_tb;
       close_shutter();
       read_expect(3);
     end
-    single = 1'b0;
+    configure(CONFIG_RESET);
     end_group();
 
     // shutter falling before, inside and after the pulses
@@ -372,7 +566,8 @@ module logic_tb;
     photons_inside(2);
     close_shutter();
     read_expect(2, 13'h0000);
-    {trim_l, trim_h, mask, test_en, single} = '0;
+    load_pulse();
+    check_config(13'h0000, "after an all-zero load");
     read_expect(-1, 13'h0000);
     open_shutter();
     close_shutter();
@@ -398,12 +593,12 @@ module logic_tb;
 
     // mask
     begin_group("mask");
-    mask = 1'b1;
+    configure(config_word(0, 0, 1, 5'd16, 5'd16));
     open_shutter();
     photons_inside(12);
     close_shutter();
     read_expect(0);
-    mask = 1'b0;
+    configure(CONFIG_RESET);
     end_group();
 
     // saturation at full scale
@@ -431,11 +626,14 @@ module logic_tb;
     read_expect(17);
     end_group();
 
+    load_in_exposure();
+    load_in_shift();
+    chain_of_pixels();
+
     // random exposures against the model
     begin_group("random");
+    configure(CONFIG_RESET);
     for (int exposure = 0; exposure < 400; exposure++) begin
-      single = pick(0, 3) == 0;
-      mask = pick(0, 15) == 0;
       open_shutter();
       number = pick(0, 40);
       for (int n = 0; n < number; n++) random_photon(1'b0);
@@ -444,10 +642,15 @@ module logic_tb;
       disc_l = 1'b0;
       disc_h = 1'b0;
       #(CLOCK_PERIOD);
-      shift(13'(next_random()), word);
+
+      // the readout shifts in the next exposure's configuration
+      setting = config_word(pick(0, 3) == 0, pick(0, 1) == 1, pick(0, 15) == 0,
+                            5'(pick(0, 31)), 5'(pick(0, 31)));
+      shift(setting, word);
+      load_pulse();
+      check_config(setting, "after load");
     end
-    single = 1'b0;
-    mask = 1'b0;
+    configure(CONFIG_RESET);
     end_group();
 
     $display("checks = %0d", checks);
