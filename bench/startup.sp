@@ -38,8 +38,7 @@ vrst_src rst_source 0 pwl(0 0 11u 0 11.001u {vddd} 11.5u {vddd} 11.501u 0 12u 0 
 vshutter_src shutter_source 0 pwl(0 0 15u 0 15.001u {vddd})
 vclk_src clk_source 0 0
 vdin_src din_source 0 0
-vmask_src mask_source 0 0
-vsingle_src single_source 0 0
+vload_src load_source 0 0
 
 .options method=gear
 .control

@@ -35,8 +35,7 @@ vrst_src rst_source 0 pwl(0 {vddd} 50n {vddd} 51n 0 300n 0 301n {vddd})
 vshutter_src shutter_source 0 pwl(0 0 1u 0 1.001u {vddd})
 vclk_src clk_source 0 0
 vdin_src din_source 0 0
-vmask_src mask_source 0 0
-vsingle_src single_source 0 0
+vload_src load_source 0 0
 
 .options method=gear
 .control
