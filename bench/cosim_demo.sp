@@ -25,8 +25,7 @@ vdisc_h disc_h_source 0 pwl(0 0
 + 652n 0 653n {vddd} 700n {vddd} 701n 0)
 vclk clk_source 0 pulse(0 {vddd} 1140n 1n 1n 9n 20n)
 vdin din_source 0 0
-vmask mask_source 0 0
-vsingle single_source 0 0
+vload load_source 0 0
 
 xclk clk_source clk line
 xrst rst_source rst_n line
@@ -34,14 +33,14 @@ xshutter shutter_source shutter line
 xdin din_source din line
 xdisc_l disc_l_source disc_l line
 xdisc_h disc_h_source disc_h line
-xmask mask_source mask line
-xsingle single_source single line
+xload load_source load line
 
 * logic
-abridge_in [clk rst_n shutter din disc_l disc_h mask single]
-+ [clk_d rst_n_d shutter_d din_d disc_l_d disc_h_d mask_d single_d] to_digital
-alogic [clk_d rst_n_d shutter_d din_d disc_l_d disc_h_d mask_d single_d]
-+ [dout_d photon_enable_d veto_d counted_d] pixel_logic
+abridge_in [clk rst_n shutter din load disc_l disc_h]
++ [clk_d rst_n_d shutter_d din_d load_d disc_l_d disc_h_d] to_digital
+alogic [clk_d rst_n_d shutter_d din_d load_d disc_l_d disc_h_d]
++ [dout_d photon_enable_d veto_d counted_d test_en_d
++ th4_d th3_d th2_d th1_d th0_d tl4_d tl3_d tl2_d tl1_d tl0_d] pixel_logic
 abridge_out [dout_d photon_enable_d veto_d counted_d] [dout photon_enable veto counted] to_analog
 
 .model to_digital adc_bridge(in_low = {0.4 * vddd} in_high = {0.6 * vddd})

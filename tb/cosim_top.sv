@@ -6,36 +6,21 @@ module cosim_top (
   output logic [14:0] digital_out
 );
 
-  logic       clk;
-  logic       rst_n;
-  logic       shutter;
-  logic       din;
-  logic       load;
-  logic       disc_l;
-  logic       disc_h;
-  logic [4:0] trim_l;
-  logic [4:0] trim_h;
-  logic       test_en;
-  logic       dout;
-
-  assign {clk, rst_n, shutter, din, load, disc_l, disc_h} = digital_in;
-
   pixel_logic core (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .shutter (shutter),
-    .din     (din),
-    .load    (load),
-    .disc_l  (disc_l),
-    .disc_h  (disc_h),
-    .trim_l  (trim_l),
-    .trim_h  (trim_h),
-    .test_en (test_en),
-    .dout    (dout)
+    .clk     (digital_in[6]),
+    .rst_n   (digital_in[5]),
+    .shutter (digital_in[4]),
+    .din     (digital_in[3]),
+    .load    (digital_in[2]),
+    .disc_l  (digital_in[1]),
+    .disc_h  (digital_in[0]),
+    .trim_l  (digital_out[4:0]),
+    .trim_h  (digital_out[9:5]),
+    .test_en (digital_out[10]),
+    .dout    (digital_out[14])
   );
 
   // the gated photon clock rises once for each counted photon
-  assign digital_out = {dout, core.photon_enable_latched, core.veto, core.photon_gated,
-                        test_en, trim_h, trim_l};
+  assign digital_out[13:11] = {core.photon_enable_latched, core.veto, core.photon_gated};
 
 endmodule
