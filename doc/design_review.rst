@@ -109,7 +109,9 @@ stands in the pending list of the sign-off configuration.
        charge inside the window.
      - minor
      - test_en and the configuration change only with shutter at 0.
-     - The counting benches change test_en and trim codes with shutter at 0.
+     - The counting benches shift the configuration in and load it with
+       shutter at 0. ``logic_bench`` checks that a load with shutter high is
+       ignored.
    * - R1
      - With thresholds close together and a large photon, disc_h can rise
        before disc_l, so a veto taken from disc_h rising while disc_l is high
