@@ -98,6 +98,7 @@ vload_src load_source 0 pwl(0 0
 .options method=gear
 .control
 save v(clk) v(dout) v(counted) v(xchan.out) v(disc_l) v(disc_h)
++ v(test_en) v(th0) v(th1) v(th2) v(th3) v(th4) v(tl0) v(tl1) v(tl2) v(tl3) v(tl4)
 op
 let baseline = v(xchan.out)
 let low = baseline - 6000 * 8u
@@ -110,5 +111,6 @@ tran 1n 93.4u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata count_long.txt v(clk) v(dout) v(counted) v(xchan.out) v(disc_l) v(disc_h)
++ v(test_en) v(th0) v(th1) v(th2) v(th3) v(th4) v(tl0) v(tl1) v(tl2) v(tl3) v(tl4)
 .endc
 .end

@@ -7,6 +7,8 @@ from .waves import WaveError, read_table, value_at
 
 ELECTRON = 1.602176634e-19
 SAMPLE_BEFORE_EDGE = 5e-9
+TRIM_BITS = 5
+CONFIG_PINS = ["test_en"] + [f"th{bit}" for bit in range(TRIM_BITS)] + [f"tl{bit}" for bit in range(TRIM_BITS)]
 
 
 def readout_counts(table, supply, gap):
@@ -22,8 +24,41 @@ def readout_counts(table, supply, gap):
     return counts
 
 
+def pin_setting(text):
+    """TIME=TEST_EN,TRIM_H,TRIM_L: the codes that the channel's configuration pins hold at TIME."""
+    try:
+        when, codes = text.split("=")
+        test_en, trim_h, trim_l = (int(item) for item in codes.split(","))
+        when = float(when)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not TIME=TEST_EN,TRIM_H,TRIM_L") from None
+    if test_en not in (0, 1) or not all(0 <= code < 2 ** TRIM_BITS for code in (trim_h, trim_l)):
+        raise argparse.ArgumentTypeError(f"'{text}' holds a code out of range")
+    return when, (test_en, trim_h, trim_l)
+
+
+def pin_codes(table, supply, when):
+    """test_en and the two trim codes on the channel's pins at one moment."""
+    bits = {pin: events.sample(table["time"], table[f"v({pin})"], supply, [when])[0] for pin in CONFIG_PINS}
+    trim_h = sum(bits[f"th{bit}"] << bit for bit in range(TRIM_BITS))
+    trim_l = sum(bits[f"tl{bit}"] << bit for bit in range(TRIM_BITS))
+    return bits["test_en"], trim_h, trim_l
+
+
+def check_pins(table, supply, settings):
+    for index, (when, expected) in enumerate(settings, start=1):
+        found = pin_codes(table, supply, when)
+        for name, value in zip(["test_en", "trim_h", "trim_l"], found):
+            print(f"pins{index}_{name} = {value}")
+        if found != expected:
+            raise WaveError(f"the pins hold test_en, trim_h, trim_l = {found} at {when:.4g} s, "
+                            f"not {expected}")
+
+
 def count_command(arguments):
-    table = read_table(arguments.waves, ["v(clk)", "v(dout)"])
+    pins = [f"v({pin})" for pin in CONFIG_PINS] if arguments.pins else []
+    table = read_table(arguments.waves, ["v(clk)", "v(dout)"] + pins)
+    check_pins(table, arguments.supply, arguments.pins)
     counts = readout_counts(table, arguments.supply, arguments.gap)
     if len(counts) != len(arguments.expected):
         raise WaveError(f"{len(counts)} readouts for {len(arguments.expected)} expected counts")
@@ -90,6 +125,8 @@ def parser():
                        type=lambda text: [int(item) for item in text.split(",")])
     count.add_argument("--supply", type=float, default=supply_default())
     count.add_argument("--gap", type=float, default=1e-6)
+    count.add_argument("--pins", type=pin_setting, nargs="+", default=[],
+                       help="TIME=TEST_EN,TRIM_H,TRIM_L that the configuration pins must hold")
     count.set_defaults(run=count_command)
 
     ready = commands.add_parser("ready", help="time until every photon counts once")

@@ -62,6 +62,60 @@ def test_count_refuses_short_bursts_and_missing_readouts(tmp_path, capsys):
     assert post.main(["count", str(tmp_path / "none.txt"), "--expected", "3", "--supply", "1.2"]) == 1
 
 
+def configured_waves(path, changes, counts=(0, 2), middle=None):
+    """Readouts as readout_waves, with the configuration pins set to (test_en, trim_h, trim_l)
+    from each change's time on."""
+    time = np.arange(0.0, 2e-6 * len(counts) + 1e-6, STEP)
+    columns = {"time": time}
+    for pin in post.CONFIG_PINS:
+        columns[f"v({pin})"] = np.zeros_like(time)
+    for when, (test_en, trim_h, trim_l) in changes:
+        later = time >= when
+        columns["v(test_en)"][later] = SUPPLY * test_en
+        for bit in range(5):
+            columns[f"v(th{bit})"][later] = SUPPLY * ((trim_h >> bit) & 1)
+            columns[f"v(tl{bit})"][later] = SUPPLY * ((trim_l >> bit) & 1)
+    if middle:
+        columns[f"v({middle})"][:] = SUPPLY / 2
+    readout = readout_waves(path, counts)
+    table = np.loadtxt(readout, skiprows=1)
+    columns["v(clk)"] = table[:, 1]
+    columns["v(dout)"] = table[:, 2]
+    return write_waves(path, columns)
+
+
+def pin_arguments(waves, *settings):
+    return ["count", waves, "--expected", "0,2", "--supply", "1.2", "--pins", *settings]
+
+
+def test_pins_read_both_trim_codes_and_test_en(tmp_path, capsys):
+    waves = configured_waves(tmp_path / "w.txt", [(0.0, (0, 16, 16)), (1.5e-6, (1, 1, 30))])
+    assert post.main(pin_arguments(waves, "1e-6=0,16,16", "2e-6=1,1,30")) == 0
+    result = figures(capsys)
+    assert (result["pins1_test_en"], result["pins1_trim_h"], result["pins1_trim_l"]) == ("0", "16", "16")
+    assert (result["pins2_test_en"], result["pins2_trim_h"], result["pins2_trim_l"]) == ("1", "1", "30")
+    assert result["errors"] == "0"
+
+
+def test_pins_refuse_swapped_codes_in_either_order(tmp_path):
+    waves = configured_waves(tmp_path / "w.txt", [(0.0, (1, 1, 30))])
+    assert post.main(pin_arguments(waves, "1e-6=1,30,1")) == 1
+    swapped = configured_waves(tmp_path / "s.txt", [(0.0, (1, 30, 1))])
+    assert post.main(pin_arguments(swapped, "1e-6=1,1,30")) == 1
+    assert post.main(pin_arguments(waves, "1e-6=0,1,30")) == 1
+    assert post.main(pin_arguments(waves, "1e-6=1,16,30")) == 1
+
+
+def test_pins_refuse_a_missing_pin_a_mid_rail_level_and_a_garbled_setting(tmp_path):
+    waves = readout_waves(tmp_path / "w.txt", [0, 2])
+    assert post.main(pin_arguments(waves, "1e-6=1,16,16")) == 1
+    middle = configured_waves(tmp_path / "m.txt", [(0.0, (1, 16, 16))], middle="th2")
+    assert post.main(pin_arguments(middle, "1e-6=1,16,16")) == 1
+    for garbled in ("1e-6=1,16", "1e-6:1,16,16", "1e-6=2,16,16", "1e-6=1,32,16"):
+        with pytest.raises(SystemExit):
+            post.main(pin_arguments(middle, garbled))
+
+
 def ready_waves(path, photons, counted, baseline_offsets, amplitude=0.065, period=2e-6):
     time = np.arange(0.0, photons[-1] + period + 1e-6, 5e-9)
     out = np.full_like(time, 0.72)
