@@ -155,7 +155,8 @@ module logic_tb;
   endtask
 
   task automatic check_pixel(int pixel, logic [12:0] expected);
-    check({chain_test_en[pixel], chain_trim_h[pixel], chain_trim_l[pixel]} === {expected[11], expected[9:0]},
+    check({chain_test_en[pixel], chain_trim_h[pixel], chain_trim_l[pixel]} ===
+          {expected[11], expected[9:0]},
           $sformatf("pixel %0d holds %b_%b_%b, expected %b_%b_%b", pixel, chain_test_en[pixel],
                     chain_trim_h[pixel], chain_trim_l[pixel], expected[11], expected[9:5],
                     expected[4:0]));
@@ -190,7 +191,7 @@ module logic_tb;
     din = 1'b0;
   endtask
 
-  // load rises half a period after the last shift edge and stays high for two periods
+  // load rises a period after the last shift edge and stays high for two periods
   task automatic load_pulse();
     #(CLOCK_PERIOD / 2) load = 1'b1;
     #(2 * CLOCK_PERIOD) load = 1'b0;
