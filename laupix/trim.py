@@ -1,12 +1,12 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from .ngspice import figures, run_deck
 from .waves import WaveError, crossings, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -119,24 +119,11 @@ def deck(header, netlist, probes, vddd):
 
 
 def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    folder.mkdir(exist_ok=True)
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    failure = re.search(r"^Error.*|.*error:.*|.*simulation\(s\) aborted.*|.*Timestep too small.*"
-                        r"|.*Transient op started.*",
-                        result.stdout + result.stderr, re.MULTILINE)
-    if result.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit status {result.returncode}"
-        raise WaveError(f"ngspice failed on {name} ({reason}), see {name}.log")
-    figures = dict(re.findall(r"^(baseline_v|gain_v_per_e) = (\S+)$", result.stdout, re.MULTILINE))
-    if set(figures) != {"baseline_v", "gain_v_per_e"}:
-        raise WaveError(f"{name} printed no baseline or gain")
-    gain = float(figures["gain_v_per_e"])
-    if not gain > 0:
+    output = run_deck(folder, name, text)
+    found = figures(output, ["baseline_v", "gain_v_per_e"], name)
+    if not found["gain_v_per_e"] > 0:
         raise WaveError(f"{name} shows no pulse at the preamplifier output")
-    return float(figures["baseline_v"]), gain
+    return found["baseline_v"], found["gain_v_per_e"]
 
 
 def simulate_deck(folder, name, header, netlist, probes, vddd, expected=None):

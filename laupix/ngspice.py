@@ -1,0 +1,45 @@
+import math
+import re
+import subprocess
+
+from .waves import WaveError
+
+FAILURE = re.compile(r"^Error.*|.*error:.*|.*simulation\(s\) aborted.*|.*Timestep too small.*"
+                     r"|.*Transient op started.*", re.MULTILINE)
+
+
+def run_deck(folder, name, text):
+    """Write and run a deck in folder; return ngspice's output, or fail on any sign of a failed run.
+
+    A transient that fell back to ngspice's transient operating point counts as failed, because
+    the compensation node then starts unsettled.
+    """
+    path = folder / f"{name}.sp"
+    folder.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    failure = FAILURE.search(output)
+    if result.returncode != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"exit status {result.returncode}"
+        raise WaveError(f"ngspice failed on {name} ({reason}), see {name}.log")
+    return result.stdout
+
+
+def figures(output, names, source):
+    """The 'name = number' lines of a run, every one of names required."""
+    found = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", output, re.MULTILINE):
+        if name in names:
+            try:
+                number = float(value)
+            except ValueError as error:
+                raise WaveError(f"{source} printed {name} = {value}, not a number") from error
+            if not math.isfinite(number):
+                raise WaveError(f"{source} printed {name} = {value}, not a finite number")
+            found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise WaveError(f"{source} printed no {', '.join(missing)}")
+    return found
