@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv test pytest signoff count block crossings layout layout-picture clean
+.PHONY: all venv test pytest signoff count block crossings model-linearity model-spectrum model-trim layout layout-picture clean
 
 all: logic layout
 
@@ -41,6 +41,16 @@ crossings: all
 	    --corner $(CROSSINGS) --out build/crossings/blocks
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml wake_10ms --corner fast --at asleep=10m \
 	    --out build/crossings/wake_10ms
+
+# model records at one corner, for example: make model-trim CORNER=slow (figures in doc/model.rst)
+# each takes its parameters from one run of the model bench at that corner
+MODEL_PARAMETERS = build/model/$(CORNER)/spec/model/$(CORNER)/parameters.json
+$(MODEL_PARAMETERS):
+	$(MAKE) layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/laupix.toml model --corner $(CORNER) --out build/model/$(CORNER)
+
+model-linearity model-spectrum model-trim: model-%: $(MODEL_PARAMETERS)
+	$(VENV)/bin/python -m laupix.records $* $(MODEL_PARAMETERS)
 
 # drawn core, written to build/layout
 PDK_ROOT ?= /opt/pdk

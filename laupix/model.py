@@ -631,18 +631,26 @@ def baselines(time, drops, starts):
 
 
 def discriminator_timing(table, start, vddd):
-    """Delay of disc_l after the output crosses its threshold line, on and off, for the photon at start."""
+    """Delay of disc_l after the output crosses its threshold line, on and off, for the photon at start.
+
+    The first pulse of disc_l is timed, each edge from the last crossing of the line before it,
+    because the output can cross the line more than once while it lingers near it.
+    """
     time = table["time"]
     pick = (time >= start) & (time < start + TRAIN_PERIOD)
     t = time[pick]
     margin = table["v(xchan.out)"][pick] - table["v(vthl)"][pick]
-    below = crossings(t, margin, 0.0, "fall")
-    above = crossings(t, margin, 0.0, "rise")
     on = crossings(t, table["v(disc_l)"][pick], vddd / 2, "rise")
     off = crossings(t, table["v(disc_l)"][pick], vddd / 2, "fall")
-    if not (len(below) == len(above) == len(on) == len(off) == 1):
-        raise WaveError(f"the photon at {start:g} does not switch disc_l cleanly once")
-    return float(on[0] - below[0]), float(off[0] - above[0])
+    if len(on) == 0 or not np.any(off > on[0]):
+        raise WaveError(f"the photon at {start:g} does not switch disc_l on and off")
+    on, off = on[0], off[off > on[0]][0]
+    below = crossings(t, margin, 0.0, "fall")
+    above = crossings(t, margin, 0.0, "rise")
+    below, above = below[below < on], above[above < off]
+    if len(below) == 0 or len(above) == 0:
+        raise WaveError(f"disc_l switches without the output crossing its threshold after {start:g}")
+    return float(on - below[-1]), float(off - above[-1])
 
 
 def calibrate_disturbance(channel, photons, starts, measured):

@@ -257,3 +257,20 @@ def test_the_model_refuses_a_missing_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert model.main([]) == 1
     assert "environment is incomplete" in capsys.readouterr().err
+
+
+def test_nonlinearity_of_a_known_bow():
+    from laupix import records
+    charges = np.array([1000, 10000, 20000, 30000.0])
+    assert records.nonlinearity(charges, 1e-6 * charges) == pytest.approx(0, abs=1e-9)
+    bowed = 1e-6 * charges + 1e-12 * charges * (30000 - charges)
+    straight = records.nonlinearity(charges, bowed)
+    assert records.nonlinearity(charges, 1e-6 * charges + 2e-12 * charges * (30000 - charges)) == \
+        pytest.approx(2 * straight, rel=0.05)
+
+
+def test_records_refuse_a_missing_or_garbled_parameter_file(tmp_path, capsys):
+    from laupix import records
+    assert records.main(["trim", str(tmp_path / "absent.json")]) == 1
+    assert records.main(["trim", str(CASES / "model_parameters_garbled.json")]) == 1
+    assert "cannot read the model's parameters" in capsys.readouterr().err
