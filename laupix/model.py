@@ -33,6 +33,7 @@ SETTLE = 400e-9
 SINGLES = ((0.1e-6, 2000), (1.1e-6, 10000), (2.1e-6, 30000))
 GAIN_CHARGES = (2000, 10000)
 RETURN_CHARGE = 30000
+RETURN_WINDOW = 5e-6
 TRAIN_START = 3.1e-6
 TRAIN_PERIOD = 1e-6
 TRAIN_CHARGE = 20000
@@ -599,10 +600,11 @@ def fit_admittance(frequency, impedance):
 
 def fit_return(channel, measured_s, charge):
     """Return current at which the model's pulse of charge falls to half its peak in measured_s."""
+    # the window is long enough for the smallest current tried to return the charge
     def excess(current):
         trial = replace(channel, return_a=current)
-        time, drops = simulate(trial, [(0.0, charge)], 1e-6)
-        return half_return(time, drops, 0.0, 1e-6) - measured_s
+        time, drops = simulate(trial, [(0.0, charge)], RETURN_WINDOW)
+        return half_return(time, drops, 0.0, RETURN_WINDOW) - measured_s
 
     low, high = 0.5 * channel.leakage_a, 200 * channel.leakage_a
     if excess(low) * excess(high) > 0:
@@ -708,9 +710,9 @@ def build_channel(ac, table_figures):
     return replace(channel, return_a=current), rms
 
 
-def run(folder, header, netlist, vddd):
+def run(folder, header, netlist, vddd, report):
+    """Block runs, model parameters and figures; report gathers the figures as they are found."""
     started = clock.monotonic()
-    report = {}
 
     # block runs
     channel_folder = folder / "channel"
@@ -728,12 +730,8 @@ def run(folder, header, netlist, vddd):
     # model parameters
     measured = transistor_figures(waves, vddd)
     channel, fit_rms = build_channel(ac, measured)
-    photons, _ = transistor_photons()
-    train = [start for start, _ in photons[len(SINGLES):]]
-    calibration = train[1:CALIBRATION_PULSES + 1]
-    scale = calibrate_disturbance(channel, photons, calibration, measured["train_baselines"][1:CALIBRATION_PULSES + 1])
-    channel = replace(channel, disturbance=scale)
     volts_per_electron = linear_gain(channel)
+    report["feedback_ff"] = channel.feedback_f * 1e15
 
     # gain against the transistors
     errors = []
@@ -743,6 +741,13 @@ def run(folder, header, netlist, vddd):
         report[f"gain_{charge // 1000}ke_mv_per_ke"] = transistor_gain * 1e6
         report[f"model_gain_{charge // 1000}ke_mv_per_ke"] = model_gain * 1e6
     report["gain_error_pct"] = worst_error(errors)
+
+    # filter disturbance, fitted before the middle of the short train
+    photons, _ = transistor_photons()
+    train = [start for start, _ in photons[len(SINGLES):]]
+    calibration = train[1:CALIBRATION_PULSES + 1]
+    scale = calibrate_disturbance(channel, photons, calibration, measured["train_baselines"][1:CALIBRATION_PULSES + 1])
+    channel = replace(channel, disturbance=scale)
 
     # baseline after the short train
     last = train[-1] + TRAIN_PERIOD
@@ -783,14 +788,13 @@ def run(folder, header, netlist, vddd):
 
     # parameters
     report.update({
-        "feedback_ff": channel.feedback_f * 1e15,
-        "krummenacher_ns": channel.krummenacher_s * 1e9,
+        "krummenacher_na_per_v": channel.krummenacher_s * 1e9,
         "fall_ns": channel.fall_s * 1e9,
         "pair_lag_ns": channel.pair_lag_s * 1e9,
         "ota_rise_ns": channel.rise_s * 1e9,
         "ota_second_pole_ns": channel.second_pole_s * 1e9,
         "filter_us": channel.filter_s * 1e6,
-        "compensation_ns": channel.compensation_s * 1e9,
+        "compensation_na_per_v": channel.compensation_s * 1e9,
         "ac_fit_rms": fit_rms,
         "return_na": channel.return_a * 1e9,
         "krummenacher_tail_na": channel.tail_a * 1e9,
@@ -815,7 +819,6 @@ def run(folder, header, netlist, vddd):
                   "delay_s": measured["delay_s"], "release_s": measured["release_s"],
                   "corner": os.environ.get("SIGNOFF_CORNER", "")}
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
-    return report
 
 
 def main(argv=None):
@@ -829,13 +832,20 @@ def main(argv=None):
     except (KeyError, ValueError) as error:
         print(f"laupix.model: the sign-off environment is incomplete ({error})", file=sys.stderr)
         return 1
+    report = {}
     try:
-        report = run(folder, header, netlist, vddd)
+        run(folder, header, netlist, vddd, report)
     except (WaveError, OSError) as error:
-        print(f"laupix.model: {error}", file=sys.stderr)
-        return 1
+        failure = error
+    else:
+        failure = None
+
+    # figures found before a failure are printed too, and the run still fails
     for name, value in report.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if failure is not None:
+        print(f"laupix.model: {failure}", file=sys.stderr)
+        return 1
     return 0
 
 
