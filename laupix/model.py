@@ -5,17 +5,14 @@ import os
 import sys
 import time as clock
 from dataclasses import asdict, dataclass, replace
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
 from .events import photon_counts
-from .ngspice import figures, run_deck
+from .ngspice import ROOT, STDCELLS, channel_deck_head, environment, figures, run_deck
 from .waves import WaveError, crossings, read_table
 
-ROOT = Path(__file__).resolve().parent.parent
-STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 ELECTRON = 1.602176634e-19
 BOLTZMANN = 1.380649e-23
 LEAKAGE = 5e-9
@@ -403,15 +400,7 @@ def channel_deck(header, netlist):
     photons, overload = transistor_photons()
     stop = overload[0] + TRAIN_PERIOD
     shot = f"{{sqrt(2*{ELECTRON:.6e}*{LEAKAGE:g}/(4*{BOLTZMANN:.6e}*300.15*1k))}}"
-    lines = [
-        "model block runs, preamplifier in the channel",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'spice' / 'channel.sp'}",
-        f".include {STDCELLS}",
-        f".include {ROOT / 'bench' / 'fixtures' / 'periphery.sp'}",
-        f".include {ROOT / 'bench' / 'fixtures' / 'supplies.sp'}",
-        f".include {ROOT / 'bench' / 'fixtures' / 'analog.sp'}",
+    lines = channel_deck_head("model block runs, preamplifier in the channel", header, netlist) + [
         f".include {ROOT / 'bench' / 'fixtures' / 'idle.sp'}",
         "vpd_src pd_source 0 0",
         # the leakage source is silent, so a resistor held at 27 C gives its shot noise through a transconductance
@@ -825,12 +814,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m laupix.model")
     parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vddd = float(os.environ["SIGNOFF_VDDD"])
-    except (KeyError, ValueError) as error:
-        print(f"laupix.model: the sign-off environment is incomplete ({error})", file=sys.stderr)
+        folder, header, netlist, vddd = environment()
+    except WaveError as error:
+        print(f"laupix.model: {error}", file=sys.stderr)
         return 1
     report = {}
     try:

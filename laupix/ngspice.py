@@ -1,8 +1,13 @@
 import math
+import os
 import re
 import subprocess
+from pathlib import Path
 
 from .waves import WaveError
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 FAILURE = re.compile(r"^Error.*|.*error:.*|.*simulation\(s\) aborted.*|.*Timestep too small.*"
                      r"|.*Transient op started.*", re.MULTILINE)
@@ -43,3 +48,26 @@ def figures(output, names, source):
     if missing:
         raise WaveError(f"{source} printed no {', '.join(missing)}")
     return found
+
+
+def environment():
+    """Run folder, corner header, cell netlist and logic supply that signoff gives a command bench."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_VDDD"]))
+    except (KeyError, ValueError) as error:
+        raise WaveError(f"the sign-off environment is incomplete ({error})") from error
+
+
+def channel_deck_head(title, header, netlist):
+    """Title and includes of a deck that holds the whole channel with its sensor and periphery."""
+    return [
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'channel.sp'}",
+        f".include {STDCELLS}",
+        f".include {ROOT / 'bench' / 'fixtures' / 'periphery.sp'}",
+        f".include {ROOT / 'bench' / 'fixtures' / 'supplies.sp'}",
+        f".include {ROOT / 'bench' / 'fixtures' / 'analog.sp'}",
+    ]

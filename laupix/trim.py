@@ -1,16 +1,13 @@
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .ngspice import figures, run_deck
+from .ngspice import channel_deck_head, environment, figures, run_deck
 from .waves import WaveError, crossings, read_table
 
-ROOT = Path(__file__).resolve().parent.parent
-STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 ELECTRON = 1.602176634e-19
 CODES = 32
 MIDDLE = 16
@@ -61,15 +58,7 @@ def deck(header, netlist, probes, vddd):
     and volts a second, or None for the coarse sweep around the baseline. The threshold is
     ramped in a transient, because the discriminators' hysteresis folds a DC sweep.
     """
-    lines = [
-        "trim search",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'spice' / 'channel.sp'}",
-        f".include {STDCELLS}",
-        f".include {ROOT / 'bench' / 'fixtures' / 'periphery.sp'}",
-        f".include {ROOT / 'bench' / 'fixtures' / 'supplies.sp'}",
-        f".include {ROOT / 'bench' / 'fixtures' / 'analog.sp'}",
+    lines = channel_deck_head("trim search", header, netlist) + [
         ".param start = 0.6 low = 0.6 high = 0.6 ramp = 10u amplitude = 0",
         "vthl_src thl_source 0 pwl(0 {start} 0.5u {start} 1u {low} {ramp} {high})",
         "vthh_src thh_source thl_source 0",
@@ -201,12 +190,9 @@ def main(argv=None):
     parser.add_argument("--leakage", type=float, default=5e-9)
     arguments = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vddd = float(os.environ["SIGNOFF_VDDD"])
-    except (KeyError, ValueError) as error:
-        print(f"laupix.trim: the sign-off environment is incomplete ({error})", file=sys.stderr)
+        folder, header, netlist, vddd = environment()
+    except WaveError as error:
+        print(f"laupix.trim: {error}", file=sys.stderr)
         return 1
     try:
         figures = run(folder, header, netlist, vddd, arguments.leakage)

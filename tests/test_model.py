@@ -231,26 +231,19 @@ def fake_ngspice(tmp_path, monkeypatch, output):
     monkeypatch.setenv("PATH", f"{script.parent}:{os.environ['PATH']}")
 
 
-def test_a_garbled_channel_log_fails_with_a_clear_error(tmp_path, monkeypatch, capsys):
-    fake_ngspice(tmp_path, monkeypatch, CASES / "model_channel_garbled.log")
+@pytest.mark.parametrize("log, message", [
+    ("model_channel_garbled.log", "onoise_total_v = nan"),
+    ("model_channel_transient_op.log", "Transient op started"),
+])
+def test_a_garbled_or_failed_channel_run_fails_with_a_clear_error(tmp_path, monkeypatch, capsys, log, message):
+    fake_ngspice(tmp_path, monkeypatch, CASES / log)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
     (tmp_path / "run").mkdir()
     assert model.main([]) == 1
-    assert "onoise_total_v = nan" in capsys.readouterr().err
-
-
-def test_a_transient_operating_point_fails_the_model(tmp_path, monkeypatch, capsys):
-    fake_ngspice(tmp_path, monkeypatch, CASES / "model_channel_transient_op.log")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
-    (tmp_path / "run").mkdir()
-    assert model.main([]) == 1
-    assert "Transient op started" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
 
 
 def test_the_model_refuses_a_missing_environment(monkeypatch, capsys):
