@@ -17,7 +17,7 @@ ELECTRON = 1.602176634e-19
 BOLTZMANN = 1.380649e-23
 LEAKAGE = 5e-9
 
-# photon current from the sensor: 1 ns edges and 4 ns at the top, 5 ns of charge
+# photon current from the sensor, 5 ns of charge with 1 ns edges
 EDGE = 1e-9
 TOP = 4e-9
 
@@ -26,7 +26,7 @@ FINE_STEP = 0.5e-9
 COARSE_STEP = 5e-9
 SETTLE = 400e-9
 
-# transistor run: single photons, then the short train, then an overload for the output floor
+# transistor run with single photons, the short train and an overload for the output floor
 SINGLES = ((0.1e-6, 2000), (1.1e-6, 10000), (2.1e-6, 30000))
 GAIN_CHARGES = (2000, 10000)
 RETURN_CHARGE = 30000
@@ -69,8 +69,6 @@ RAMP_SETTLE = 1e-6
 DAC_PLAN = ((0, "down"), (MIDDLE, "up"), (MIDDLE, "down"), (CODES - 1, "up"), (CODES - 1, "down"))
 BIT_EDGE = 5e-9
 DAC_MAX_STEP = "100n"
-SWEEP_TOP = 0.71
-SWEEP_BOTTOM = 0.63
 
 
 @dataclass(frozen=True)
@@ -457,7 +455,7 @@ def dac_ramps(vddd):
     ramps = []
 
     # the input only ever moves slowly, because a fast return through the hysteresis band
-    # stopped the run at the regenerative edge; codes change at either end of a ramp
+    # stopped the run at the regenerative edge. Codes change at either end of a ramp.
     for code, direction in DAC_PLAN:
         now = level[-1][0]
         for bit in range(5):
