@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv test pytest signoff count block crossings layout layout-picture flow clean
+.PHONY: all venv test pytest signoff count block crossings model-linearity model-spectrum model-trim layout layout-picture flow datasheet clean
 
 all: logic layout
 
@@ -45,6 +45,16 @@ crossings: all
 # the logic through the stock ORFS flow, in build/flow
 flow: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH flow/run
+
+# model records at one corner, for example: make model-trim CORNER=slow (figures in doc/model.rst)
+# each takes its parameters from one run of the model bench at that corner
+MODEL_PARAMETERS = build/model/$(CORNER)/spec/model/$(CORNER)/parameters.json
+$(MODEL_PARAMETERS):
+	$(MAKE) layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/laupix.toml model --corner $(CORNER) --out build/model/$(CORNER)
+
+model-linearity model-spectrum model-trim: model-%: $(MODEL_PARAMETERS)
+	$(VENV)/bin/python -m laupix.records $* $(MODEL_PARAMETERS)
 
 # drawn core, written to build/layout
 PDK_ROOT ?= /opt/pdk

@@ -1,16 +1,13 @@
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from .ngspice import channel_deck_head, environment, figures, run_deck
 from .waves import WaveError, crossings, read_table
 
-ROOT = Path(__file__).resolve().parent.parent
-STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 ELECTRON = 1.602176634e-19
 CODES = 32
 MIDDLE = 16
@@ -61,15 +58,7 @@ def deck(header, netlist, probes, vddd):
     and volts a second, or None for the coarse sweep around the baseline. The threshold is
     ramped in a transient, because the discriminators' hysteresis folds a DC sweep.
     """
-    lines = [
-        "trim search",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'spice' / 'channel.sp'}",
-        f".include {STDCELLS}",
-        f".include {ROOT / 'bench' / 'fixtures' / 'periphery.sp'}",
-        f".include {ROOT / 'bench' / 'fixtures' / 'supplies.sp'}",
-        f".include {ROOT / 'bench' / 'fixtures' / 'analog.sp'}",
+    lines = channel_deck_head("trim search", header, netlist) + [
         ".param start = 0.6 low = 0.6 high = 0.6 ramp = 10u amplitude = 0",
         "vthl_src thl_source 0 pwl(0 {start} 0.5u {start} 1u {low} {ramp} {high})",
         "vthh_src thh_source thl_source 0",
@@ -119,24 +108,11 @@ def deck(header, netlist, probes, vddd):
 
 
 def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    folder.mkdir(exist_ok=True)
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    failure = re.search(r"^Error.*|.*error:.*|.*simulation\(s\) aborted.*|.*Timestep too small.*"
-                        r"|.*Transient op started.*",
-                        result.stdout + result.stderr, re.MULTILINE)
-    if result.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit status {result.returncode}"
-        raise WaveError(f"ngspice failed on {name} ({reason}), see {name}.log")
-    figures = dict(re.findall(r"^(baseline_v|gain_v_per_e) = (\S+)$", result.stdout, re.MULTILINE))
-    if set(figures) != {"baseline_v", "gain_v_per_e"}:
-        raise WaveError(f"{name} printed no baseline or gain")
-    gain = float(figures["gain_v_per_e"])
-    if not gain > 0:
+    output = run_deck(folder, name, text)
+    found = figures(output, ["baseline_v", "gain_v_per_e"], name)
+    if not found["gain_v_per_e"] > 0:
         raise WaveError(f"{name} shows no pulse at the preamplifier output")
-    return float(figures["baseline_v"]), gain
+    return found["baseline_v"], found["gain_v_per_e"]
 
 
 def simulate_deck(folder, name, header, netlist, probes, vddd, expected=None):
@@ -214,12 +190,9 @@ def main(argv=None):
     parser.add_argument("--leakage", type=float, default=5e-9)
     arguments = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vddd = float(os.environ["SIGNOFF_VDDD"])
-    except (KeyError, ValueError) as error:
-        print(f"laupix.trim: the sign-off environment is incomplete ({error})", file=sys.stderr)
+        folder, header, netlist, vddd = environment()
+    except WaveError as error:
+        print(f"laupix.trim: {error}", file=sys.stderr)
         return 1
     try:
         figures = run(folder, header, netlist, vddd, arguments.leakage)
