@@ -64,5 +64,11 @@ layout:
 layout-picture: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
 
+# datasheet tables and plots from the sign-off runs in build/signoff, for example:
+# make datasheet RUN="the sign-off run of revision 1234567 on a clean clone"
+datasheet:
+	$(VENV)/bin/python -m laupix.datasheet --run "$(RUN)"
+	$(VENV)/bin/python -m laupix.plots --run "$(RUN)"
+
 clean:
 	rm -rf build

@@ -198,42 +198,86 @@ matches (``laupix.lfsr``).
 Configuration
 -------------
 
-The 13 configuration bits are shifted into the counter register with shutter
-at 0 and copied into latches while load is high. The latches hold the word
-from the falling edge of load. A load with shutter at 1 is ignored, because
-a trim or test_en that changes during an exposure injects charge at the
-input.
+The 13 configuration bits are shifted into the counter register on din with
+shutter at 0, bit 12 first, and copied into latches while load is high. The
+latches follow the register while load is high and hold its word from the
+falling edge of load. In a chain the word of the last pixel is shifted in
+first, and the count of each pixel leaves on dout while the next word enters,
+so one pass of 13 clocks a pixel reads the counts and writes the
+configuration. Reset sets the configuration below.
 
-.. list-table:: Configuration word (bit 12 is shifted in first)
+.. list-table:: Configuration word
    :header-rows: 1
-   :widths: 12 14 14 60
+   :widths: 10 16 12 62
 
-   * - Bits
+   * - Bit
      - Name
      - Reset
      - Meaning
-   * - 4:0
-     - trim_l
-     - 16
-     - low threshold trim code; each step moves the threshold by one LSB
-   * - 9:5
-     - trim_h
-     - 16
-     - high threshold trim code
-   * - 10
-     - mask
+   * - 12
+     - single
      - 0
-     - 1 stops the counter
+     - 1 selects single-threshold mode, in which disc_h is ignored and every
+       photon above the low threshold counts
    * - 11
      - test_en
      - 0
      - 1 connects the test capacitor to vtest
-   * - 12
-     - single
+   * - 10
+     - mask
      - 0
-     - 1 selects single-threshold mode
+     - 1 stops the pixel from counting
+   * - 9:5
+     - trim_h
+     - 16
+     - high threshold trim code, bit 9 most significant
+   * - 4:0
+     - trim_l
+     - 16
+     - low threshold trim code, bit 4 most significant
 
-.. include:: configuration-timing.rst
+.. list-table:: Shift, load and shutter timing, as the benches drive it
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Value
+   * - clk
+     - 50 MHz, 10 ns high
+   * - din
+     - changes 10 ns before each rising edge of clk and is held 10 ns after
+       it
+   * - load
+     - rises 20 ns after the last rising edge of clk, with clk held, and is
+       40 ns wide
+   * - shutter
+     - clk is held for one period around each shutter edge
+
+The following rules must be kept by the periphery, because the logic does not
+enforce them:
+
+- load and test_en change only with shutter at 0. A load with shutter at 1 is
+  ignored, because a trim or test_en that changes during an exposure injects
+  charge at the input.
+- load must be low at both edges of shutter. A load high at the rising edge
+  races the counter's seed, and one high at the falling edge loads the count
+  as a configuration.
+- load must be low when rst_n is released, or the latches take the seed (all
+  ones).
+- A load held high while clk shifts lets the trims pass through the
+  intermediate codes. The latches then hold the word in the register at the
+  falling edge of load.
+- Turning test_en on steps the test plate and injects about 10 ke- at the
+  input, so the configuration is loaded at least 0.5 us before the shutter
+  opens.
+
+The logic was taken through the kit's stock OpenROAD flow (``make flow``,
+``flow/``) at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners with a 5 % derate. The constraints time clk at 50 MHz and the photon
+clock on disc_l at 1 MHz, with the pixel chain's din and dout each given half
+a period. rst_n, disc_h and the configuration outputs are excluded, with the
+reasons in ``flow/pixel_logic.sdc``. The slacks and route violations are in
+the table of electrical characteristics.
 
 Power-down and wake
 -------------------

@@ -49,6 +49,10 @@ The discriminator is unchanged. Each bench bounds the step to 5 ns across the di
 
 With the bound, the recovery run gives a figure at every corner: 0.65, 0.44, 0.64 and 0.71 us at typical, slow, slow_cold and fast (extracted core, recovery bench), in 1.4 minutes for the four corners on four threads.
 
+## The bound is not in effect
+
+A later deck with only the bound's source (pulse(0 1m 0.99u 5n 5n 0 10n 201)) on a resistor and a 20 ns step limit showed that ngspice keeps the source's breakpoints for the first period only. From 1.5 us on the steps went back to 20 ns. The benches above therefore bound the step only over their first 10 ns, and their runs complete at every corner without the bound. What stopped the earlier runs and what lets the present ones through was not found. A source with a flat top of 1 ns (pulse(0 1m 0.99u 2n 2n 1n 5n 401)) keeps its breakpoints, but ngspice then cuts every step near them to about 1 ns, 50 times the steps of the unbounded span. The benches are unchanged, and the finding stands in the pending list.
+
 ## The power-down stack of the bias block
 
 The bias_pd stop at slow_passives_best did not move with the bound: it came again at 5.074 us with steps of a few ns. In the saved points before it, the rise of pd turns on the switch at the foot of the power-down tail stack (xpd_tailsw) and pulls the source of the bottom unit from 0.53 V to 0 within 1 ns. The unit's gate-source voltage grows by 0.5 V, and the quasi-static model draws part of the new channel charge (about 25 fC in a 0.4 by 16 um unit) from its drain node, which carries only junctions. The swing passed up the stack: npd_tail9 reached 7.5 V within about 0.5 ns of the switch turning on, npd_tail8 2.6 V about 20 ns later and npd_tail7 1.4 V about 60 ns later, where the run stopped. The same mechanism acts at every rise of pd; its size was looked at only at this crossing. The power-down current is read long after it, 150 us later in bias_pd and 1.05 ms later in the current bench.
