@@ -4,6 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .model import SCAN_CHARGE, linear_gain, peak, threshold_scan
+from .records import load
 from .waves import WaveError, read_table
 
 CHARGES = [1000, 2000, 5000, 10000, 15000, 20000, 25000, 30000]
@@ -73,6 +75,55 @@ def plot_wake(pyplot, run_folder, run, path):
     figure.savefig(path, dpi=90)
 
 
+def plot_scurves(pyplot, model_folders, run, path):
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    for corner, folder in model_folders.items():
+        channel, extras, _ = load(Path(folder) / "parameters.json")
+        centre = peak(channel, SCAN_CHARGE) / linear_gain(channel)
+        thresholds = centre + np.linspace(-4, 4, 81) * extras["enc_e"]
+        shares = threshold_scan(channel, SCAN_CHARGE, thresholds, extras["enc_e"])
+        axes.plot((thresholds - centre) / 1000, 100 * shares, label=f"{corner}, {extras['enc_e']:.0f} e-")
+    axes.set_xlabel("threshold from the 10 ke- peak (ke-)")
+    axes.set_ylabel("photons counted (%)")
+    axes.legend(fontsize=7)
+    axes.set_title(f"S-curves of the model, {run}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+NOISE_TERMS = [("enc_series_e", "series"), ("enc_parallel_e", "parallel"),
+               ("enc_leakage_shot_e", "leakage shot, in parallel"), ("noise_enc_e", "total, .noise of the extracted core")]
+
+
+def plot_noise(pyplot, corner_figures, run, path):
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    width = 0.8 / len(NOISE_TERMS)
+    positions = np.arange(len(corner_figures))
+    for index, (name, label) in enumerate(NOISE_TERMS):
+        values = [figures[name] for figures in corner_figures.values()]
+        axes.bar(positions + index * width, values, width, label=label)
+    axes.set_xticks(positions + 0.4 - width / 2, list(corner_figures))
+    axes.set_ylabel("ENC (e- rms)")
+    axes.legend(fontsize=7)
+    axes.set_title(f"Noise by part, model and extracted, {run}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+def model_figures(folder):
+    """The name = number lines of a model run, which must include the noise parts."""
+    from .datasheet import DatasheetError, bench_figures
+
+    try:
+        figures = bench_figures(Path(folder) / "command.log")
+    except DatasheetError as error:
+        raise WaveError(str(error)) from error
+    missing = [name for name, _ in NOISE_TERMS if name not in figures]
+    if missing:
+        raise WaveError(f"{folder} printed no {', '.join(missing)}")
+    return figures
+
+
 def write(build, run, folder):
     import matplotlib
     matplotlib.use("Agg")
@@ -85,6 +136,10 @@ def write(build, run, folder):
     corner_peaks = {corner: peaks(pulses(spec / "linearity" / corner)) for corner in CORNERS}
     plot_linearity(pyplot, corner_peaks, run, folder / "linearity.png")
     plot_wake(pyplot, spec / "wake" / "typical", run, folder / "wake.png")
+    model_folders = {corner: spec / "model" / corner for corner in CORNERS}
+    plot_scurves(pyplot, model_folders, run, folder / "scurves.png")
+    plot_noise(pyplot, {corner: model_figures(path) for corner, path in model_folders.items()}, run,
+               folder / "noise.png")
 
 
 def main(argv=None):

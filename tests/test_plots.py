@@ -32,3 +32,14 @@ def test_missing_pulse_fails(tmp_path):
     (tmp_path / "pulse3.txt").unlink()
     with pytest.raises(WaveError, match="cannot read"):
         pulses(tmp_path)
+
+
+def test_noise_parts_required(tmp_path):
+    from laupix.plots import model_figures
+
+    (tmp_path / "command.log").write_text("noise_enc_e = 219.6\nenc_series_e = 160.5\nenc_parallel_e = 145.2\n")
+    with pytest.raises(WaveError, match="enc_leakage_shot_e"):
+        model_figures(tmp_path)
+    (tmp_path / "command.log").write_text("noise_enc_e = 219.6\nenc_series_e = 160.5\nenc_parallel_e = 145.2\n"
+                                          "enc_leakage_shot_e = 45.9\n")
+    assert model_figures(tmp_path)["enc_series_e"] == 160.5
