@@ -41,8 +41,9 @@ stands in the pending list of the sign-off configuration.
      - serious
      - Stated in the datasheet and carried by the model. Trimming is done at
        the operating leakage.
-     - ``trim`` bench prints the shift between 0 and 5 nA. The model is not
-       built yet.
+     - ``trim`` bench prints the shift between 0 and 5 nA. The ``model``
+       bench prints the model's shift at every corner (1.4 to 2.1 ke- at
+       5 nA, model reference).
    * - DR4
      - Single-threshold mode by ordering the thresholds is a race between the
        two comparators for large charges.
@@ -74,8 +75,10 @@ stands in the pending list of the sign-off configuration.
      - Each photon disturbs the compensation filter, and with a short filter
        time constant the 1% return takes microseconds.
      - serious
-     - Filter time constant of at least 40 us. The recovery run lasts 150 us.
-     - ``return`` row at every corner.
+     - Filter time constant of at least 40 us, held at typical, slow and
+       slow_cold. At fast it is 29 us, which the return row and the model's
+       train show to hold (DR22). The recovery run lasts 150 us.
+     - ``return`` row at every corner, ``train`` row at every corner.
    * - DR9
      - Untrimmed dispersion near 900 e- with an LSB near 100 e- clips samples
        at the code limits.
@@ -218,8 +221,13 @@ the logs of a clean-clone run. Cases DR15 to DR22 came from that review.
      - Each photon nudges the compensation filter, so the baseline moves with
        the photon rate.
      - serious (rate)
-     - Carried by the model, which is not built yet.
-     - Model train row, pending with the model.
+     - Carried by the model. Each photon's disturbance of the filter is
+       scaled to a transistor train of 30 photons of 20 ke- at 1 MHz in the
+       same command, and the baselines after the last photon are printed
+       beside the model's.
+     - ``model`` bench at every corner: ``train`` row (1000 photons of
+       20 ke- at 1 MHz), ``train_baseline_transistor_mv`` and
+       ``train_baseline_model_mv``.
    * - DR22
      - The compensation filter's time constant was 27 us at fast against the
        40 us planned.
@@ -228,5 +236,9 @@ the logs of a clean-clone run. Cases DR15 to DR22 came from that review.
        typical, slow, slow_cold and fast (``csa_headroom`` block bench,
        schematic). At fast the vbr diode sits at 34 mV and the replica sinks
        draw 2.1 times its current. The return row holds at fast, and the
-       train check waits for the model.
-     - ``return`` row at fast. It stands in the pending list.
+       model's train of 1000 photons of 20 ke- at 1 MHz counts every photon
+       once at fast, with the disturbance scaled to a transistor train at
+       fast. The baseline after the train sits 7.1 mV above at fast against
+       5.8 to 6.7 mV at the other corners (model), so the shorter filter
+       costs little. The 40 us of DR8 is therefore not held at fast.
+     - ``return`` row and the ``model`` bench's ``train`` row at fast.
