@@ -38,7 +38,7 @@ Block diagram
      - Folded-cascode OTA with a PMOS input pair, a 25 fF MIM feedback
        capacitor, a Krummenacher pair for the constant-current return, and a
        compensation device that supplies the sensor's leakage through a filter
-       of about 60 us. Drawn and extracted.
+       of 30 to 130 us over the corners. Drawn and extracted.
    * - Discriminator (two)
      - ``spice/disc.sp``
      - OTA gain stage driving a current comparator with hysteresis, CMOS
@@ -292,17 +292,68 @@ compensation filter is opened on wake and closed again as an internal node
 ramps down, so that the dip of the output while the bias lines settle is not
 kept as a baseline step.
 
-The wake time is measured from pd falling, with photons every 2 us, until
-every later photon counts exactly once and the baseline stays within 100 e-
-of a run of the same photons with pd held low. It is given after 1 ms of
-power-down in the table below. The steady power-down state, which stands for
-a power-down of any length, is not yet run by the wake bench, and stands in
-the sign-off's pending list.
+The wake time is measured from pd falling, with 10 ke- photons every 2 us,
+until every later photon counts exactly once and the baseline stays within
+100 e- of a run of the same photons with pd held low. It is given after 1 ms
+of power-down in the table of electrical characteristics. On wake the output
+dips and overshoots by a few hundred millivolts before it settles (figure
+below). The present wake bench does not judge the counts made before the wake
+time, nor does it run from the steady power-down state, which stands for a
+power-down of any length. Both stand in the sign-off's pending list.
+
+.. figure:: wake.png
+
+   Preamplifier output on wake after 1 ms of power-down, against the same
+   photons with pd held low (wake bench at typical, extracted core, from the
+   run named in the title).
 
 Electrical characteristics
 --------------------------
 
+The tables below give each row of the specification with its least, typical
+and greatest value over the corners it runs at. The corners are typical
+(tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, 0 C) and
+fast (ff, 1.32 V, 85 C), with worst-case passives at slow and slow_cold and
+best-case passives at fast, and the drawn core adds fast_mim_worst (ff,
+1.08 V, 85 C, worst-case passives). Every channel bench simulates the
+preamplifier core and the test capacitor from their extracted layout
+(capacitance only) and the bias block, discriminators and trim DACs from their
+schematics with estimated wire loads. The logic is co-simulated from its RTL
+in Verilator. ENC is an estimate from .noise, because ngspice's devices are
+silent in a transient.
+
 .. include:: characteristics.rst
+
+The ENC of the drawn core misses its limit at fast_mim_worst, where the fast
+transistors meet the largest MIM capacitors. It stands in the sign-off's
+pending list.
+
+.. figure:: pulses.png
+
+   Output for photons of 1 to 30 ke- from the sensor (linearity bench at
+   typical, extracted core).
+
+.. figure:: linearity.png
+
+   Residual of the peak from the least-squares line, in percent of the line at
+   30 ke-, with the gain of the fit (linearity bench at every corner,
+   extracted core).
+
+.. figure:: scurves.png
+
+   S-curves of the channel model for a 10 ke- photon, with the model's ENC at
+   each corner (parameters from the model bench at each corner). ENC is the
+   span between the 2.25 % and 97.75 % points divided by four.
+
+.. figure:: noise.png
+
+   Series and parallel parts of the model's noise, with the leakage's shot
+   noise alone, beside the .noise figure of the extracted core (model bench
+   at every corner).
+
+The channel model, its parameters at every corner and its records (linearity
+to 100 ke-, a threshold-scan spectrum and the trim of a 1000-pixel array) are
+described in the channel model reference.
 
 Baseline shifts
 ---------------
@@ -312,7 +363,9 @@ leakage, so the baseline moves by about Ileak x tau_f / 2 in charge. Every
 threshold moves with it, and the thresholds must therefore be trimmed at the
 operating leakage. Each photon also disturbs the compensation filter, which
 leaves the output above its baseline by about tau_f/tau_c of the peak until
-the filter recovers, so the baseline moves with the photon rate.
+the filter recovers, so the baseline moves with the photon rate. The model
+scales that disturbance to a train of 30 photons on the transistors in the
+same run.
 
 .. include:: baseline-shifts.rst
 
@@ -325,8 +378,9 @@ wires them with explicit metal. Both pass the kit's KLayout DRC and an LVS
 by Magic and netgen in the sign-off of the drawn core, and the channel is
 simulated with their extracted capacitance. The core measures 109 um by
 97 um and the test capacitor 24 um by 9 um. The bias block, the
-discriminators, the trim DACs and the logic are not drawn; their schematics
-carry estimated wire loads.
+discriminators, the trim DACs and the logic are not drawn, and their
+schematics carry estimated wire loads. The logic's trial placement and
+route in the OpenROAD flow takes 56 um by 56 um.
 
 .. figure:: layout-csa.png
 
@@ -336,4 +390,21 @@ carry estimated wire loads.
 Comparison with Medipix2
 ------------------------
 
+The table places Laupix beside the published figures of the Medipix2 pixel
+for hole collection (Medipix2, a 64k pixel readout chip with 55 um square
+elements working in single photon counting mode, section III and its table
+of preamplifier characteristics). The Medipix2 figures are measurements of
+a 0.25 um chip at 2.2 V, and the Laupix figures are simulations at the worst
+corner where a row runs at several. Medipix2 trims each threshold with 3
+bits, Laupix with 5.
+
 .. include:: comparison.rst
+
+Generated figures
+-----------------
+
+The tables included above and the plots are written by::
+
+    make datasheet RUN="the run that made the figures"
+
+from the sign-off runs in ``build/signoff``, which ``make test`` leaves.

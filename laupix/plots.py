@@ -14,6 +14,13 @@ PHOTON_TIME = 100e-9
 SIZE = (6.0, 3.6)
 
 
+def save(figure, axes, title, path, legend_location="best"):
+    axes.legend(fontsize=7, loc=legend_location)
+    axes.set_title(title, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
 def pulses(run_folder):
     """Output against time for each charge of the linearity bench, baseline removed."""
     shapes = {}
@@ -37,10 +44,7 @@ def plot_pulses(pyplot, shapes, run, path):
     axes.set_xlabel("time after the photon (ns)")
     axes.set_ylabel("output from baseline (mV)")
     axes.set_xlim(-20, 250)
-    axes.legend(fontsize=7, ncol=2)
-    axes.set_title(f"Pulse shapes, {run}", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
+    save(figure, axes, f"Pulse shapes, {run}", path)
 
 
 def plot_linearity(pyplot, corner_peaks, run, path):
@@ -53,26 +57,26 @@ def plot_linearity(pyplot, corner_peaks, run, path):
     axes.axhline(0, color="grey", linewidth=0.5)
     axes.set_xlabel("charge (ke-)")
     axes.set_ylabel("residual of the peak (% of full scale)")
-    axes.legend(fontsize=7)
-    axes.set_title(f"Linearity, {run}", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
+    save(figure, axes, f"Linearity, {run}", path)
+
+
+# first photon of each record of the wake bench
+WAKE_FIRST = 1.021e-3
+REFERENCE_FIRST = 3e-6
 
 
 def plot_wake(pyplot, run_folder, run, path):
     wake = read_table(Path(run_folder) / "wake.txt", ["v(xchan.out)"])
     reference = read_table(Path(run_folder) / "wake_reference.txt", ["v(xchan.out)"])
     figure, axes = pyplot.subplots(figsize=SIZE)
-    start = wake["time"][0]
-    axes.plot((reference["time"] - reference["time"][0]) * 1e6, reference["v(xchan.out)"], color="grey",
+    axes.plot((reference["time"] - REFERENCE_FIRST) * 1e6, reference["v(xchan.out)"], color="grey",
               linewidth=0.6, label="pd held low")
-    axes.plot((wake["time"] - start) * 1e6, wake["v(xchan.out)"], linewidth=0.6, label="after 1 ms of power-down")
-    axes.set_xlabel("time from the start of the record (us)")
+    axes.plot((wake["time"] - WAKE_FIRST) * 1e6, wake["v(xchan.out)"], linewidth=0.6,
+              label="pd falling 1 us before the first photon, after 1 ms of power-down")
+    axes.set_xlim(-2, 30)
+    axes.set_xlabel("time from the first photon (us), 10 ke- every 2 us")
     axes.set_ylabel("preamplifier output (V)")
-    axes.legend(fontsize=7)
-    axes.set_title(f"Wake at typical, {run}", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
+    save(figure, axes, f"Wake at typical, {run}", path, "lower right")
 
 
 def plot_scurves(pyplot, model_folders, run, path):
@@ -85,10 +89,7 @@ def plot_scurves(pyplot, model_folders, run, path):
         axes.plot((thresholds - centre) / 1000, 100 * shares, label=f"{corner}, {extras['enc_e']:.0f} e-")
     axes.set_xlabel("threshold from the 10 ke- peak (ke-)")
     axes.set_ylabel("photons counted (%)")
-    axes.legend(fontsize=7)
-    axes.set_title(f"S-curves of the model, {run}", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
+    save(figure, axes, f"S-curves of the model, {run}", path)
 
 
 NOISE_TERMS = [("enc_series_e", "series"), ("enc_parallel_e", "parallel"),
@@ -104,10 +105,7 @@ def plot_noise(pyplot, corner_figures, run, path):
         axes.bar(positions + index * width, values, width, label=label)
     axes.set_xticks(positions + 0.4 - width / 2, list(corner_figures))
     axes.set_ylabel("ENC (e- rms)")
-    axes.legend(fontsize=7)
-    axes.set_title(f"Noise by part, model and extracted, {run}", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
+    save(figure, axes, f"Noise by part, model and extracted, {run}", path)
 
 
 def model_figures(folder):

@@ -13,38 +13,48 @@ Laupix is a photon-counting pixel channel for the spectral dosimeter die of a we
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this revision: `signoff run signoff/laupix.toml` for the channel and `signoff run signoff/csa.toml` for the drawn core. In the channel the preamplifier core and the test capacitor are simulated from their extracted layout (Magic, capacitance only), and the other blocks (bias, discriminators, trim DACs) from their schematics with estimated wire loads. The logic is co-simulated in Verilator. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 85 C).
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of revision 5781c8a, whose circuits, benches and logic this revision keeps: `signoff run signoff/laupix.toml` for the channel and `signoff run signoff/csa.toml` for the drawn core. The configuration `signoff/laupix.toml` ends SIGNOFF PASS with every row met and its four planted faults caught. In the channel the preamplifier core and the test capacitor are simulated from their extracted layout (Magic, capacitance only), and the other blocks (bias, discriminators, trim DACs) from their schematics with estimated wire loads. The logic is co-simulated from its RTL in Verilator and drives the trim DACs and the test switch through its bridges and the kit's standard cells. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 85 C). Rows with mismatch samples give the sigma of 30 samples at typical. The logic bench, the reset test and the flow run once, and their figures stand in the Typical column. The tables are printed by `python3 -m laupix.datasheet --markdown` from that run.
 
-| Row | Limit | Typical | Slow | Slow_cold | Fast | Status |
-|---|---|---|---|---|---|---|
-| ENC, 100 fF and 5 nA, from .noise (e-) | at most 250 | 219.8 | 246.3 | 222.1 | 247.9 | met |
-| Peak-amplitude nonlinearity, 1 to 30 ke- (%) | at most 3 | 0.43 | 0.36 | 0.26 | 0.62 | met |
-| Return to 1 % after 30 ke-, 5 nA compensated (us) | at most 1 | 0.65 | 0.44 | 0.64 | 0.71 | met |
-| Wake after 1 ms of power-down (us) | at most 20 | 11 | 7 | 13 | 9 | met |
-| Counting below, inside and above the window (errors) | 0 | 0 | 0 | 0 | 0 | met |
-| Preamplifier loop phase margin (deg) | at least 45 | 51.8 | 58.9 | 49.0 | 47.2 | met |
-| Start-up from discharged nodes (us) | at most 500 | 146 | 291 | 276 | 76 | met |
-| Analog supply current, enabled (uA) | at most 20, typical | 18.17 | | | | met |
-| Analog supply current, power-down (nA) | at most 200, fast | | | | 188.3 | met |
+| Row | Limit | Unit | Typical | Slow | Slow_cold | Fast | Status |
+|---|---|---|---|---|---|---|---|
+| ENC, 100 fF and 5 nA, from .noise | at most 250 | e- | 219.8 | 246.3 | 222.1 | 247.9 | met |
+| Peak nonlinearity, 1 to 30 ke- | at most 3 | % | 0.4261 | 0.3569 | 0.2562 | 0.6236 | met |
+| Return to 1 % after 30 ke- | at most 1 | us | 0.6537 | 0.4411 | 0.6449 | 0.7091 | met |
+| Low threshold dispersion after trim | at most 120 | e- | 42.38 |  |  |  | met |
+| High threshold dispersion after trim | at most 120 | e- | 40.12 |  |  |  | met |
+| Wake to correct counting | at most 20 | us | 11 | 7 | 13 | 9 | met |
+| Analog supply current, enabled | at most 20 | uA | 18.17 |  |  |  | met |
+| Analog supply current, power-down | at most 200 | nA |  |  |  | 188.3 | met |
+| ENC, stretch row | at most 180 | e- | 219.8 | 246.3 | 222.1 | 247.9 | stretch, missed |
+| 1 MHz train of 20 ke-, pulses not counted once | at most 0 | pulses | 0 | 0 | 0 | 0 | stretch, met |
+| Low threshold dispersion before trim | reported | e- | 474.4 |  |  |  | reported |
+| High threshold dispersion before trim | reported | e- | 646.8 |  |  |  | reported |
+| Counting below, inside and above the window, errors | at most 0 | counts | 0 | 0 | 0 | 0 | met |
+| Long counting sequence, both modes, errors | at most 0 | counts | 0 |  |  |  | met |
+| Preamplifier loop phase margin | at least 45 | deg | 51.84 | 58.86 | 49.03 | 47.17 | met |
+| Start-up from discharged nodes to correct counting | at most 500 | us | 146 | 291 | 276 | 76 | met |
+| Model gain against the extracted core | at most 5 | % | 1.001 | 0.4289 | 0.802 | 1.018 | met |
+| Logic bench, failed checks | at most 0 | checks | 0 |  |  |  | met |
+| Reset test, unknown outputs | at most 0 | outputs | 0 |  |  |  | met |
+| Setup slack, slow and fast, 5 % derate | at least 0 | ns | 8.641 |  |  |  | met |
+| Hold slack, slow and fast, 5 % derate | at least 0 | ns | 0.1282 |  |  |  | met |
+| Detailed-route violations | at most 0 | violations | 0 |  |  |  | met |
 
-| Row at typical, 30 mismatch samples | Limit | Low threshold | High threshold | Status |
-|---|---|---|---|---|
-| Threshold dispersion after trim (e- rms) | at most 120 | 42.4 | 40.1 | met |
-| Threshold dispersion before trim (e- rms) | reported | 474.4 | 646.8 | reported |
-| Long counting sequence, both modes (errors) | 0 | 0 | | met |
-| Logic bench and reset test (failures, unknowns) | 0, 0 | 0, 0 | | met |
+The model's rows come from the Python channel model, whose parameters the `model` bench takes from block runs of the extracted core at the same corner. Its gain is compared with the transistors at 2 and 10 ke- in the same run. The flow's slacks are the worse of the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
 
-Runs had stopped with 'timestep too small' at switching edges: the recovery run where a step at the bench's step limit spanned a regenerative edge of a discriminator, the start-up run at an edge of pd (the node that ngspice named, the periphery's bias master, only comes first in its order). The recovery, start-up, wake and supply-current benches carry a pulse source meant to bound the step to 5 ns across the discriminator and pd edges they schedule, but ngspice keeps its breakpoints for the first period only, so the bound is not in effect. Every run gives its figure all the same, and the finding stands in the pending list; the analysis and the block runs are in the failure note on numerical stops at the regenerative edges of the discriminators. The stretch row of 180 e- is missed (247.9 e- at fast). The model's gain and the logic's flow rows have no bench yet. Every run log of the sign-off run was searched for ngspice's 'Transient op started', and none holds it.
+Runs had stopped with 'timestep too small' at switching edges: the recovery run where a step at the bench's step limit spanned a regenerative edge of a discriminator, the start-up run at an edge of pd (the node that ngspice named, the periphery's bias master, only comes first in its order). The recovery, start-up, wake and supply-current benches carry a pulse source meant to bound the step to 5 ns across the discriminator and pd edges they schedule, but ngspice keeps its breakpoints for the first period only, so the bound is not in effect. Every run gives its figure all the same, and the finding stands in the pending list; the analysis and the block runs are in the failure note on numerical stops at the regenerative edges of the discriminators. The stretch row of 180 e- is missed (247.9 e- at fast). Every run log of the sign-off run was searched for ngspice's 'Transient op started', and none holds it.
 
 ENC is worst at slow and fast. Its terms on the schematic are listed in the preamplifier noise reference (`doc/noise.rst`), where the input pair (128 e- at typical), the compensation device (100 e-) and the Krummenacher pair (82 e-) lead. vref reaches the input pair through a filter of about 10 MOhm and 1 pF inside the pixel, which removed the 55 e- of the periphery's line. The schematic figure aimed at, 200 e- at the worst corner, is not reached (246.0 e- at slow in the `noise_terms` block bench), and stands in the pending list.
 
-The wake row is held to a run of the same photons with pd held low, in the same deck. On wake the OTA's bias lines take 2 to 3 us to settle, and while they do the output dips and the compensation diode rises by up to 90 mV. The compensation filter is therefore opened on wake and closed again about 8 us later at slow, as a node ramps down on twice the filter's replica current, so the filter keeps the leakage state it held through power-down. Without it the baseline came back 70 to 100 e- above the reference and the wake took 23 us at slow. The filter's time constant is 66, 133, 121 and 29 us at typical, slow, slow_cold and fast (`csa_headroom` block bench, schematic), short of the 40 us planned at fast.
+The wake row is held to a run of the same photons with pd held low, in the same deck. On wake the OTA's bias lines take 2 to 3 us to settle, and while they do the output dips and the compensation diode rises by up to 90 mV. The compensation filter is therefore opened on wake and closed again about 8 us later at slow, as a node ramps down on twice the filter's replica current, so the filter keeps the leakage state it held through power-down. Without it the baseline came back 70 to 100 e- above the reference and the wake took 23 us at slow. The filter's time constant is 66, 133, 121 and 29 us at typical, slow, slow_cold and fast (`csa_headroom` block bench, schematic), short of the 40 us planned at fast. The return row and the model's train of 1000 photons of 20 ke- at 1 MHz, with the disturbance per photon scaled to a transistor train at the same corner, hold at fast all the same (0.71 us, and no photon missed), so the shorter filter is kept.
 
 The power-down current is taken 1 ms after pd rises, at 0 and at 5 nA of sensor leakage, and the worse is held. Without leakage it is 188.3 nA at fast, and with 5 nA it is 5 nA less, because the Krummenacher branches draw Ikrum less the leakage.
 
 The saturation margin of the signal-path devices is printed by the `csa_headroom`, `bias_headroom` and `disc_headroom` block benches. It is below 50 mV at every corner: the least is 1 mV at typical and -41, -36 and -80 mV at slow, slow_cold and fast (the Krummenacher devices and the top mirror), and the vbr diode reaches -95 mV at fast. At 1.08 V the input tail and the Krummenacher feedback device share the span between vref and vfbk, and no vref gives both 50 mV at slow or slow_cold, so the row stands in the pending list with the attempts in the headroom failure note.
 
-The typical gain is 7.5 mV/ke- for a 10 ke- photon on the extracted core (wake bench), against 8.5 mV/ke- on the schematic. The compensated 5 nA of leakage moves every threshold by about 1.2 ke- (trim bench, typical), so thresholds are trimmed at the operating leakage.
+The gain for a 10 ke- photon on the extracted core is 7.39, 6.46, 6.25 and 8.19 mV/ke- at typical, slow, slow_cold and fast (model bench), against 8.5 mV/ke- on the schematic at typical. The compensated 5 nA of leakage moves every threshold by about 1.3 ke- (trim bench, mean of 30 samples at typical) and by 1.4 to 2.1 ke- over the corners (model bench), so thresholds are trimmed at the operating leakage.
+
+The datasheet (Laupix pixel channel, `doc/datasheet.rst`) gives the ports, the configuration word with its shift, load and shutter timing, power-down and wake, the electrical characteristics from the same run, the baseline shifts and a comparison with the published Medipix2 figures.
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
 
@@ -58,12 +68,12 @@ Every device size and net is in one table at the top of the script, copied from 
 
 `signoff/csa.toml` (kind analog) judges the drawn core: DRC with the kit's KLayout deck, LVS by Magic and netgen, extraction of capacitance only, and two rows on the extracted netlist.
 
-| Row | Limit | Typical | Slow | Slow_cold | Fast | Status |
-|---|---|---|---|---|---|---|
-| ENC of the extracted preamplifier, 100 fF and 5 nA, from .noise (e-) | at most 250 | 219.9 | 246.3 | 222.0 | 247.9 | met |
-| Test capacitor, charge per volt of the test line (fF) | 7.2 to 9.6 | 8.59 | 9.36 | 9.36 | 7.83 | met |
+| Row | Limit | Unit | Typical | Slow | Slow_cold | Fast | Fast_mim_worst | Status |
+|---|---|---|---|---|---|---|---|---|
+| ENC of the extracted preamplifier alone | at most 250 | e- | 219.9 | 246.3 | 222 | 247.9 | 253.8 | missed |
+| Test capacitor, charge per volt of the line | at least 7.2 and at most 9.6 | fF | 8.591 | 9.359 | 9.356 | 7.826 | 9.359 | met |
 
-The configuration ends SIGNOFF PASS, with the planted fault of Cf's plates swapped caught by LVS. The test capacitor's limits are the specification's 8 fF with the kit's 10 % cap_cmim corners, and 0.8 fF more at the top for the fringe and the top-plate tap that the extraction adds to the model's own perimeter term. The core measures 109 um by 97 um, and the test capacitor 24 um by 9 um (175 um2). The 2.4 pF damping capacitor and the 1 pF reference filter stand over the transistor rows. The drawn wiring adds about 55 fF and 41 fF to the folding nodes, which run on nA in power-down, so the damping capacitor was raised from 860 fF to keep the power-down phase margin (see the design failure notes).
+DRC is clean and LVS matches for both cells, and the planted fault of Cf's plates swapped is caught by LVS. The configuration ends SIGNOFF OPEN, because ENC misses its limit at fast_mim_worst (ff, 1.08 V, 85 C, worst-case passives), where the fast transistors meet the largest MIM capacitors. The row stands in the pending list. The test capacitor's limits are the specification's 8 fF with the kit's 10 % cap_cmim corners, and 0.8 fF more at the top for the fringe and the top-plate tap that the extraction adds to the model's own perimeter term. The core measures 109 um by 97 um, and the test capacitor 24 um by 9 um (175 um2). The 2.4 pF damping capacitor and the 1 pF reference filter stand over the transistor rows. The drawn wiring adds about 55 fF and 41 fF to the folding nodes, which run on nA in power-down, so the damping capacitor was raised from 860 fF to keep the power-down phase margin (see the design failure notes).
 
 The estimated wire loads (20 fF on in, 10 fF on out) are in `spice/channel.sp` beside xcsa, and in the two benches that hold csa alone (loop, bias_pd). They stand for the wiring outside the core, the bump connection and the line to both discriminators, so they remain when the extracted core replaces the schematic, whose netlist carries the core's own wiring.
 
@@ -71,7 +81,7 @@ The estimated wire loads (20 fF on in, 10 fF on out) are in `spice/channel.sp` b
 
 ## Use
 
-Set up once (a Python virtual environment with numpy, scipy and pytest, and the logic's co-simulation library):
+Set up once (a Python virtual environment with numpy, scipy, matplotlib and pytest, and the logic's co-simulation library):
 
 ```
 make venv all
@@ -84,7 +94,7 @@ make layout
 make layout-picture
 ```
 
-Run the main job, the long counting sequence at the typical corner (window mode, then single-threshold mode at high trim codes 0 and 31, each exposure read out by shifting):
+Run the main job, the long counting sequence at the typical corner (each exposure configured by shifting a word in and pulsing load, window mode, then single-threshold mode at high trim codes 0 and 31, each exposure read out by shifting):
 
 ```
 make count
@@ -96,6 +106,26 @@ Run each block's shortest bench at the crossings of supply and temperature beyon
 make crossings
 ```
 
+Run the logic through the kit's stock OpenROAD flow in build/flow (about two minutes on 4 cores). It prints the worst setup and hold slack over the slow and fast corners with a 5 % derate, and the detailed-route violations:
+
+```
+make flow
+```
+
+Run the channel model's records outside CI at one corner: linearity from 1 to 100 ke-, a threshold-scan spectrum, and the trim of a 1000-pixel array (figures in the channel model reference, `doc/model.rst`). Each takes its parameters from a run of the model bench at that corner:
+
+```
+make model-linearity CORNER=typical
+make model-spectrum CORNER=typical
+make model-trim CORNER=typical
+```
+
+Write the datasheet's tables and plots from the sign-off runs that `make test` leaves in build/signoff:
+
+```
+make datasheet RUN="the run that made the figures"
+```
+
 Run the tests, pytest and then the sign-off of every configuration in `signoff/`:
 
 ```
@@ -104,7 +134,7 @@ make test
 
 `signoff` is a tool the project needs: it is installed on the design machines and in CI, and it runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-CI (`.ci/run`) installs what it uses, builds the co-simulation library and the logic benches, runs `make test` and prints `signoff/pending`. A run on a clean clone of these circuits and benches took 33.5 minutes on 8 cores, 28 of them in the channel's spec check and 2.6 in its planted faults; a run of the revision before, which differs only in the noise bench and the trim search's gain pulse ending 250 ns after the photon with the same figures, took 31 minutes. The trim search (30 samples of about 3.5 minutes) and the start-up bench are the longest, and the start-up bench runs last, about 9 minutes on four threads after the rest. This is above the 30 minutes aimed at.
+CI (`.ci/run`) installs what it uses, builds the co-simulation library and the logic benches, runs `make test` and prints `signoff/pending`. The run on a clean clone of revision 5781c8a took 42.4 minutes on 8 cores (2545 s from the build to the end of the sign-off): 1.5 minutes for the drawn core, 33.7 for the channel's spec check and 6.6 for its planted faults. The trim search (30 samples of 3 to 4 minutes) takes 14 minutes of the spec check, and the start-up bench, which the limits place last, runs 10 to 13.5 minutes a corner after the rest. The planted fault of Cf drawn with the test capacitor's size reruns the linearity bench at every corner, which takes most of the fault time. This is above the 30 minutes aimed at, and stands in the pending list.
 
 ## Layout of the repository
 
@@ -113,8 +143,9 @@ CI (`.ci/run`) installs what it uses, builds the co-simulation library and the l
 | spice/ | one block a file (csa, bias, disc, trimdac, testcap) and channel.sp above them |
 | layout/ | klayout.db script of the drawn core, and the script of its picture |
 | bench/ | ngspice decks of the rows, block benches (blocks.toml), the crossings (crossings.toml) and their fixtures |
-| rtl/, tb/ | pixel logic, its Verilator and Icarus benches, the d_cosim wrapper |
-| laupix/ | measurements: shifted-count decoding, wake timing, trim search |
+| rtl/, tb/ | pixel logic with its configuration latches, its Verilator and Icarus benches, the d_cosim wrapper |
+| flow/ | the logic's OpenROAD flow: configuration, constraints, power grid and the script that runs it |
+| laupix/ | measurements (shifted-count decoding, wake timing, trim search), the channel model and its records, the flow's report reading, the datasheet's tables and plots |
 | tests/ | pytest, planted faults |
 | signoff/ | sign-off configurations (laupix, csa), copies of the locked limits, pending list |
-| doc/ | design review, preamplifier noise, crossings, notes on design failures, picture of the drawn core |
+| doc/ | datasheet with its generated tables and plots, design review, channel model, preamplifier noise, crossings, notes on design failures, picture of the drawn core |

@@ -18,3 +18,5 @@ The reference run of the start-up bench cannot be shortened without changing its
 ngspice lowers the truncation tolerance (trtol) from 7 to 1 when XSPICE devices are present. With `xtrtol=7` a 81 us piece of the start-up reference took half the iterations, but the cold start-up run at typical then stopped with 'timestep too small' at 31.8 us, so the option is not used.
 
 The trim search spends about 45 % of each sample in operating points (timed on the coarse run of sample 1 at typical, extracted core) of the whole channel, one for each of its eleven transients. Ramps at one leakage were tried as segments of one transient, the threshold falling back between them and the trim code changing while both discriminators were off, which saves four operating points a sample. Sample 1 at typical (extracted core, the trim command run alone on that sample's netlist from a sign-off run) then read its mid-code threshold 144 e- lower and its leakage shift 144 e- larger than with a transient of its own, because a ramp that followed a code change of 16 steps began 0.4 us after the change, and a longer settling time would cost what the saved operating points save. The trim search keeps one transient a ramp.
+
+The coarse ramps of the trim search were also run at 20 mV/us in place of 10 mV/us (samples 1 to 4 at typical, extracted core, `signoff sim ... trim --samples 4 -j 4`). The four samples took 195 s against 220 s, 12 % less, and the sigma after trim hardly moved (32.6 and 33.9 e- high). The trimmed thresholds of samples 1, 3 and 4 moved by about 90 e- all the same, because the global level is taken from the nominal pixel at the coarse rate and the fine trips at 2 mV/us no longer see the same comparator delay. The coarse rate stays at 10 mV/us.
