@@ -5,6 +5,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from .waves import WaveError
+
 CORNER_ORDER = ["typical", "slow", "slow_cold", "fast", "fast_mim_worst"]
 FIGURE_LINE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.MULTILINE | re.IGNORECASE)
 
@@ -49,7 +51,7 @@ LABELS = {
 }
 
 
-class DatasheetError(ValueError):
+class DatasheetError(WaveError):
     pass
 
 

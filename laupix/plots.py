@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .datasheet import bench_figures, require
 from .model import SCAN_CHARGE, linear_gain, peak, threshold_scan
 from .records import load
 from .waves import WaveError, read_table
@@ -110,15 +111,8 @@ def plot_noise(pyplot, corner_figures, run, path):
 
 def model_figures(folder):
     """The name = number lines of a model run, which must include the noise parts."""
-    from .datasheet import DatasheetError, bench_figures
-
-    try:
-        figures = bench_figures(Path(folder) / "command.log")
-    except DatasheetError as error:
-        raise WaveError(str(error)) from error
-    missing = [name for name, _ in NOISE_TERMS if name not in figures]
-    if missing:
-        raise WaveError(f"{folder} printed no {', '.join(missing)}")
+    figures = bench_figures(Path(folder) / "command.log")
+    require({folder: figures}, [name for name, _ in NOISE_TERMS])
     return figures
 
 
