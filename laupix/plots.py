@@ -6,7 +6,7 @@ import numpy as np
 
 from .datasheet import bench_figures, require
 from .model import SCAN_CHARGE, linear_gain, peak, threshold_scan
-from .records import load
+from .records import load, residuals
 from .waves import WaveError, read_table
 
 CHARGES = [1000, 2000, 5000, 10000, 15000, 20000, 25000, 30000]
@@ -52,8 +52,7 @@ def plot_linearity(pyplot, corner_peaks, run, path):
     figure, axes = pyplot.subplots(figsize=SIZE)
     charges = np.array(CHARGES, dtype=float)
     for corner, values in corner_peaks.items():
-        slope, offset = np.polyfit(charges, values, 1)
-        residual = 100 * (values - (slope * charges + offset)) / (slope * 30000 + offset)
+        residual, slope = residuals(charges, values)
         axes.plot(charges / 1000, residual, marker="o", label=f"{corner}, {slope * 1e6:.2f} mV/ke-")
     axes.axhline(0, color="grey", linewidth=0.5)
     axes.set_xlabel("charge (ke-)")

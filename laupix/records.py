@@ -35,12 +35,16 @@ def load(path):
     return channel, extras, data.get("corner", "")
 
 
-def nonlinearity(charges, peaks):
-    """Largest residual from the least-squares line, in percent of the line at the top charge."""
+def residuals(charges, peaks):
+    """Residuals from the least-squares line, in percent of the line at the top charge, and its slope."""
     charges, peaks = np.asarray(charges, dtype=float), np.asarray(peaks, dtype=float)
     slope, offset = np.polyfit(charges, peaks, 1)
-    residual = peaks - (slope * charges + offset)
-    return 100 * np.abs(residual).max() / (slope * charges[-1] + offset)
+    return 100 * (peaks - (slope * charges + offset)) / (slope * charges[-1] + offset), slope
+
+
+def nonlinearity(charges, peaks):
+    """Largest residual from the least-squares line, in percent of the line at the top charge."""
+    return float(np.abs(residuals(charges, peaks)[0]).max())
 
 
 def linearity(channel, extras):
