@@ -6,8 +6,8 @@ import pya
 # name: (kind, drain, gate, source, bulk, w, l, ng), lengths in um
 CSA_DEVICES = {
     "xtail": ("pmos", "tail", "vbp", "vdda", "vdda", 38, 2, 8),
-    "xin1": ("pmos", "fold1", "in", "tail", "tail", 20, 0.5, 4),
-    "xin2": ("pmos", "fold2", "vref_pair", "tail", "tail", 20, 0.5, 4),
+    "xin1": ("pmos", "fold1", "in", "tail", "tail", 20, 0.35, 4),
+    "xin2": ("pmos", "fold2", "vref_pair", "tail", "tail", 20, 0.35, 4),
     "xsink1": ("nmos", "fold1", "vbns", "vssa", "vssa", 4, 16, 1),
     "xsink2": ("nmos", "fold2", "vbns", "vssa", "vssa", 4, 16, 1),
     "xcasn1": ("nmos", "ota", "vcn", "fold1", "vssa", 2, 0.5, 1),
@@ -19,8 +19,8 @@ CSA_DEVICES = {
     "xkrum_out": ("nmos", "diode", "out", "ksrc", "vssa", 0.5, 20, 1),
     "xkrum_fbk": ("nmos", "in", "vfbk", "ksrc", "vssa", 0.5, 20, 1),
     "xktail": ("nmos", "ksrc", "vkrum", "vssa", "vssa", 0.5, 80, 1),
-    "xdiode": ("pmos", "diode", "diode", "vdda", "vdda", 0.5, 30, 1),
-    "xcomp": ("pmos", "in", "hold", "vdda", "vdda", 0.5, 30, 1),
+    "xdiode": ("pmos", "diode", "diode", "vdda", "vdda", 0.2, 12, 1),
+    "xcomp": ("pmos", "in", "hold", "vdda", "vdda", 0.2, 12, 1),
     "xseries": ("pmos", "filter_tap", "rgate", "hold", "vdda", 0.5, 10, 1),
     "xreplica": ("pmos", "rgate", "rgate", "diode", "vdda", 1, 1, 1),
     "xrsink": ("nmos", "rgate", "vbr", "vssa", "vssa", 1, 8, 1),

@@ -2,8 +2,8 @@
 
 * input pair and tail
 xtail tail vbp vdda vdda sg13_lv_pmos w=38u l=2u ng=8 $ 40 times the tail diode, 9.5 uA, wide to keep saturation at 1.08 V
-xin1 fold1 in tail tail sg13_lv_pmos w=20u l=0.5u ng=4 $ weak inversion at 5 uA for gm/id near 25, bulk on source for headroom, fingers of 5 um because wider single fingers fall outside the model's range
-xin2 fold2 vref_pair tail tail sg13_lv_pmos w=20u l=0.5u ng=4 $ matches xin1
+xin1 fold1 in tail tail sg13_lv_pmos w=20u l=0.35u ng=4 $ weak inversion at 5 uA for gm/id near 25, bulk on source for headroom, 0.35 um for less gate capacitance and induced gate noise at the input than 0.5 um, fingers of 5 um because wider single fingers fall outside the model's range
+xin2 fold2 vref_pair tail tail sg13_lv_pmos w=20u l=0.35u ng=4 $ matches xin1
 
 * reference filter
 * the bypass shorts the filter in power-down, because the series device alone takes hundreds of us to
@@ -25,7 +25,7 @@ xcasp1 ota vcp top1 vdda sg13_lv_pmos w=4u l=0.5u $ weak inversion for a saturat
 xcasp2 mirror vcp top2 vdda sg13_lv_pmos w=4u l=0.5u $ matches xcasp1
 
 * feedback capacitor
-xcf in out cap_cmim w=4.05u l=4.05u $ 25 fF, because the krummenacher channel charge takes about 5 fF off the feedback
+xcf in out cap_cmim w=4.05u l=4.05u $ 25 fF drawn and about 19.6 fF effective on the drawn core at the fast corner with best-case MIM, because the krummenacher channel charge takes about 5 fF off the feedback; a smaller one bends the 30 ke- peak at fast
 
 * krummenacher pair and tail
 xkrum_out diode out ksrc vssa sg13_lv_nmos w=0.5u l=20u $ moderate inversion at 30 nA, kept short because its channel charge couples into the input
@@ -33,8 +33,8 @@ xkrum_fbk in vfbk ksrc vssa sg13_lv_nmos w=0.5u l=20u $ matches xkrum_out
 xktail ksrc vkrum vssa vssa sg13_lv_nmos w=0.5u l=80u $ copy of the periphery master, 60 nA in strong inversion
 
 * leakage compensation
-xdiode diode diode vdda vdda sg13_lv_pmos w=0.5u l=30u $ strong inversion at 27 nA, short enough to leave the krummenacher drain 0.1 V at 1.08 V
-xcomp in hold vdda vdda sg13_lv_pmos w=0.5u l=30u $ matches xdiode, strong inversion for low noise into the input
+xdiode diode diode vdda vdda sg13_lv_pmos w=0.2u l=12u $ strong inversion at 27 nA, short enough to leave the krummenacher drain 0.1 V at 1.08 V, small so the compensation device's induced gate noise stays low
+xcomp in hold vdda vdda sg13_lv_pmos w=0.2u l=12u $ matches xdiode, strong inversion for low channel noise into the input
 xseries filter_tap rgate hold vdda sg13_lv_pmos w=0.5u l=10u $ weak inversion, a twentieth of xreplica, about 150 Mohm for tau_c near 60 us at typical
 xreplica rgate rgate diode vdda sg13_lv_pmos w=1u l=1u $ sets the gate of xseries one weak-inversion drop below diode
 xrsink rgate vbr vssa vssa sg13_lv_nmos w=1u l=8u $ replica current, about 1.5 nA, long against drain-induced leakage at 85 C
