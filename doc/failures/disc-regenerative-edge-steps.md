@@ -40,7 +40,7 @@ The discriminator is unchanged. Each bench bounds the step to 5 ns across the di
 
 | Bench | Bounded span |
 |---|---|
-| recovery | 0.99 to 3 us, the photon and both releases |
+| recovery | 2 us from just before the 30 ke- photon, the photon and both releases |
 | startup | 2 us from the fall of pd and 2.5 us from its second rise, each with the photon after it |
 | wake | 1 us from the rise of pd and 2 us from its fall, with the first photon after wake |
 | current | 1 us from the rise of pd |
