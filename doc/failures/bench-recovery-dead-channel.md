@@ -1,6 +1,6 @@
 # Recovery bench passing a dead channel
 
-The recovery bench took its 1 % band from the excursion that it measured and judged nothing else. With the planted fault of the Krummenacher tail at the pair's length, the output sits at the supply at the slow corner and the excursion of 30 ke- was 0.07 mV. The return figure of 8.7 us then came from solver jitter inside a band of 0.7 uV, and an output that never left the band gave -1 us, which meets the row's maximum.
+The recovery bench took its 1 % band from the excursion that it measured and judged nothing else. With the planted fault of the Krummenacher tail at the pair's length, the output sits at the supply at the slow corner and the excursion of 30 ke- was 0.07 mV (design review, DR24, recovery bench at slow on the extracted core). The return figure of 8.7 us then came from solver jitter inside a band of 0.7 uV, and an output that never left the band gave -1 us, which meets the row's maximum.
 
 ## Fix
 
@@ -24,4 +24,4 @@ Extracted core with the other blocks from their schematics, recovery bench, `sig
 | slow_cold | 0.666 | 186.6 | 6.305 | 0.987 |
 | fast | 0.710 | 243.7 | 8.026 | 1.012 |
 
-With the Krummenacher fault applied to a copy and the core redrawn, the slow corner gives an excursion of 0.012 mV and a gain of 0.0004 mV/ke- with the output at 1.08 V, and the bench prints no return figure because the channel is dead.
+With the Krummenacher fault applied to a copy and the core redrawn, the recovery bench at slow gives an excursion of 0.012 mV and a gain of 0.0004 mV/ke- with the output at 1.08 V, and prints no return figure because the channel is dead. The current bench at fast on the same copy reads 344 nA in power-down, above the specification's 200 nA, as the patch states.
