@@ -39,6 +39,7 @@ CROSSINGS := fast_cold,fast_hot_low,slow_passives_best,fast_passives_worst
 crossings: all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml disc_delay trimdac_lsb testcap_pass bias_pd linearity \
 	    --corner $(CROSSINGS) --out build/crossings/blocks
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml noise --corner $(CROSSINGS) --out build/crossings/noise
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml wake_10ms --corner fast --at asleep=10m \
 	    --out build/crossings/wake_10ms
 

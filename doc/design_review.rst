@@ -242,3 +242,45 @@ the logs of a clean-clone run. Cases DR15 to DR22 came from that review.
        5.8 to 6.7 mV at the other corners (model), so the shorter filter
        costs little. The 40 us of DR8 is therefore not held at fast.
      - ``return`` row and the ``model`` bench's ``train`` row at fast.
+
+The channel with its core drawn and extracted was reviewed again from a
+clean-clone run, from its netlists and benches, and from runs at further
+corners. Cases DR23 to DR32 came from that review. The cases on power-down
+length, the wake transient, the settle window, the damping precharge, the
+window placement and trim over temperature (DR25 to DR28, DR30, DR31) are
+open and stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR23
+     - ENC of the extracted core was 253.8 e- at ff, 1.08 V, 85 C with
+       worst-case MIM, against 250. The sign-off fast corner paired ff with
+       best-case MIM, which flatters ENC, and no crossing ran a noise bench.
+     - serious
+     - The drawn core's limits gain the corner fast_mim_worst. The input pair
+       is 0.35 um long in place of 0.5 um, and the compensation device and its
+       diode are 0.2 by 12 um in place of 0.5 by 30 um, which cuts their
+       induced gate noise. ENC is 237.4 e- at fast_mim_worst (extracted,
+       ``csa_noise``). Cf stays at 25 fF drawn, because a smaller one bent the
+       30 ke- peak at fast to 2.1 %. The 225 e- aimed at is not reached and
+       stands in the pending list with its attempts.
+     - ``csa_enc`` row at five corners, ``enc`` row at four, the ``noise``
+       bench at every crossing (``make crossings``).
+   * - DR24
+     - The recovery bench took its 1 % band from its own excursion, so a dead
+       channel passed, and the Krummenacher fault was caught by solver jitter.
+     - serious (check)
+     - The deck measures the gain of a 2.5 ke- photon 20 us ahead of the
+       30 ke- photon and prints no return figure when that gain is below
+       1 mV/ke- or the excursion is outside 0.7 to 1.6 times its prediction.
+       PWL cases of the same measurement show it failing a dead channel and
+       a factor of 2 either way.
+     - ``return`` row at every corner, the Krummenacher-tail fault,
+       ``tests/test_return.py``.
