@@ -2,9 +2,10 @@ Crossings
 =========
 
 Each block's shortest bench was run once, outside CI, at the crossings that
-the supply and temperature ranges allow beyond the four sign-off corners. The
-corners are defined in ``bench/crossings.toml``. Every figure below is from
-the schematic (the block benches hold each block alone), made by::
+the supply and temperature ranges allow beyond the four sign-off corners. The corners are defined in
+``bench/crossings.toml``. The block benches hold each block alone and run on
+its schematic. The linearity and noise benches hold the whole channel with the preamplifier's
+core from its extracted layout. Every figure below is made by::
 
     make crossings
 
@@ -12,6 +13,7 @@ which runs::
 
     signoff sim bench/crossings.toml disc_delay trimdac_lsb testcap_pass bias_pd linearity \
         --corner fast_cold,fast_hot_low,slow_passives_best,fast_passives_worst
+    signoff sim bench/crossings.toml noise --corner fast_cold,fast_hot_low,slow_passives_best,fast_passives_worst
     signoff sim bench/crossings.toml wake_10ms --corner fast --at asleep=10m
 
 .. list-table:: Crossing corners
@@ -114,16 +116,35 @@ every crossing and sign-off corner; its figures below are from that run
      - 14.40, 160.5
      - 13.62, 152.6
      - 15.06, 164.3
+
+The block bench figures above come from a revision before the preamplifier's
+input pair and compensation device were resized and before the estimated
+wire loads were added to the bias and trim DAC schematics. Those block
+benches were not run again.
+
+.. list-table:: Preamplifier at the crossings, extracted core, revision 06377ae
+   :header-rows: 1
+
+   * - Figure
+     - fast_cold
+     - fast_hot_low
+     - slow_passives_best
+     - fast_passives_worst
+   * - ENC (e-), noise bench, limit 250
+     - 191.2
+     - 231.5
+     - 219.0
+     - 235.8
    * - Peak nonlinearity, 1 to 30 ke- (%)
-     - 1.28
-     - 0.45
-     - 0.90
-     - 0.38
+     - 0.34
+     - 0.35
+     - 0.30
+     - 0.39
    * - Gain (mV/ke-) and 10 to 90 % rise (ns)
-     - 9.69, 15.4
-     - 8.97, 22.0
-     - 9.03, 20.5
-     - 7.56, 19.7
+     - 8.52, 23.6
+     - 7.96, 34.6
+     - 7.85, 30.1
+     - 6.97, 33.0
 
 The block benches have no limits of their own. The figures that bear on a
 row stay within it: the nonlinearity is under 3 %, and the trim span covers
@@ -135,7 +156,9 @@ is taken up by the trim search like any other offset.
 Wake after 10 ms of power-down
 ------------------------------
 
-The wake bench with 10 ms of power-down at the fast corner (schematic) gives
+The wake after 10 ms was run on a revision before the preamplifier's input
+pair and compensation device were resized, and was not run again. The wake
+bench with 10 ms of power-down at the fast corner (schematic) gave
 17 us against the 20 us of the wake row, with no photon missed before ready
 and the last baseline 17.7 e- from the reference run
 (``signoff sim bench/crossings.toml wake_10ms --corner fast --at asleep=10m``,

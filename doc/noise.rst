@@ -11,6 +11,16 @@ estimated wire loads outside the drawn core (20 fF at the input, 10 fF at
 the output).
 No shaper follows the preamplifier, so the whole output band counts.
 
+The specification's feedback capacitance of at least 16 fF is read as the
+effective one, the charge of a small photon over its output peak, on the
+drawn core at the best-case MIM, because the output swing per charge sets the
+headroom. Cf is 25 fF drawn, and the Krummenacher pair's channel charge takes
+about 5 fF off it. The effective capacitance of the extracted core is
+19.6 fF at fast (best-case MIM), 21.2 fF at typical and 23.7 fF at
+fast_mim_worst (``csa_noise`` bench, revision fe4e40e). A smaller Cf lowers
+ENC by little and bends the 30 ke- peak at fast (the preamplifier's note on
+ENC at the worst corner of passives).
+
 The gate of xin2 is fed from vref through a filter of about 10 MOhm
 (xref_series, a PMOS in triode) and 1 pF (xref_cap), whose corner near
 16 kHz lies well below the band in which the input sees series noise with a
@@ -28,74 +38,89 @@ electrons that no term lists.
 
 .. list-table:: ENC by term, noise_terms block bench, schematic (e- rms)
    :header-rows: 1
-   :widths: 30 40 15 15
+   :widths: 28 36 12 12 12
 
    * - Term
      - Devices
      - Typical
      - Slow
+     - fast_mim_worst
    * - Input pair
      - xin1, xin2
-     - 128.3
-     - 143.1
+     - 120.7
+     - 136.5
+     - 135.2
    * - Compensation device
      - xcomp
-     - 99.6
-     - 114.1
+     - 79.8
+     - 93.0
+     - 91.7
    * - Krummenacher pair
      - xkrum_out, xkrum_fbk
-     - 81.7
-     - 90.6
+     - 80.8
+     - 88.6
+     - 100.3
    * - Folding sinks
      - xsink1, xsink2
-     - 64.5
-     - 71.1
+     - 59.9
+     - 67.0
+     - 64.3
    * - Top mirror
      - xtop1, xtop2
-     - 51.2
-     - 63.2
+     - 47.8
+     - 59.5
+     - 54.8
    * - Input tail
      - xtail
-     - 47.8
-     - 47.6
+     - 46.4
+     - 48.1
+     - 52.3
    * - Krummenacher tail
      - xktail
-     - 43.9
-     - 49.5
+     - 43.0
+     - 48.8
+     - 49.2
    * - Leakage shot noise
      - 5 nA
-     - 38.4
-     - 44.3
+     - 37.6
+     - 43.5
+     - 40.8
    * - Filter
      - xdiode, xseries, xreplica, xrsink, xrcancel
-     - 29.3
-     - 32.6
+     - 29.6
+     - 34.4
+     - 45.7
    * - Cascodes
      - xcasn1, xcasn2, xcasp1, xcasp2
-     - 14.1
+     - 14.0
      - 21.7
+     - 23.1
    * - Reference filter
      - xref_series, xref_bypass
-     - 11.0
-     - 10.8
+     - 10.9
+     - 10.7
+     - 15.3
    * - vref line
      - the periphery's 10 kOhm line resistor
      - 0.3
      - 0.3
+     - 0.5
    * - Total
      - 
-     - 219.1
-     - 246.0
+     - 202.8
+     - 230.0
+     - 235.8
 
 The table comes from `signoff sim bench/blocks.toml noise_terms --corner
-typical,slow` on the design as signed off. The gain is 8.51 mV/ke- at typical and 7.36 mV/ke- at slow. The extracted figures
-of every corner are in the README's results.
+typical,slow,fast_mim_worst` on revision 06377ae. The gain is 8.67, 7.50 and
+7.55 mV/ke- at typical, slow and fast_mim_worst. The extracted figures of
+every corner are in the README's results.
 
-At typical, the induced gate noise of the long devices is about as large as
-their channel noise: 73 e- of the compensation device's 99 e- against 67 e- of
-channel noise, and about 33 e- in each Krummenacher device and in the
-Krummenacher tail. The PSP model computes it quasi-statically, so it grows
-with the square of frequency above the device's own transition frequency,
-which is near 0.4 MHz for xcomp. About 45 % of the output noise power at
-typical lies above 10 MHz and 49 % between 1 MHz and 10 MHz, where the signal
-also lies.
+The induced gate noise of the long devices is about as large as their
+channel noise. The PSP model computes it quasi-statically, so it grows with
+the square of frequency above the device's own transition frequency. The
+compensation device and its diode are therefore small (0.2 by 12 um, at the
+W/L they had at 0.5 by 30 um), and the input pair is 0.35 um long.
+Their sizes and the other levers tried at fast_mim_worst, where series and
+parallel terms are about equal, are recorded in the preamplifier's design
+failure notes.
