@@ -21,11 +21,34 @@ xdiode_n vbns vbns vssa vssa sg13_lv_nmos w=0.4u l=16u $ a tenth of each folding
 * tail diode from the sink gate
 * the tail is mirrored from vbns so that on wake it rises with the folding sinks. A tail that
 * outruns the sinks floats the folding nodes and pumps the input through the pair's gate.
-xcopy_tail vbp vbns nstack_tail vssa sg13_lv_nmos w=0.4u l=16u $ two units of the sink diode in series, 0.25 uA with its ratio kept at every corner
-xstack_tail nstack_tail vbns nsw_tail vssa sg13_lv_nmos w=0.4u l=16u $ lower unit of the pair
+* The copy and the diode are arrays of their mirrors' units, because a single unit of each spread the
+* folded branches by 16 and 7 % per sigma at fast. Units in series keep the ratio at every corner.
+xcopy_tail vbp vbns nstack_tail1 vssa sg13_lv_nmos w=0.4u l=16u $ four sink diode units in series and two such strings in parallel, 0.25 uA, half the mismatch of a single pair
+xcopy_tail2 vbp vbns nstack_tail1 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the copy
+xstack_tail nstack_tail1 vbns nstack_tail2 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the copy
+xstack_tail2 nstack_tail1 vbns nstack_tail2 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the copy
+xstack_tail3 nstack_tail2 vbns nstack_tail3 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the copy
+xstack_tail4 nstack_tail2 vbns nstack_tail3 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the copy
+xstack_tail5 nstack_tail3 vbns nsw_tail vssa sg13_lv_nmos w=0.4u l=16u $ unit of the copy
+xstack_tail6 nstack_tail3 vbns nsw_tail vssa sg13_lv_nmos w=0.4u l=16u $ unit of the copy
 xsw_tail nsw_tail pdb nsw2_tail vssa sg13_lv_nmos w=0.5u l=0.13u $ power-down switch at the foot, so its leakage is stacked under the long units and not copied 38 times
 xsw2_tail nsw2_tail pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u $ second switch in series, its off leakage would still be copied 38 times at the fast corner
-xdiode_tail vbp vbp vdda vdda sg13_lv_pmos w=0.95u l=2u $ 38 to 0.95 against the preamplifier tail, leaves about 1 uA in each folded branch at typical
+xdiode_tail vbp vbp ndiode_tail1 vdda sg13_lv_pmos w=0.95u l=2u $ four units in series and four such strings in parallel at the tail's length, 38 to 0.95 per unit against the preamplifier tail, leaves about 1 uA in each folded branch at typical
+xdiode_tail2 vbp vbp ndiode_tail1 vdda sg13_lv_pmos w=0.95u l=2u $ unit of the diode
+xdiode_tail3 vbp vbp ndiode_tail1 vdda sg13_lv_pmos w=0.95u l=2u $ unit of the diode
+xdiode_tail4 vbp vbp ndiode_tail1 vdda sg13_lv_pmos w=0.95u l=2u $ unit of the diode
+xdiode_tail5 ndiode_tail1 vbp ndiode_tail2 vdda sg13_lv_pmos w=0.95u l=2u $ unit of the diode
+xdiode_tail6 ndiode_tail1 vbp ndiode_tail2 vdda sg13_lv_pmos w=0.95u l=2u $ unit of the diode
+xdiode_tail7 ndiode_tail1 vbp ndiode_tail2 vdda sg13_lv_pmos w=0.95u l=2u $ unit of the diode
+xdiode_tail8 ndiode_tail1 vbp ndiode_tail2 vdda sg13_lv_pmos w=0.95u l=2u $ unit of the diode
+xdiode_tail9 ndiode_tail2 vbp ndiode_tail3 vdda sg13_lv_pmos w=0.95u l=2u $ unit of the diode
+xdiode_tail10 ndiode_tail2 vbp ndiode_tail3 vdda sg13_lv_pmos w=0.95u l=2u $ unit of the diode
+xdiode_tail11 ndiode_tail2 vbp ndiode_tail3 vdda sg13_lv_pmos w=0.95u l=2u $ unit of the diode
+xdiode_tail12 ndiode_tail2 vbp ndiode_tail3 vdda sg13_lv_pmos w=0.95u l=2u $ unit of the diode
+xdiode_tail13 ndiode_tail3 vbp vdda vdda sg13_lv_pmos w=0.95u l=2u $ unit of the diode
+xdiode_tail14 ndiode_tail3 vbp vdda vdda sg13_lv_pmos w=0.95u l=2u $ unit of the diode
+xdiode_tail15 ndiode_tail3 vbp vdda vdda sg13_lv_pmos w=0.95u l=2u $ unit of the diode
+xdiode_tail16 ndiode_tail3 vbp vdda vdda sg13_lv_pmos w=0.95u l=2u $ unit of the diode
 
 * power-down tail from the sink gate
 * the stack is ten units long because the drawn core's folding nodes carry about 50 fF of wiring,
