@@ -29,8 +29,8 @@ xdisc_l out vthl ibd_l pdd itrim_l disc_l vdda 0 vddd 0 disc
 xtrim_l itrim_l 0 0 0 0 tl4 vtg 0 trimdac
 xdisc_h out vthh ibd_h pdd itrim_h disc_h vdda 0 vddd 0 disc
 xtrim_h itrim_h 0 0 0 0 th4 vtg 0 trimdac
-cload_l disc_l 0 5f
-cload_h disc_h 0 5f
+xload_l disc_l_logic disc_l vddd 0 sg13g2_buf_1
+xload_h disc_h_logic disc_h vddd 0 sg13g2_buf_1
 
 * power-down level set per run
 .param pdlevel=0
