@@ -284,3 +284,16 @@ open and stand in the pending list.
        a factor of 2 either way.
      - ``return`` row at every corner, the Krummenacher-tail fault,
        ``tests/test_return.py``.
+   * - DR29
+     - The input tail was a 40:1 copy of a 0.95 by 2 um diode, about 2 % of
+       tail current per sigma, so each folded branch spread by about 10 % per
+       sigma, and the loop had never run over mismatch.
+     - moderate
+     - The tail diode is sixteen 0.95 by 2 um units, four in series by four
+       in parallel, and its copy eight sink units, so the W/L, the unit
+       length and the ratio are kept. The tail spreads by 0.75 % per sigma at
+       fast (schematic). Over 30 mismatch samples at fast the least enabled
+       phase margin is 48.8 deg and the least power-down margin 80.7 deg
+       (schematic, revision 0543ad6).
+     - ``loop_mismatch`` block bench (``stability_mismatch``, 30 samples at
+       fast, off CI), ``stability`` row at every corner.
