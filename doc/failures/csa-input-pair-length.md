@@ -1,0 +1,12 @@
+# Input pair length
+
+The input pair's channel and induced gate noise were its largest terms at fast_mim_worst (91 and 49 e- for xin1). A shorter pair at the same width keeps the gm of weak inversion and has less gate capacitance at the input.
+
+| L | ENC at fast_mim_worst | ENC at typical | Gain at typical |
+|---|---|---|---|
+| 0.5 um | 236.9 e- | 204.3 e- | 10.06 mV/ke- |
+| 0.35 um | 228.2 e- | 195.3 e- | 10.28 mV/ke- |
+| 0.25 um | 223.9 e- | 190.3 e- | 10.39 mV/ke- |
+| 0.2 um | 222.9 e- | 188.5 e- | 10.38 mV/ke- |
+
+The runs are the `noise_terms` block bench on the schematic with Cf at 3.75 um and the compensation device at 0.2/12 um. In the linearity bench at fast on the schematic, at the same 282 mV swing of a 30 ke- photon, the pair at 0.25 um gave 2.48 % of nonlinearity against 1.80 % at 0.5 um, and the enabled phase margin at fast fell with the pair's length. The pair is 0.35 um long. With Cf at 4.05 um the extracted core gives 237.4 e- at fast_mim_worst, 1.1 % of nonlinearity and 46.4 deg at fast.
