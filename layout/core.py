@@ -6,8 +6,8 @@ import pya
 # name: (kind, drain, gate, source, bulk, w, l, ng), lengths in um
 CSA_DEVICES = {
     "xtail": ("pmos", "tail", "vbp", "vdda", "vdda", 38, 2, 8),
-    "xin1": ("pmos", "fold1", "in", "tail", "tail", 20, 0.35, 4),
-    "xin2": ("pmos", "fold2", "vref_pair", "tail", "tail", 20, 0.35, 4),
+    "xin1": ("pmos", "fold1", "in", "tail", "tail", 20, 0.25, 4),
+    "xin2": ("pmos", "fold2", "vref_pair", "tail", "tail", 20, 0.25, 4),
     "xsink1": ("nmos", "fold1", "vbns", "vssa", "vssa", 4, 16, 1),
     "xsink2": ("nmos", "fold2", "vbns", "vssa", "vssa", 4, 16, 1),
     "xcasn1": ("nmos", "ota", "vcn", "fold1", "vssa", 2, 0.5, 1),

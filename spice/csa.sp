@@ -2,8 +2,8 @@
 
 * input pair and tail
 xtail tail vbp vdda vdda sg13_lv_pmos w=38u l=2u ng=8 $ 40 times the tail diode, 9.5 uA, wide to keep saturation at 1.08 V
-xin1 fold1 in tail tail sg13_lv_pmos w=20u l=0.35u ng=4 $ weak inversion at 5 uA for gm/id near 25, bulk on source for headroom, 0.35 um for less gate capacitance and induced gate noise at the input than 0.5 um, fingers of 5 um because wider single fingers fall outside the model's range
-xin2 fold2 vref_pair tail tail sg13_lv_pmos w=20u l=0.35u ng=4 $ matches xin1
+xin1 fold1 in tail tail sg13_lv_pmos w=20u l=0.25u ng=4 $ weak inversion at 5 uA for gm/id near 25, bulk on source for headroom, 0.25 um for less gate capacitance and induced gate noise at the input than 0.5 um, fingers of 5 um because wider single fingers fall outside the model's range
+xin2 fold2 vref_pair tail tail sg13_lv_pmos w=20u l=0.25u ng=4 $ matches xin1
 
 * reference filter
 * the bypass shorts the filter in power-down, because the series device alone takes hundreds of us to
