@@ -265,9 +265,9 @@ open and stand in the pending list.
        best-case MIM, which flatters ENC, and no crossing ran a noise bench.
      - serious
      - The drawn core's limits gain the corner fast_mim_worst. The input pair
-       is 0.35 um long in place of 0.5 um, and the compensation device and its
+       is 0.25 um long in place of 0.5 um, and the compensation device and its
        diode are 0.2 by 12 um in place of 0.5 by 30 um, which cuts their
-       induced gate noise. ENC is 237.4 e- at fast_mim_worst (extracted,
+       induced gate noise. ENC is 234.4 e- at fast_mim_worst (extracted,
        ``csa_noise``). Cf stays at 25 fF drawn, because a smaller one bent the
        30 ke- peak at fast to 2.1 %. The 225 e- aimed at is not reached and
        stands in the pending list with its attempts.

@@ -47,59 +47,59 @@ electrons that no term lists.
      - fast_mim_worst
    * - Input pair
      - xin1, xin2
-     - 120.7
-     - 136.5
-     - 135.2
+     - 115.8
+     - 131.7
+     - 131.4
    * - Compensation device
      - xcomp
-     - 79.8
-     - 93.0
-     - 91.7
+     - 79.1
+     - 92.1
+     - 91.3
    * - Krummenacher pair
      - xkrum_out, xkrum_fbk
-     - 80.8
-     - 88.6
-     - 100.3
+     - 80.2
+     - 88.0
+     - 100.0
    * - Folding sinks
      - xsink1, xsink2
-     - 59.9
-     - 67.0
-     - 64.3
+     - 56.8
+     - 63.7
+     - 62.0
    * - Top mirror
      - xtop1, xtop2
-     - 47.8
-     - 59.5
-     - 54.8
+     - 45.6
+     - 56.9
+     - 53.9
    * - Input tail
      - xtail
-     - 46.4
-     - 48.1
-     - 52.3
+     - 46.2
+     - 48.0
+     - 51.8
    * - Krummenacher tail
      - xktail
-     - 43.0
-     - 48.8
-     - 49.2
+     - 42.4
+     - 48.1
+     - 48.9
    * - Leakage shot noise
      - 5 nA
-     - 37.6
-     - 43.5
-     - 40.8
+     - 37.2
+     - 43.0
+     - 40.6
    * - Filter
      - xdiode, xseries, xreplica, xrsink, xrcancel
-     - 29.6
-     - 34.4
-     - 45.7
+     - 29.3
+     - 34.0
+     - 45.4
    * - Cascodes
      - xcasn1, xcasn2, xcasp1, xcasp2
      - 14.0
-     - 21.7
-     - 23.1
+     - 21.5
+     - 23.2
    * - Reference filter
      - xref_series, xref_bypass
-     - 10.9
-     - 10.7
-     - 15.3
+     - 10.8
+     - 10.6
+     - 15.2
    * - vref line
      - the periphery's 10 kOhm line resistor
      - 0.3
@@ -107,20 +107,20 @@ electrons that no term lists.
      - 0.5
    * - Total
      - 
-     - 202.8
-     - 230.0
-     - 235.8
+     - 197.4
+     - 224.3
+     - 231.7
 
 The table comes from `signoff sim bench/blocks.toml noise_terms --corner
-typical,slow,fast_mim_worst` on revision 06377ae. The gain is 8.67, 7.50 and
-7.55 mV/ke- at typical, slow and fast_mim_worst. The extracted figures of
+typical,slow,fast_mim_worst` on revision 905d6ce. The gain is 8.76, 7.58 and
+7.58 mV/ke- at typical, slow and fast_mim_worst. The extracted figures of
 every corner are in the README's results.
 
 The induced gate noise of the long devices is about as large as their
 channel noise. The PSP model computes it quasi-statically, so it grows with
 the square of frequency above the device's own transition frequency. The
 compensation device and its diode are therefore small (0.2 by 12 um, at the
-W/L they had at 0.5 by 30 um), and the input pair is 0.35 um long.
+W/L they had at 0.5 by 30 um), and the input pair is 0.25 um long.
 Their sizes and the other levers tried at fast_mim_worst, where series and
 parallel terms are about equal, are recorded in the preamplifier's design
 failure notes.
