@@ -122,7 +122,7 @@ input pair and compensation device were resized and before the estimated
 wire loads were added to the bias and trim DAC schematics. Those block
 benches were not run again.
 
-.. list-table:: Preamplifier at the crossings, extracted core, revision 06377ae
+.. list-table:: Preamplifier at the crossings, extracted core, revision 905d6ce
    :header-rows: 1
 
    * - Figure
@@ -131,20 +131,24 @@ benches were not run again.
      - slow_passives_best
      - fast_passives_worst
    * - ENC (e-), noise bench, limit 250
-     - 191.2
-     - 231.5
-     - 219.0
-     - 235.8
+     - 187.1
+     - 228.2
+     - 214.3
+     - 232.7
    * - Peak nonlinearity, 1 to 30 ke- (%)
+     - 0.48
+     - 0.38
+     - 0.31
      - 0.34
-     - 0.35
-     - 0.30
-     - 0.39
    * - Gain (mV/ke-) and 10 to 90 % rise (ns)
-     - 8.52, 23.6
-     - 7.96, 34.6
-     - 7.85, 30.1
-     - 6.97, 33.0
+     - 8.61, 23.3
+     - 7.98, 33.6
+     - 7.95, 29.2
+     - 6.95, 31.6
+
+ENC stays within the specification's 250 e- at every crossing. The worst,
+232.7 e- at fast_passives_worst, is below the 234.4 e- of the drawn core's
+corner fast_mim_worst, which has the same worst-case MIM at the low supply.
 
 The block benches have no limits of their own. The figures that bear on a
 row stay within it: the nonlinearity is under 3 %, and the trim span covers
