@@ -146,9 +146,10 @@ benches were not run again.
      - 7.95, 29.2
      - 6.95, 31.6
 
-ENC stays within the specification's 250 e- at every crossing. The worst,
-232.7 e- at fast_passives_worst, is below the 234.4 e- of the drawn core's
-corner fast_mim_worst, which has the same worst-case MIM at the low supply.
+ENC stays within the specification's 250 e- at every crossing, and is worst
+at fast_passives_worst (232.7 e-). The drawn core's own sign-off adds the
+corner fast_mim_worst, worst-case MIM at the low supply, where its
+``csa_noise`` bench gives 234.4 e-.
 
 The block benches have no limits of their own. The figures that bear on a
 row stay within it: the nonlinearity is under 3 %, and the trim span covers
