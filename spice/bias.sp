@@ -77,4 +77,22 @@ xtr2_cn vcn ntrickle ntr_cn vdda sg13_lv_pmos w=0.6u l=8u $ upper unit takes the
 * vtg stays on vtrim in power-down, because the array's trim gates would take tens of us to
 * recharge from the periphery master. The discriminators cut the dac current themselves.
 xpass_tg vtrim vdda vtg vssa sg13_lv_nmos w=0.5u l=0.13u $ always on, minimum length, vtrim sits well below vdda
+
+* estimated wire loads
+* metal 2 and 3 at about 0.15 fF/um, each length from this block to the farthest device on the net
+cw_vbn vbn vssa 5f $ 30 um to both reference copies
+cw_vkrum vkrum vssa 15f $ 100 um, trickle reference and the preamplifier core's tail
+cw_vtrim vtrim vssa 5f $ 30 um to the trim gate copy
+cw_pd pd vssa 5f $ 30 um from the pixel's pd input
+cw_pdb pdb vssa 15f $ 100 um to the preamplifier core's switches
+cw_pdd pdd vssa 20f $ 130 um to both discriminators, the longest run of the block
+cw_vbpr vbpr vdda 5f $ 30 um, four sources inside the block
+cw_vbp vbp vdda 15f $ 100 um to the preamplifier core
+cw_vbns vbns vssa 15f $ 100 um to the preamplifier core
+cw_vcn vcn vssa 15f $ 100 um to the preamplifier core
+cw_vcp vcp vdda 15f $ 100 um to the preamplifier core
+cw_vbr vbr vssa 15f $ 100 um to the preamplifier core's replica sinks
+cw_ibd_l ibd_l vssa 15f $ 100 um to the low discriminator
+cw_ibd_h ibd_h vssa 15f $ 100 um to the high discriminator
+cw_vtg vtg vssa 20f $ 130 um to both trim dacs
 .ends bias

@@ -48,4 +48,14 @@ xu4_12 n4 vtg vssa vssa sg13_lv_nmos w=0.5u l=6u $ unit, long against drain volt
 xu4_13 n4 vtg vssa vssa sg13_lv_nmos w=0.5u l=6u $ unit, long against drain voltage
 xu4_14 n4 vtg vssa vssa sg13_lv_nmos w=0.5u l=6u $ unit, long against drain voltage
 xu4_15 n4 vtg vssa vssa sg13_lv_nmos w=0.5u l=6u $ unit, long against drain voltage
+
+* estimated wire loads
+* the bit lines cross the analog area from the logic's latches, so their loads are taken to vssa
+cw_out out vssa 3f $ 20 um along the bit switches to the summing node
+cw_vtg vtg vssa 6f $ 40 um comb over the 31 units
+cw_b0 b0 vssa 12f $ 80 um from the logic
+cw_b1 b1 vssa 12f $ 80 um from the logic
+cw_b2 b2 vssa 12f $ 80 um from the logic
+cw_b3 b3 vssa 12f $ 80 um from the logic
+cw_b4 b4 vssa 12f $ 80 um from the logic
 .ends trimdac
