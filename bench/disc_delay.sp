@@ -62,9 +62,9 @@ xtl trim_l b0 b1 b2 b3 b4 vtg 0 trimdac
 xdh in vthh ibias_h pdd trim_h disc_h vdda_h 0 vddd 0 disc
 xth trim_h b0 b1 b2 b3 b4 vtg 0 trimdac
 
-* window logic inputs
-xll nl disc_l vddd 0 sg13g2_inv_1
-xlh nh disc_h vddd 0 sg13g2_inv_1
+* logic input cells
+xload_l disc_l_logic disc_l vddd 0 sg13g2_buf_1
+xload_h disc_h_logic disc_h vddd 0 sg13g2_buf_1
 
 .options method=gear reltol=1e-4
 .control

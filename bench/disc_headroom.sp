@@ -35,6 +35,10 @@ xtl trim_l b0 b1 b2 b3 b4 vtrim 0 trimdac
 xdh in thh ibias_h pdd trim_h disc_h vdda 0 vddd 0 disc
 xth trim_h b0 b1 b2 b3 b4 vtrim 0 trimdac
 
+* logic input cells
+xload_l disc_l_logic disc_l vddd 0 sg13g2_buf_1
+xload_h disc_h_logic disc_h vddd 0 sg13g2_buf_1
+
 .options method=gear
 
 * margin is psp's vds - vdss (vsat), positive when saturated for either polarity. The tail, the bias

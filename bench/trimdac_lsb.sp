@@ -43,7 +43,7 @@ xb4 b4 c4 vddd 0 sg13g2_inv_1
 
 xd in vth ibias pdd trim out vdda 0 vddd 0 disc
 xt trim b0 b1 b2 b3 b4 vtg 0 trimdac
-xload nout out vddd 0 sg13g2_inv_1
+xload out_logic out vddd 0 sg13g2_buf_1
 
 .options method=gear reltol=1e-4
 .control

@@ -512,8 +512,8 @@ def dac_deck(header, netlist, vddd):
         "xtrim_l itrim_l b0 b1 b2 b3 b4 vtg 0 trimdac",
         "xdisc_h in vth ibd_h pdd itrim_h disc_h vdda 0 vddd 0 disc",
         "xtrim_h itrim_h 0 0 0 0 b_mid vtg 0 trimdac",
-        "xload_l disc_l_b disc_l vddd 0 sg13g2_inv_1",
-        "xload_h disc_h_b disc_h vddd 0 sg13g2_inv_1",
+        "xload_l disc_l_logic disc_l vddd 0 sg13g2_buf_1",
+        "xload_h disc_h_logic disc_h vddd 0 sg13g2_buf_1",
         f"vmid_src b_mid_source 0 {vddd:g}",
         "xdrive_mid b_mid b_mid_source vddd 0 sg13g2_buf_1",
     ]
