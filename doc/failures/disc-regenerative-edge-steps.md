@@ -65,3 +65,7 @@ The bias_pd stop at slow_passives_best did not move with the bound: it came agai
 | switch at the foot as designed, reltol 1e-4 in bias_pd | completes at the four sign-off corners and the four crossings, with the swing |
 
 The switch stays at the foot and the block bench runs at reltol 1e-4, a tolerance that has helped this kit's MOS models through their stops before (npd_tail9 still reaches 7.7 V at slow_passives_best with it). A stop at a source edge before anything moves, which a tolerance removes, is numerical; the swing of the stack nodes is a property of the quasi-static model in a long unit with a stepped source, and a drawn stack would add wiring to those nodes.
+
+## The wake probe
+
+The wake_probe block bench (schematic, 20 ns step limit, no bound, `make block BENCH=wake_probe CORNER=typical`) stopped in the same way at typical, 1.06 us after pd fell, naming xperiphery.master_bn. With the estimated wire loads of the bias block and the trim DACs it ran through at typical and at fast. The loads moved the stop out of this run and did not remove its cause, which is still not known.
