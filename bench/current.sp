@@ -16,7 +16,9 @@ vpd_src pd_source 0 pwl(0 0 5u 0 5.001u {vddd})
 
 * breakpoints every 5 ns across the rise of pd, so that no step spans a regenerative
 * edge of a discriminator going to sleep
-vbound bound 0 pulse(0 1m 4.99u 5n 5n 0 10n 101)
+* the top lasts 5 ns, because ngspice reads a zero width as the length of the run and
+* then sets no breakpoint after the first rise
+vbound bound 0 pulse(0 1m 4.99u 5n 5n 5n 20n 50)
 rbound bound 0 1k
 
 .options method=gear

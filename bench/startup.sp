@@ -28,9 +28,11 @@ iphoton 0 in pulse(0 {10000*1.602e-19/5n} 31u 1n 1n 4n 5u 98)
 
 * breakpoints every 5 ns across each change of pd and the photon after it, so that no
 * step spans a regenerative edge of a waking or sleeping discriminator
-vbound_wake bound_wake 0 pulse(0 1m 29.99u 5n 5n 0 10n 201)
+* the top lasts 5 ns, because ngspice reads a zero width as the length of the run and
+* then sets no breakpoint after the first rise
+vbound_wake bound_wake 0 pulse(0 1m 29.99u 5n 5n 5n 20n 100)
 rbound_wake bound_wake 0 1k
-vbound_sleep bound_sleep 0 pulse(0 1m 59.99u 5n 5n 0 10n 251)
+vbound_sleep bound_sleep 0 pulse(0 1m 59.99u 5n 5n 5n 20n 125)
 rbound_sleep bound_sleep 0 1k
 
 * reset once the supplies are up, shutter open from 15 us

@@ -25,9 +25,11 @@ iphoton 0 in pulse(0 {10000*1.602e-19/5n} {first} 1n 1n 4n 2u 20)
 
 * breakpoints every 5 ns across each change of pd and the photon after wake, so that no
 * step spans a regenerative edge of a sleeping or waking discriminator
-vbound_sleep bound_sleep 0 pulse(0 1m 19.99u 5n 5n 0 10n 101)
+* the top lasts 5 ns, because ngspice reads a zero width as the length of the run and
+* then sets no breakpoint after the first rise
+vbound_sleep bound_sleep 0 pulse(0 1m 19.99u 5n 5n 5n 20n 50)
 rbound_sleep bound_sleep 0 1k
-vbound_wake bound_wake 0 pulse(0 1m {asleep + 19.99u} 5n 5n 0 10n 201)
+vbound_wake bound_wake 0 pulse(0 1m {asleep + 19.99u} 5n 5n 5n 20n 100)
 rbound_wake bound_wake 0 1k
 
 * reset, then one exposure through the whole run

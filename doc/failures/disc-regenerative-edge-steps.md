@@ -66,6 +66,10 @@ The bias_pd stop at slow_passives_best did not move with the bound: it came agai
 
 The switch stays at the foot and the block bench runs at reltol 1e-4, a tolerance that has helped this kit's MOS models through their stops before (npd_tail9 still reaches 7.7 V at slow_passives_best with it). A stop at a source edge before anything moves, which a tolerance removes, is numerical; the swing of the stack nodes is a property of the quasi-static model in a long unit with a stepped source, and a drawn stack would add wiring to those nodes.
 
-## The wake probe
+## The cause, and the bound in effect
 
-The wake_probe block bench (schematic, 20 ns step limit, no bound, `make block BENCH=wake_probe CORNER=typical`) stopped in the same way at typical, 1.06 us after pd fell, naming xperiphery.master_bn. With the estimated wire loads of the bias block and the trim DACs it ran through at typical and at fast. The loads moved the stop out of this run and did not remove its cause, which is still not known.
+ngspice reads a pulse width of 0 as the length of the run, so the source above rose once and then sat on its top to the end of the run, with no further corner. A pulse with a 5 ns top, 5 ns edges and a 20 ns period (pulse(0 1m T 5n 5n 5n 20n N)) sets a breakpoint every 5 ns over its N periods. The wake, start-up and supply-current benches now use it over the same spans. Each step after a breakpoint starts at a tenth of the interval, so a bounded span takes about one step a nanosecond: the wake run at slow_cold took 1887 steps over the 2 us after wake and 5.5 minutes in all, against 5 minutes at the same corner before the loads and the bound (extracted core, wake bench). The recovery and bias_pd benches still carry the source with no top.
+
+## Wire loads
+
+When the bias block and the trim DACs gained their estimated wire loads, the wake run at slow_cold stopped 1.22 us after pd fell, naming no node, in a 30 ns step in which disc_l released at the end of the first photon after wake (extracted core, wake bench at slow_cold, without the bound in effect). With the bound in effect it ran through, and the wake took 13 us as before the loads. The wake_probe block bench (schematic core), which has a 20 ns step limit and no bound, had stopped in the same way at typical before the loads, 1.06 us after pd fell and naming xperiphery.master_bn (`make block BENCH=wake_probe CORNER=typical`), and ran through with them at typical and fast. The loads moved these stops from one run to another and did not remove their cause.
