@@ -47,7 +47,7 @@ vpd_src pd_src 0 pulse(0 {vddd} 5u 1n 1n 1 2)
 
 * breakpoints every 5 ns across the rise of pd, so that no step spans the switching of the
 * power-down devices
-vbound bound 0 pulse(0 1m 4.99u 5n 5n 0 10n 101)
+vbound bound 0 pulse(0 1m 4.99u 5n 5n 5n 20n 50)
 rbound bound 0 1k
 
 xpd_driver pd pd_src vddd 0 sg13g2_buf_1

@@ -26,10 +26,9 @@ iphoton_large 0 in pulse(0 {large_charge*1.602e-19/5n} {large_at} 1n 1n 4n 1)
 vbound_small bound_small 0 pulse(0 1m {small_at - 10n} 1n 1n 1n 4n 30)
 vbound_large bound_large bound_small pulse(0 1m {large_at - 10n} 1n 1n 1n 4n 30)
 
-* meant to bound the step to 5 ns until both discriminators have switched back after the large
-* photon, so that no step spans a regenerative edge. with no flat top it keeps its breakpoints for
-* its first period only
-vbound bound bound_large pulse(0 1m {large_at - 10n} 5n 5n 0 10n 201)
+* breakpoints every 5 ns until both discriminators have switched back after the large photon,
+* so that no step spans a regenerative edge
+vbound bound bound_large pulse(0 1m {large_at - 10n} 5n 5n 5n 20n 100)
 rbound bound 0 1k
 
 .options method=gear

@@ -156,10 +156,8 @@ the logs of a clean-clone run. Cases DR15 to DR22 came from that review.
        The trim search has no retry, fails a sample whose log shows a
        transient operating point or a stop, and ramps with a 5 ns step
        limit. The recovery, start-up, wake and supply-current benches carry
-       a pulse source meant to bound the step across the discriminator and pd
-       edges they schedule. ngspice keeps its breakpoints for the first
-       period only, so the bound is not in effect, and the runs complete at
-       every corner without it (pending list).
+       a pulse source with a 5 ns top that bounds the step to 5 ns across the
+       discriminator and pd edges they schedule.
      - Every bench log at every corner and trim sample, searched for
        'Transient op started' after the sign-off run. Every binding row has a
        slow_cold figure.

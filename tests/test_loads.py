@@ -51,10 +51,7 @@ def bench_decks():
         text = expanded(path.read_text(), BENCH)
         if not discriminator_outputs(text):
             continue
-        marks = []
-        if path.name == "loop.sp":
-            marks = [pytest.mark.xfail(reason="the loop bench still loads disc_l and disc_h with 5 fF stand-ins")]
-        decks.append(pytest.param(text, id=path.stem, marks=marks))
+        decks.append(pytest.param(text, id=path.stem))
     return decks
 
 

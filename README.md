@@ -42,7 +42,7 @@ Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 
 
 The model's rows come from the Python channel model, whose parameters the `model` bench takes from block runs of the extracted core at the same corner. Its gain is compared with the transistors at 2 and 10 ke- in the same run. The flow's slacks are the worse of the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
 
-Runs had stopped with 'timestep too small' at switching edges: the recovery run where a step at the bench's step limit spanned a regenerative edge of a discriminator, the start-up run at an edge of pd (the node that ngspice named, the periphery's bias master, only comes first in its order). The recovery, start-up, wake and supply-current benches carry a pulse source meant to bound the step to 5 ns across the discriminator and pd edges they schedule, but ngspice keeps its breakpoints for the first period only, so the bound is not in effect. Every run gives its figure all the same, and the finding stands in the pending list; the analysis and the block runs are in the failure note on numerical stops at the regenerative edges of the discriminators. The stretch row of 180 e- is missed (247.9 e- at fast). Every run log of the sign-off run was searched for ngspice's 'Transient op started', and none holds it.
+Runs had stopped with 'timestep too small' at switching edges: the recovery run where a step at the bench's step limit spanned a regenerative edge of a discriminator, the start-up run at an edge of pd (the node that ngspice named, the periphery's bias master, only comes first in its order). The recovery, start-up, wake and supply-current benches carry a pulse source with a 5 ns top that bounds the step to 5 ns across the discriminator and pd edges they schedule. ngspice reads a pulse width of 0 as the length of the run, so the top must not be empty. The analysis and the block runs are in the failure note on numerical stops at the regenerative edges of the discriminators. The stretch row of 180 e- is missed (247.9 e- at fast). Every run log of the sign-off run was searched for ngspice's 'Transient op started', and none holds it.
 
 ENC is worst at slow and fast. Its terms on the schematic are listed in the preamplifier noise reference (`doc/noise.rst`), where the input pair (128 e- at typical), the compensation device (100 e-) and the Krummenacher pair (82 e-) lead. vref reaches the input pair through a filter of about 10 MOhm and 1 pF inside the pixel, which removed the 55 e- of the periphery's line. The schematic figure aimed at, 200 e- at the worst corner, is not reached (246.0 e- at slow in the `noise_terms` block bench), and stands in the pending list.
 
