@@ -295,3 +295,18 @@ open and stand in the pending list.
        (schematic, revision 0543ad6).
      - ``loop_mismatch`` block bench (``stability_mismatch``, 30 samples at
        fast, off CI), ``stability`` row at every corner.
+   * - DR32
+     - The bias and trim DAC schematics carried no estimated wire loads,
+       though pdb, pdd, ibd_l, ibd_h, vbr and vtg cross the pixel, and the
+       discriminator outputs were loaded by their logic input only in the
+       logic benches, so the trim search read unloaded outputs.
+     - minor
+     - Every net of the bias block and the trim DACs that leaves its device
+       group carries an estimated wire load (5 to 20 fF at about 0.15 fF/um),
+       and the pixel fixture loads disc_l and disc_h with the logic's input
+       cell in every bench that holds the discriminators, the trim search
+       and the model's decks included. The loads moved a numerical stop into
+       the wake run at slow_cold, whose cause was the step bound with no
+       flat top; every bound now has a 5 ns top.
+     - every row; ``tests/test_loads.py`` finds one input cell on each
+       discriminator output of every deck.
