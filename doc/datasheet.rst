@@ -324,9 +324,10 @@ silent in a transient.
 
 .. include:: characteristics.rst
 
-The ENC of the drawn core misses its limit at fast_mim_worst, where the fast
-transistors meet the largest MIM capacitors. It stands in the sign-off's
-pending list.
+ENC is worst at fast_mim_worst, where the fast transistors meet the largest
+MIM capacitors, and the drawn core's sign-off holds it within the
+specification's 250 e- there too. The 225 e- aimed at for margin at that
+corner is not reached and stands in the sign-off's pending list.
 
 .. figure:: pulses.png
 
