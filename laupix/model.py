@@ -68,7 +68,7 @@ RAMP_RATE = 2e3
 RAMP_SETTLE = 1e-6
 DAC_PLAN = ((0, "down"), (MIDDLE, "up"), (MIDDLE, "down"), (CODES - 1, "up"), (CODES - 1, "down"))
 BIT_EDGE = 5e-9
-DAC_MAX_STEP = "100n"
+DAC_MAX_STEP = "20n"
 
 
 @dataclass(frozen=True)
