@@ -230,15 +230,17 @@ the logs of a clean-clone run. Cases DR15 to DR22 came from that review.
      - The compensation filter's time constant was 27 us at fast against the
        40 us planned.
      - minor
-     - Not restored. The time constant is 66.5, 133, 121 and 29 us at
+     - Not restored. The time constant is 53, 110, 101 and 23 us at
        typical, slow, slow_cold and fast (``csa_headroom`` block bench,
-       schematic). At fast the vbr diode sits at 34 mV and the replica sinks
+       schematic, revision f015228), a fifth shorter since the compensation
+       device, whose gate is part of the filter capacitance, was made
+       smaller for noise (DR23). At fast the vbr diode sits at 34 mV and the replica sinks
        draw 2.1 times its current. The return row holds at fast, and the
        model's train of 1000 photons of 20 ke- at 1 MHz counts every photon
        once at fast, with the disturbance scaled to a transistor train at
-       fast. The baseline after the train sits 7.1 mV above at fast against
-       5.8 to 6.7 mV at the other corners (model), so the shorter filter
-       costs little. The 40 us of DR8 is therefore not held at fast.
+       fast. The baseline after the 30-photon transistor train sits 6.2 mV
+       above at fast against 4.3 mV at typical (model bench, revision
+       f015228), so the shorter filter costs little. The 40 us of DR8 is therefore not held at fast.
      - ``return`` row and the ``model`` bench's ``train`` row at fast.
 
 The channel with its core drawn and extracted was reviewed again from a

@@ -46,11 +46,11 @@ Runs had stopped with 'timestep too small' at switching edges: the recovery run 
 
 ENC is worst at fast_mim_worst, where the fast transistors meet the largest MIM capacitors, and the drawn core's sign-off holds it there too. Its terms on the schematic are listed in the preamplifier noise reference (`doc/noise.rst`), where the input pair (116 e- at typical), the Krummenacher pair (80 e-) and the compensation device (79 e-) lead. The input pair is 0.25 um long and the compensation device and its diode 0.2 by 12 um, which keeps their gate capacitance and induced gate noise small. Cf is 25 fF drawn, and its effective value (charge over the peak of a small photon, extracted core) stays above the specification's 16 fF at the best-case MIM, where it is least. vref reaches the input pair through a filter of about 10 MOhm and 1 pF inside the pixel, which removed the 55 e- of the periphery's line. The 225 e- aimed at for margin at the worst corner is not reached (234.4 e- at fast_mim_worst), and stands in the pending list with its attempts.
 
-The wake row is held to a run of the same photons with pd held low, in the same deck. On wake the OTA's bias lines take 2 to 3 us to settle, and while they do the output dips and the compensation diode rises by up to 90 mV. The compensation filter is therefore opened on wake and closed again about 8 us later at slow, as a node ramps down on twice the filter's replica current, so the filter keeps the leakage state it held through power-down. Without it the baseline came back 70 to 100 e- above the reference and the wake took 23 us at slow. The filter's time constant is 66, 133, 121 and 29 us at typical, slow, slow_cold and fast (`csa_headroom` block bench, schematic), short of the 40 us planned at fast. The return row and the model's train of 1000 photons of 20 ke- at 1 MHz, with the disturbance per photon scaled to a transistor train at the same corner, hold at fast all the same (0.71 us, and no photon missed), so the shorter filter is kept.
+The wake row is held to a run of the same photons with pd held low, in the same deck. On wake the OTA's bias lines take 2 to 3 us to settle, and while they do the output dips and the compensation diode rises by up to 90 mV. The compensation filter is therefore opened on wake and closed again about 8 us later at slow, as a node ramps down on twice the filter's replica current, so the filter keeps the leakage state it held through power-down. Without it the baseline came back 70 to 100 e- above the reference and the wake took 23 us at slow. The filter's time constant is 53, 110, 101 and 23 us at typical, slow, slow_cold and fast (`csa_headroom` block bench, schematic, revision f015228), short of the 40 us planned at fast. It fell by about a fifth when the compensation device, whose gate is part of the filter capacitance, was made smaller. The return row and the model's train of 1000 photons of 20 ke- at 1 MHz, with the disturbance per photon scaled to a transistor train at the same corner, hold at fast all the same, so the shorter filter is kept.
 
 The power-down current is taken 1 ms after pd rises, at 0 and at 5 nA of sensor leakage, and the worse is held. Without leakage it is 188.3 nA at fast, and with 5 nA it is 5 nA less, because the Krummenacher branches draw Ikrum less the leakage.
 
-The saturation margin of the signal-path devices is printed by the `csa_headroom`, `bias_headroom` and `disc_headroom` block benches. It is below 50 mV at every corner: the least is 1 mV at typical and -41, -36 and -80 mV at slow, slow_cold and fast (the Krummenacher devices and the top mirror), and the vbr diode reaches -95 mV at fast. At 1.08 V the input tail and the Krummenacher feedback device share the span between vref and vfbk, and no vref gives both 50 mV at slow or slow_cold, so the row stands in the pending list with the attempts in the headroom failure note.
+The saturation margin of the signal-path devices is printed by the `csa_headroom`, `bias_headroom` and `disc_headroom` block benches. It is below 50 mV at every corner: the least is 1 mV at typical and -44, -29 and -80 mV at slow, slow_cold and fast (the Krummenacher devices and the top mirror, schematic, revision f015228), and the vbr diode reaches -95 mV at fast. At 1.08 V the input tail and the Krummenacher feedback device share the span between vref and vfbk, and no vref gives both 50 mV at slow or slow_cold, so the row stands in the pending list with the attempts in the headroom failure note.
 
 The gain for a 10 ke- photon on the extracted core is 7.39, 6.46, 6.25 and 8.19 mV/ke- at typical, slow, slow_cold and fast (model bench), against 8.5 mV/ke- on the schematic at typical. The compensated 5 nA of leakage moves every threshold by about 1.3 ke- (trim bench, mean of 30 samples at typical) and by 1.4 to 2.1 ke- over the corners (model bench), so thresholds are trimmed at the operating leakage.
 
