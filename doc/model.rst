@@ -155,6 +155,11 @@ All figures below are from::
 
 run through ``make model-linearity CORNER=CORNER`` (which also gives the
 linearity record), typical and slow side by side, then slow_cold and fast.
+The runs and the records below were made on revision 5781c8a, before the
+input pair, the compensation device and the tail diode were resized and the
+estimated wire loads were added, and were not run again. The model bench's
+rows on the present revision (``model_gain`` and ``train``) are in the
+README's results.
 
 .. list-table:: Gain, model against the extracted preamplifier (mV/ke-)
    :header-rows: 1
