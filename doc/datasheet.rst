@@ -377,7 +377,7 @@ The preamplifier core (csa with Cf) and the test capacitor are drawn by
 ``layout/core.py``, a klayout.db script that places the kit's PCells and
 wires them with explicit metal. Both pass the kit's KLayout DRC and an LVS
 by Magic and netgen in the sign-off of the drawn core, and the channel is
-simulated with their extracted capacitance. The core measures 109 um by
+simulated with their extracted capacitance. The core measures 107 um by
 97 um and the test capacitor 24 um by 9 um. The bias block, the
 discriminators, the trim DACs and the logic are not drawn, and their
 schematics carry estimated wire loads. The logic's trial placement and
