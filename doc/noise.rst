@@ -16,8 +16,8 @@ effective one, the charge of a small photon over its output peak, on the
 drawn core at the best-case MIM, because the output swing per charge sets the
 headroom. Cf is 25 fF drawn, and the Krummenacher pair's channel charge takes
 about 5 fF off it. The effective capacitance of the extracted core is
-19.6 fF at fast (best-case MIM), 21.2 fF at typical and 23.7 fF at
-fast_mim_worst (``csa_noise`` bench, revision fe4e40e). A smaller Cf lowers
+19.6 fF at fast (best-case MIM), 20.9 fF at typical and 23.6 fF at
+fast_mim_worst (``csa_noise`` bench of the sign-off run, revision f015228). A smaller Cf lowers
 ENC by little and bends the 30 ke- peak at fast (the preamplifier's note on
 ENC at the worst corner of passives).
 
