@@ -13,27 +13,27 @@ Laupix is a photon-counting pixel channel for the spectral dosimeter die of a we
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of revision 5781c8a, whose circuits, benches and logic this revision keeps: `signoff run signoff/laupix.toml` for the channel and `signoff run signoff/csa.toml` for the drawn core. The configuration `signoff/laupix.toml` ends SIGNOFF PASS with every row met and its four planted faults caught. In the channel the preamplifier core and the test capacitor are simulated from their extracted layout (Magic, capacitance only), and the other blocks (bias, discriminators, trim DACs) from their schematics with estimated wire loads. The logic is co-simulated from its RTL in Verilator and drives the trim DACs and the test switch through its bridges and the kit's standard cells. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 85 C). Rows with mismatch samples give the sigma of 30 samples at typical. The logic bench, the reset test and the flow run once, and their figures stand in the Typical column. The tables are printed by `python3 -m laupix.datasheet --markdown` from that run.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of revision f015228, whose circuits, benches and logic this revision keeps: `signoff run signoff/laupix.toml` for the channel and `signoff run signoff/csa.toml` for the drawn core. The configuration `signoff/laupix.toml` ends SIGNOFF PASS with every row met and its four planted faults caught. In the channel the preamplifier core and the test capacitor are simulated from their extracted layout (Magic, capacitance only), and the other blocks (bias, discriminators, trim DACs) from their schematics with estimated wire loads. The logic is co-simulated from its RTL in Verilator and drives the trim DACs and the test switch through its bridges and the kit's standard cells. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 85 C). Rows with mismatch samples give the sigma of 30 samples at typical. The logic bench, the reset test and the flow run once, and their figures stand in the Typical column. The tables are printed by `python3 -m laupix.datasheet --markdown` from that run.
 
 | Row | Limit | Unit | Typical | Slow | Slow_cold | Fast | Status |
 |---|---|---|---|---|---|---|---|
-| ENC, 100 fF and 5 nA, from .noise | at most 250 | e- | 219.8 | 246.3 | 222.1 | 247.9 | met |
-| Peak nonlinearity, 1 to 30 ke- | at most 3 | % | 0.4261 | 0.3569 | 0.2562 | 0.6236 | met |
-| Return to 1 % after 30 ke- | at most 1 | us | 0.6537 | 0.4411 | 0.6449 | 0.7091 | met |
-| Low threshold dispersion after trim | at most 120 | e- | 42.38 |  |  |  | met |
-| High threshold dispersion after trim | at most 120 | e- | 40.12 |  |  |  | met |
-| Wake to correct counting | at most 20 | us | 11 | 7 | 13 | 9 | met |
+| ENC, 100 fF and 5 nA, from .noise | at most 250 | e- | 198.9 | 224 | 200.7 | 226.7 | met |
+| Peak nonlinearity, 1 to 30 ke- | at most 3 | % | 0.4522 | 0.4098 | 0.2658 | 0.9868 | met |
+| Return to 1 % after 30 ke- | at most 1 | us | 0.7249 | 0.6859 | 0.7281 | 0.7827 | met |
+| Low threshold dispersion after trim | at most 120 | e- | 44.91 |  |  |  | met |
+| High threshold dispersion after trim | at most 120 | e- | 39.61 |  |  |  | met |
+| Wake to correct counting | at most 20 | us | 11 | 7 | 15 | 5 | met |
 | Analog supply current, enabled | at most 20 | uA | 18.17 |  |  |  | met |
-| Analog supply current, power-down | at most 200 | nA |  |  |  | 188.3 | met |
-| ENC, stretch row | at most 180 | e- | 219.8 | 246.3 | 222.1 | 247.9 | stretch, missed |
+| Analog supply current, power-down | at most 200 | nA |  |  |  | 189 | met |
+| ENC, stretch row | at most 180 | e- | 198.9 | 224 | 200.7 | 226.7 | stretch, missed |
 | 1 MHz train of 20 ke-, pulses not counted once | at most 0 | pulses | 0 | 0 | 0 | 0 | stretch, met |
-| Low threshold dispersion before trim | reported | e- | 474.4 |  |  |  | reported |
-| High threshold dispersion before trim | reported | e- | 646.8 |  |  |  | reported |
+| Low threshold dispersion before trim | reported | e- | 526.1 |  |  |  | reported |
+| High threshold dispersion before trim | reported | e- | 513.7 |  |  |  | reported |
 | Counting below, inside and above the window, errors | at most 0 | counts | 0 | 0 | 0 | 0 | met |
 | Long counting sequence, both modes, errors | at most 0 | counts | 0 |  |  |  | met |
-| Preamplifier loop phase margin | at least 45 | deg | 51.84 | 58.86 | 49.03 | 47.17 | met |
-| Start-up from discharged nodes to correct counting | at most 500 | us | 146 | 291 | 276 | 76 | met |
-| Model gain against the extracted core | at most 5 | % | 1.001 | 0.4289 | 0.802 | 1.018 | met |
+| Preamplifier loop phase margin | at least 45 | deg | 51.19 | 56.65 | 48.08 | 47.42 | met |
+| Start-up from discharged nodes to correct counting | at most 500 | us | 131 | 261 | 271 | 71 | met |
+| Model gain against the extracted core | at most 5 | % | 0.7845 | 0.468 | 0.7801 | 1.029 | met |
 | Logic bench, failed checks | at most 0 | checks | 0 |  |  |  | met |
 | Reset test, unknown outputs | at most 0 | outputs | 0 |  |  |  | met |
 | Setup slack, slow and fast, 5 % derate | at least 0 | ns | 8.641 |  |  |  | met |
@@ -42,17 +42,17 @@ Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 
 
 The model's rows come from the Python channel model, whose parameters the `model` bench takes from block runs of the extracted core at the same corner. Its gain is compared with the transistors at 2 and 10 ke- in the same run. The flow's slacks are the worse of the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
 
-Runs had stopped with 'timestep too small' at switching edges: the recovery run where a step at the bench's step limit spanned a regenerative edge of a discriminator, the start-up run at an edge of pd (the node that ngspice named, the periphery's bias master, only comes first in its order). The recovery, start-up, wake and supply-current benches carry a pulse source with a 5 ns top that bounds the step to 5 ns across the discriminator and pd edges they schedule. ngspice reads a pulse width of 0 as the length of the run, so the top must not be empty. The analysis and the block runs are in the failure note on numerical stops at the regenerative edges of the discriminators. The stretch row of 180 e- is missed (247.9 e- at fast). Every run log of the sign-off run was searched for ngspice's 'Transient op started', and none holds it.
+Runs had stopped with 'timestep too small' at switching edges: the recovery run where a step at the bench's step limit spanned a regenerative edge of a discriminator, the start-up run at an edge of pd (the node that ngspice named, the periphery's bias master, only comes first in its order). The recovery, start-up, wake and supply-current benches carry a pulse source with a 5 ns top that bounds the step to 5 ns across the discriminator and pd edges they schedule. ngspice reads a pulse width of 0 as the length of the run, so the top must not be empty. The analysis and the block runs are in the failure note on numerical stops at the regenerative edges of the discriminators. The stretch row of 180 e- is missed (226.7 e- at fast). Every run log of the sign-off run was searched for ngspice's 'Transient op started', and none holds it.
 
-ENC is worst at fast_mim_worst, where the fast transistors meet the largest MIM capacitors, and the drawn core's sign-off holds it there too. Its terms on the schematic are listed in the preamplifier noise reference (`doc/noise.rst`), where the input pair (116 e- at typical), the Krummenacher pair (80 e-) and the compensation device (79 e-) lead. The input pair is 0.25 um long and the compensation device and its diode 0.2 by 12 um, which keeps their gate capacitance and induced gate noise small. Cf is 25 fF drawn, and its effective value (charge over the peak of a small photon, extracted core) stays above the specification's 16 fF at the best-case MIM, where it is least. vref reaches the input pair through a filter of about 10 MOhm and 1 pF inside the pixel, which removed the 55 e- of the periphery's line. The 225 e- aimed at for margin at the worst corner is not reached (234.4 e- at fast_mim_worst), and stands in the pending list with its attempts.
+ENC is worst at fast_mim_worst, where the fast transistors meet the largest MIM capacitors, and the drawn core's sign-off holds it there too, at 234.3 e-, 6.3 % inside the specification's 250 e- (extracted, `csa_noise`). The channel's own `enc` row is worst at fast with 226.7 e-, 9.3 % inside. Its terms on the schematic are listed in the preamplifier noise reference (`doc/noise.rst`), where the input pair (116 e- at typical), the Krummenacher pair (80 e-) and the compensation device (79 e-) lead. The input pair is 0.25 um long and the compensation device and its diode 0.2 by 12 um, which keeps their gate capacitance and induced gate noise small. Cf is 25 fF drawn, and its effective value (charge over the peak of a small photon, extracted core) stays above the specification's 16 fF at the best-case MIM, where it is least. vref reaches the input pair through a filter of about 10 MOhm and 1 pF inside the pixel, which removed the 55 e- of the periphery's line. The 225 e- aimed at for margin at the worst corner is not reached (234.4 e- at fast_mim_worst), and stands in the pending list with its attempts.
 
 The wake row is held to a run of the same photons with pd held low, in the same deck. On wake the OTA's bias lines take 2 to 3 us to settle, and while they do the output dips and the compensation diode rises by up to 90 mV. The compensation filter is therefore opened on wake and closed again about 8 us later at slow, as a node ramps down on twice the filter's replica current, so the filter keeps the leakage state it held through power-down. Without it the baseline came back 70 to 100 e- above the reference and the wake took 23 us at slow. The filter's time constant is 53, 110, 101 and 23 us at typical, slow, slow_cold and fast (`csa_headroom` block bench, schematic, revision f015228), short of the 40 us planned at fast. It fell by about a fifth when the compensation device, whose gate is part of the filter capacitance, was made smaller. The return row and the model's train of 1000 photons of 20 ke- at 1 MHz, with the disturbance per photon scaled to a transistor train at the same corner, hold at fast all the same, so the shorter filter is kept.
 
-The power-down current is taken 1 ms after pd rises, at 0 and at 5 nA of sensor leakage, and the worse is held. Without leakage it is 188.3 nA at fast, and with 5 nA it is 5 nA less, because the Krummenacher branches draw Ikrum less the leakage.
+The power-down current is taken 1 ms after pd rises, at 0 and at 5 nA of sensor leakage, and the worse is held. Without leakage it is 189.0 nA at fast, and with 5 nA it is 5 nA less, because the Krummenacher branches draw Ikrum less the leakage.
 
 The saturation margin of the signal-path devices is printed by the `csa_headroom`, `bias_headroom` and `disc_headroom` block benches. It is below 50 mV at every corner: the least is 1 mV at typical and -44, -29 and -80 mV at slow, slow_cold and fast (the Krummenacher devices and the top mirror, schematic, revision f015228), and the vbr diode reaches -95 mV at fast. At 1.08 V the input tail and the Krummenacher feedback device share the span between vref and vfbk, and no vref gives both 50 mV at slow or slow_cold, so the row stands in the pending list with the attempts in the headroom failure note.
 
-The gain for a 10 ke- photon on the extracted core is 7.39, 6.46, 6.25 and 8.19 mV/ke- at typical, slow, slow_cold and fast (model bench), against 8.5 mV/ke- on the schematic at typical. The compensated 5 nA of leakage moves every threshold by about 1.3 ke- (trim bench, mean of 30 samples at typical) and by 1.4 to 2.1 ke- over the corners (model bench), so thresholds are trimmed at the operating leakage.
+The gain for a 10 ke- photon on the extracted core is 7.66, 6.71, 6.50 and 8.33 mV/ke- at typical, slow, slow_cold and fast (model bench), against 8.76 mV/ke- on the schematic at typical. The compensated 5 nA of leakage moves every threshold by about 1.3 ke- (trim bench, mean of 30 samples at typical) and by 1.4 to 2.1 ke- over the corners (model bench), so thresholds are trimmed at the operating leakage.
 
 The datasheet (Laupix pixel channel, `doc/datasheet.rst`) gives the ports, the configuration word with its shift, load and shutter timing, power-down and wake, the electrical characteristics from the same run, the baseline shifts and a comparison with the published Medipix2 figures.
 
@@ -70,7 +70,7 @@ Every device size and net is in one table at the top of the script, copied from 
 
 | Row | Limit | Unit | Typical | Slow | Slow_cold | Fast | Fast_mim_worst | Status |
 |---|---|---|---|---|---|---|---|---|
-| ENC of the extracted preamplifier alone | at most 250 | e- | 219.9 | 246.3 | 222 | 247.9 | 253.8 | missed |
+| ENC of the extracted preamplifier alone | at most 250 | e- | 198.9 | 224 | 200.7 | 226.7 | 234.3 | met |
 | Test capacitor, charge per volt of the line | at least 7.2 and at most 9.6 | fF | 8.591 | 9.359 | 9.356 | 7.826 | 9.359 | met |
 
 DRC is clean and LVS matches for both cells, and the planted fault of Cf's plates swapped is caught by LVS. The configuration ends SIGNOFF PASS at its five corners, fast_mim_worst (ff, 1.08 V, 85 C, worst-case passives) among them, where the fast transistors meet the largest MIM capacitors and ENC is worst. The test capacitor's limits are the specification's 8 fF with the kit's 10 % cap_cmim corners, and 0.8 fF more at the top for the fringe and the top-plate tap that the extraction adds to the model's own perimeter term. The core measures 107 um by 97 um, and the test capacitor 24 um by 9 um (175 um2). The 2.4 pF damping capacitor and the 1 pF reference filter stand over the transistor rows. The drawn wiring adds about 55 fF and 41 fF to the folding nodes, which run on nA in power-down, so the damping capacitor was raised from 860 fF to keep the power-down phase margin (see the design failure notes).
@@ -134,7 +134,7 @@ make test
 
 `signoff` is a tool the project needs: it is installed on the design machines and in CI, and it runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-CI (`.ci/run`) installs what it uses, builds the co-simulation library and the logic benches, runs `make test` and prints `signoff/pending`. The run on a clean clone of revision 5781c8a took 42.4 minutes on 8 cores (2545 s from the build to the end of the sign-off): 1.5 minutes for the drawn core, 33.7 for the channel's spec check and 6.6 for its planted faults. The trim search (30 samples of 3 to 4 minutes) takes 14 minutes of the spec check, and the start-up bench, which the limits place last, runs 10 to 13.5 minutes a corner after the rest. The planted fault of Cf drawn with the test capacitor's size reruns the linearity bench at every corner, which takes most of the fault time. This is above the 30 minutes aimed at, and stands in the pending list.
+CI (`.ci/run`) installs what it uses, builds the co-simulation library and the logic benches, runs `make test` and prints `signoff/pending`. The run on a clean clone of revision f015228 took 43.9 minutes of wall time on 8 cores, with an empty HOME: 1.3 minutes for the drawn core at its five corners, 33.8 for the channel's spec check and 7.1 for its planted faults, the rest for the build. A block bench of about a minute ran beside it during the build. The trim search (30 samples of 3 to 4 minutes) takes 14 minutes of the spec check, and the start-up bench, which the limits place last, runs 10 to 13.5 minutes a corner after the rest. The planted fault of Cf drawn with the test capacitor's size reruns the linearity bench at every corner, which takes most of the fault time. This is above the 30 minutes aimed at, and stands in the pending list.
 
 ## Layout of the repository
 
