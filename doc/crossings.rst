@@ -149,12 +149,12 @@ benches were not run again.
 ENC stays within the specification's 250 e- at every crossing, and is worst
 at fast_passives_worst (232.7 e-). The drawn core's own sign-off adds the
 corner fast_mim_worst, worst-case MIM at the low supply, where its
-``csa_noise`` bench gives 234.4 e-.
+``csa_noise`` bench gives 234.3 e- in the sign-off run of revision f015228.
 
 The block benches have no limits of their own. The figures that bear on a
 row stay within it: the nonlinearity is under 3 %, and the trim span covers
-the untrimmed dispersion (474 and 647 e- rms, low and high, at typical, in the
-trim bench of the sign-off run) with room at every
+the untrimmed dispersion (526 and 514 e- rms, low and high, at typical, in the
+trim bench of the sign-off run of revision f015228) with room at every
 crossing. The mid-code trim offset of 650 to 735 e- at the fast crossings
 is taken up by the trim search like any other offset.
 
