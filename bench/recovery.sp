@@ -21,8 +21,8 @@ iphoton_small 0 in pulse(0 {small_charge*1.602e-19/5n} {small_at} 1n 1n 4n 1)
 iphoton_large 0 in pulse(0 {large_charge*1.602e-19/5n} {large_at} 1n 1n 4n 1)
 
 * breakpoints every 1 ns over both peaks, because the 20 ns step limit read the small photon's
-* peak 7 % high at slow_cold. the top is as long as an edge, since ngspice keeps the breakpoints
-* of a pulse with no flat top for its first period only
+* peak 7 % high at slow_cold. the top is as long as an edge, because ngspice reads a zero width as
+* the length of the run and then sets no breakpoint after the first rise
 vbound_small bound_small 0 pulse(0 1m {small_at - 10n} 1n 1n 1n 4n 30)
 vbound_large bound_large bound_small pulse(0 1m {large_at - 10n} 1n 1n 1n 4n 30)
 

@@ -408,8 +408,8 @@ def channel_deck(header, netlist):
     ]
 
     # breakpoints every 1 ns over each single photon's peak, and the 30 ke- photon's return,
-    # because the 5 ns step of the rest of the run reads the peak about 1 % high. A pulse with
-    # no flat top gives breakpoints at its first period only, so the top is as long as an edge.
+    # because the 5 ns step of the rest of the run reads the peak about 1 % high. The top is as
+    # long as an edge, because ngspice reads a zero width as the length of the run.
     node = "0"
     for index, (start, charge) in enumerate(SINGLES):
         span = RETURN_SPAN if charge == RETURN_CHARGE else PEAK_SPAN
