@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
+from laupix.ngspice import FAILURE
+
 CASES = Path(__file__).parent / "cases"
-FAILED_RUN = re.compile(r"Transient op started|Timestep too small", re.IGNORECASE)
 
 
 def run_case(name):
@@ -13,7 +14,7 @@ def run_case(name):
     result = subprocess.run(["ngspice", "-b", f"return_{name}.sp"], cwd=CASES, capture_output=True, text=True)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
-    assert not FAILED_RUN.search(output), output
+    assert not FAILURE.search(output), output
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
     reasons = re.findall(r"^no return figure: (.*)$", result.stdout, re.MULTILINE)
     return figures, reasons
