@@ -37,16 +37,48 @@ def photon_counts(photons, events, period):
             for start in photons]
 
 
-def ready_time(photons, counts, baselines, references, tolerance):
-    """First photon from which every photon counts once and the baseline stays in tolerance.
+def photon_errors(photons, expected, edges, accept, start):
+    """Counting errors of each photon, judged from its own counted edges.
+
+    A photon at t owns the edges in [t, t + accept) and is expected to give 0 or 1 of
+    them. Every other edge from start on is an extra count, charged to the photon that
+    follows it, or to the last photon when none follows, so a lost photon and a stray
+    edge give two errors and never cancel.
+    """
+    photons = [float(when) for when in photons]
+    if not photons or len(expected) != len(photons):
+        raise WaveError("photon times and expected counts do not match")
+    if any(count not in (0, 1) for count in expected):
+        raise WaveError("an expected count is neither 0 nor 1")
+    if not accept > 0:
+        raise WaveError("the acceptance window is not positive")
+    if photons[0] < start:
+        raise WaveError("a photon comes before the judged record starts")
+    if any(later - earlier < accept for earlier, later in zip(photons, photons[1:])):
+        raise WaveError("photons are out of order or closer than the acceptance window")
+    owned = [0] * len(photons)
+    extra = [0] * len(photons)
+    for when in edges:
+        if when < start:
+            continue
+        index = int(np.searchsorted(photons, when, side="right")) - 1
+        if index >= 0 and when < photons[index] + accept:
+            owned[index] += 1
+        else:
+            extra[min(index + 1, len(photons) - 1)] += 1
+    return [abs(count - want) + stray for count, want, stray in zip(owned, expected, extra)]
+
+
+def ready_time(photons, errors, baselines, references, tolerance):
+    """First photon from which no photon has a counting error and the baseline stays in tolerance.
 
     references holds, for each photon, the baseline of a run of the same stimulus
     that never powered down.
     """
-    if not (len(photons) == len(counts) == len(baselines) == len(references)) or not photons:
-        raise WaveError("photon times, counts and baselines do not match")
-    good = [count == 1 and abs(base - reference) <= tolerance
-            for count, base, reference in zip(counts, baselines, references)]
+    if not (len(photons) == len(errors) == len(baselines) == len(references)) or not photons:
+        raise WaveError("photon times, errors and baselines do not match")
+    good = [error == 0 and abs(base - reference) <= tolerance
+            for error, base, reference in zip(errors, baselines, references)]
     if not good[-1]:
         raise WaveError("the last photon is not counted once with a settled baseline")
     first = len(good) - 1

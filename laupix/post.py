@@ -73,34 +73,63 @@ def photon_baselines(table, photons, lead):
     return [value_at(table["time"], table["v(xchan.out)"], start - lead) for start in photons]
 
 
+def run_setting(text):
+    """NAME=FILE@START,FIRST: a record, the moment from which it is judged and its first photon."""
+    try:
+        name, rest = text.split("=", 1)
+        path, moments = rest.rsplit("@", 1)
+        start, first = (float(item) for item in moments.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not NAME=FILE@START,FIRST") from None
+    if not name or not path or first < start:
+        raise argparse.ArgumentTypeError(f"'{text}' has no name or file, or a photon before its start")
+    return name, run_file(path), start, first
+
+
+def mode_setting(text):
+    """NAME=COLUMN: the counted-edge column of one discrimination mode."""
+    name, _, column = text.partition("=")
+    if not name or not column:
+        raise argparse.ArgumentTypeError(f"'{text}' is not NAME=COLUMN")
+    return name, column
+
+
 def ready_command(arguments):
-    table = read_table(arguments.waves, ["v(xchan.out)", "v(counted)"])
     reference = read_table(arguments.reference, ["v(xchan.out)"])
-    time = table["time"]
-    photons = [arguments.first + index * arguments.period for index in range(arguments.photons)]
-    if photons[-1] + arguments.period > time[-1]:
-        raise WaveError("the record ends before the last photon's slot")
-    counted = events.logic_edges(time, table["v(counted)"], arguments.supply, "rise")
-    counts = events.photon_counts(photons, counted, arguments.period)
-    baselines = photon_baselines(table, photons, arguments.lead)
+    modes = arguments.mode or [("window", "v(counted)")]
+    worst = None
+    for name, path, start, first in arguments.run:
+        table = read_table(path, ["v(xchan.out)"] + [column for _, column in modes])
+        time = table["time"]
+        photons = [first + index * arguments.period for index in range(arguments.photons)]
+        if photons[-1] + arguments.period > time[-1]:
+            raise WaveError(f"{path} ends before the last photon's slot")
+        baselines = photon_baselines(table, photons, arguments.lead)
 
-    # the same photons in the run that stayed enabled
-    shift = arguments.reference_first - arguments.first
-    references = photon_baselines(reference, [start + shift for start in photons], arguments.lead)
+        # the same photons in the run that stayed enabled
+        shift = arguments.reference_first - first
+        references = photon_baselines(reference, [when + shift for when in photons], arguments.lead)
 
-    last = (time >= photons[-1]) & (time < photons[-1] + arguments.period)
-    amplitude = baselines[-1] - table["v(xchan.out)"][last].min()
-    if amplitude <= 0:
-        raise WaveError("the last photon gives no pulse at the preamplifier output")
-    volts_per_electron = amplitude / arguments.charge
-    tolerance = arguments.tolerance * volts_per_electron
+        last = (time >= photons[-1]) & (time < photons[-1] + arguments.period)
+        amplitude = baselines[-1] - table["v(xchan.out)"][last].min()
+        if amplitude <= 0:
+            raise WaveError(f"the last photon of {path} gives no pulse at the preamplifier output")
+        volts_per_electron = amplitude / arguments.charge
+        tolerance = arguments.tolerance * volts_per_electron
+        offsets = [(base - ref) / volts_per_electron for base, ref in zip(baselines, references)]
+        print(f"gain_{name}_uv_per_e = {volts_per_electron * 1e6:.4f}")
+        print(f"baseline_offset_{name}_last_e = {offsets[-1]:.1f}")
 
-    ready = events.ready_time(photons, counts, baselines, references, tolerance)
-    offsets = [(base - ref) / volts_per_electron for base, ref in zip(baselines, references)]
-    print(f"missed_before_ready = {sum(1 for when, count in zip(photons, counts) if when < ready and count != 1)}")
-    print(f"gain_uv_per_e = {volts_per_electron * 1e6:.4f}")
-    print(f"baseline_offset_last_e = {offsets[-1]:.1f}")
-    print(f"{arguments.figure} = {(ready - arguments.start) * 1e6:.3f}")
+        for mode, column in modes:
+            counted = events.logic_edges(time, table[column], arguments.supply, "rise")
+            errors = events.photon_errors(photons, [1] * len(photons), counted, arguments.accept, start)
+            ready = events.ready_time(photons, errors, baselines, references, tolerance)
+            before = sum(error for when, error in zip(photons, errors) if when < ready)
+            figure = (ready - start) * 1e6
+            print(f"errors_before_ready_{name}_{mode} = {before}")
+            print(f"ready_{name}_{mode}_us = {figure:.3f}")
+            worst = figure if worst is None else max(worst, figure)
+    print(f"{arguments.figure} = {worst:.3f}")
 
 
 def run_file(name):
@@ -127,15 +156,18 @@ def parser():
     count.add_argument("--gap", type=float, default=1e-6)
     count.add_argument("--pins", type=pin_setting, nargs="+", default=[],
                        help="TIME=TEST_EN,TRIM_H,TRIM_L that the configuration pins must hold")
-    count.set_defaults(run=count_command)
+    count.set_defaults(run_command=count_command)
 
-    ready = commands.add_parser("ready", help="time until every photon counts once")
-    ready.add_argument("waves", type=run_file)
+    ready = commands.add_parser("ready", help="time until every photon counts once, the worst of the runs and modes")
     ready.add_argument("--figure", required=True)
-    ready.add_argument("--start", type=float, required=True)
-    ready.add_argument("--first", type=float, required=True)
+    ready.add_argument("--run", type=run_setting, action="append", required=True,
+                       help="NAME=FILE@START,FIRST: a record, judged from START, photons from FIRST")
+    ready.add_argument("--mode", type=mode_setting, action="append",
+                       help="NAME=COLUMN of counted edges; v(counted) in window mode if none is given")
     ready.add_argument("--period", type=float, required=True)
     ready.add_argument("--photons", type=int, required=True)
+    ready.add_argument("--accept", type=float, required=True,
+                       help="time after a photon within which its counted edge must come")
     ready.add_argument("--charge", type=float, required=True, help="electrons a photon")
     ready.add_argument("--reference", type=run_file, required=True,
                        help="the same stimulus with pd held low")
@@ -144,7 +176,7 @@ def parser():
     ready.add_argument("--tolerance", type=float, default=100.0, help="electrons of baseline")
     ready.add_argument("--lead", type=float, default=50e-9)
     ready.add_argument("--supply", type=float, default=supply_default())
-    ready.set_defaults(run=ready_command)
+    ready.set_defaults(run_command=ready_command)
     return top
 
 
@@ -154,7 +186,7 @@ def main(argv=None):
         print("laupix.post: no supply given and SIGNOFF_VDDD is not set", file=sys.stderr)
         return 1
     try:
-        arguments.run(arguments)
+        arguments.run_command(arguments)
     except (WaveError, ValueError) as error:
         print(f"laupix.post: {error}", file=sys.stderr)
         return 1

@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 NGSPICE ?= ngspice
 
-.PHONY: logic logic-build logic-bench logic-reset logic-check cosim cosim-demo
+.PHONY: logic logic-build logic-bench logic-reset logic-check cosim cosim-modes cosim-demo
 
 # self-checking bench
 # build output goes to a log, so that the run targets print only the benches' figures.
@@ -36,7 +36,7 @@ logic-build: $(LOGIC_BUILD)/bench/logic_bench $(LOGIC_BUILD)/reset/logic_reset.v
 logic-check: logic-build
 	@status=0; $(MAKE) -s logic-bench || status=1; $(MAKE) -s logic-reset || status=1; exit $$status
 
-logic: logic-build cosim
+logic: logic-build cosim cosim-modes
 
 # d_cosim library
 # vlnggen names its output after a source ending in .v and, given only .sv
@@ -51,6 +51,18 @@ $(COSIM_LIBRARY): tb/cosim_top.sv $(LOGIC_RTL)
 	mv $(@D)/.so $@
 
 cosim: $(COSIM_LIBRARY)
+
+# both modes on one pair of discriminators, for the wake bench
+MODES_LIBRARY := $(LOGIC_BUILD)/modes/cosim_modes.so
+
+$(MODES_LIBRARY): tb/cosim_modes.sv $(LOGIC_RTL)
+	@rm -rf $(@D) && mkdir -p $(@D)
+	@cd $(@D) && $(NGSPICE) -n vlnggen -- -Wall -Wno-DECLFILENAME -Wno-PINCONNECTEMPTY --top-module cosim_modes \
+	  $(abspath tb/cosim_modes.sv) $(abspath $(LOGIC_RTL)) > ../modes.log 2>&1 \
+	  || { cat ../modes.log; exit 1; }
+	mv $(@D)/.so $@
+
+cosim-modes: $(MODES_LIBRARY)
 
 # demo deck, from its own folder as the sign-off runs do
 cosim-demo: $(COSIM_LIBRARY)

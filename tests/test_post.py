@@ -116,23 +116,40 @@ def test_pins_refuse_a_missing_pin_a_mid_rail_level_and_a_garbled_setting(tmp_pa
             post.main(pin_arguments(middle, garbled))
 
 
-def ready_waves(path, photons, counted, baseline_offsets, amplitude=0.065, period=2e-6):
+def ready_waves(path, photons, counted, baseline_offsets, amplitude=0.065, period=2e-6, strays=(),
+                single=None):
     time = np.arange(0.0, photons[-1] + period + 1e-6, 5e-9)
     out = np.full_like(time, 0.72)
-    events = np.zeros_like(time)
-    for when, count, offset in zip(photons, counted, baseline_offsets):
+
+    def edges(counts):
+        level = np.zeros_like(time)
+        for when, count in zip(photons, counts):
+            for index in range(count):
+                start = when + 200e-9 + index * 300e-9
+                level[(time >= start) & (time < start + 100e-9)] = SUPPLY
+        for start in strays:
+            level[(time >= start) & (time < start + 100e-9)] = SUPPLY
+        return level
+
+    for when, offset in zip(photons, baseline_offsets):
         out[(time >= when - period / 2) & (time < when)] = 0.72 + offset
         out[(time >= when + 20e-9) & (time < when + 100e-9)] = 0.72 - amplitude
-        for index in range(count):
-            start = when + 200e-9 + index * 300e-9
-            events[(time >= start) & (time < start + 100e-9)] = SUPPLY
-    return write_waves(path, {"time": time, "v(xchan.out)": out, "v(counted)": events})
+    columns = {"time": time, "v(xchan.out)": out, "v(counted)": edges(counted)}
+    if single is not None:
+        columns["v(counted_single)"] = edges(single)
+    return write_waves(path, columns)
 
 
-def ready_arguments(waves, reference, figure, start, photons, reference_first="10e-6"):
-    return ["ready", waves, "--figure", figure, "--start", start, "--first", "10e-6",
-            "--period", "2e-6", "--photons", str(photons), "--charge", "10000", "--supply", "1.2",
-            "--reference", reference, "--reference-first", reference_first]
+def ready_arguments(waves, reference, figure, start, photons, reference_first="10e-6", runs=None, modes=()):
+    runs = runs or [f"run={waves}@{start},10e-6"]
+    arguments = ["ready", "--figure", figure, "--period", "2e-6", "--photons", str(photons),
+                 "--accept", "1.5e-6", "--charge", "10000", "--supply", "1.2",
+                 "--reference", reference, "--reference-first", reference_first]
+    for run in runs:
+        arguments += ["--run", run]
+    for mode in modes:
+        arguments += ["--mode", mode]
+    return arguments
 
 
 def test_ready_waits_for_single_counts(tmp_path, capsys):
@@ -142,7 +159,57 @@ def test_ready_waits_for_single_counts(tmp_path, capsys):
     assert post.main(ready_arguments(waves, reference, "wake_us", "5e-6", 6)) == 0
     result = figures(capsys)
     assert float(result["wake_us"]) == pytest.approx(9.0)
-    assert float(result["gain_uv_per_e"]) == pytest.approx(6.5)
+    assert float(result["gain_run_uv_per_e"]) == pytest.approx(6.5)
+    assert int(result["errors_before_ready_run_window"]) == 2
+
+
+def test_ready_judges_every_edge_from_the_start(tmp_path, capsys):
+    photons = [10e-6 + index * 2e-6 for index in range(6)]
+    reference = ready_waves(tmp_path / "r.txt", photons, [1] * 6, [0.0] * 6)
+    # a stray edge between the start and the first photon makes the first photon wrong
+    stray = ready_waves(tmp_path / "s.txt", photons, [1] * 6, [0.0] * 6, strays=[7e-6])
+    assert post.main(ready_arguments(stray, reference, "wake_us", "5e-6", 6)) == 0
+    assert float(figures(capsys)["wake_us"]) == pytest.approx(7.0)
+    # before the start it is not judged
+    assert post.main(ready_arguments(stray, reference, "wake_us", "8e-6", 6)) == 0
+    assert float(figures(capsys)["wake_us"]) == pytest.approx(2.0)
+    # a lost photon and a stray edge after its slot do not cancel; the stray is the next photon's
+    swapped = ready_waves(tmp_path / "l.txt", photons, [1, 1, 0, 1, 1, 1], [0.0] * 6, strays=[15.8e-6])
+    assert post.main(ready_arguments(swapped, reference, "wake_us", "5e-6", 6)) == 0
+    result = figures(capsys)
+    assert float(result["wake_us"]) == pytest.approx(13.0)
+    assert int(result["errors_before_ready_run_window"]) == 2
+
+
+def test_ready_takes_the_worst_run_and_mode_in_either_order(tmp_path, capsys):
+    photons = [10e-6 + index * 2e-6 for index in range(6)]
+    reference = ready_waves(tmp_path / "r.txt", photons, [1] * 6, [0.0] * 6)
+    early = ready_waves(tmp_path / "e.txt", photons, [0, 1, 1, 1, 1, 1], [0.0] * 6, single=[1] * 6)
+    late = ready_waves(tmp_path / "l.txt", photons, [1] * 6, [0.0] * 6, single=[2, 2, 0, 1, 1, 1])
+    modes = ["window=v(counted)", "single=v(counted_single)"]
+    for runs in ([f"a={early}@5e-6,10e-6", f"b={late}@5e-6,10e-6"],
+                 [f"b={late}@5e-6,10e-6", f"a={early}@5e-6,10e-6"]):
+        assert post.main(ready_arguments(early, reference, "wake_us", "5e-6", 6, runs=runs, modes=modes)) == 0
+        result = figures(capsys)
+        assert float(result["wake_us"]) == pytest.approx(11.0)
+        assert float(result["ready_a_window_us"]) == pytest.approx(7.0)
+        assert float(result["ready_b_single_us"]) == pytest.approx(11.0)
+        assert float(result["ready_b_window_us"]) == pytest.approx(5.0)
+    for order in (modes, modes[::-1]):
+        runs = [f"b={late}@5e-6,10e-6"]
+        assert post.main(ready_arguments(late, reference, "wake_us", "5e-6", 6, runs=runs, modes=order)) == 0
+        assert float(figures(capsys)["wake_us"]) == pytest.approx(11.0)
+
+
+def test_ready_refuses_a_garbled_run_or_a_missing_mode_column(tmp_path):
+    photons = [10e-6 + index * 2e-6 for index in range(4)]
+    waves = ready_waves(tmp_path / "w.txt", photons, [1] * 4, [0.0] * 4)
+    reference = ready_waves(tmp_path / "r.txt", photons, [1] * 4, [0.0] * 4)
+    for garbled in (f"run={waves}", f"{waves}@0,10e-6", f"run={waves}@20e-6,10e-6", f"run={waves}@0"):
+        with pytest.raises(SystemExit):
+            post.main(ready_arguments(waves, reference, "wake_us", "0", 4, runs=[garbled]))
+    modes = ["single=v(counted_single)"]
+    assert post.main(ready_arguments(waves, reference, "wake_us", "0", 4, modes=modes)) == 1
 
 
 def test_ready_waits_for_the_baseline_above_or_below(tmp_path, capsys):
