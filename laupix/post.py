@@ -87,11 +87,11 @@ def run_setting(text):
 
 
 def mode_setting(text):
-    """NAME=COLUMN: the counted-edge column of one discrimination mode."""
-    name, _, column = text.partition("=")
-    if not name or not column:
-        raise argparse.ArgumentTypeError(f"'{text}' is not NAME=COLUMN")
-    return name, column
+    """NAME=NODE: the node whose rising edges are the counts of one discrimination mode."""
+    name, _, node = text.partition("=")
+    if not name or not node or "(" in node:
+        raise argparse.ArgumentTypeError(f"'{text}' is not NAME=NODE")
+    return name, f"v({node})"
 
 
 def ready_command(arguments):
@@ -163,7 +163,7 @@ def parser():
     ready.add_argument("--run", type=run_setting, action="append", required=True,
                        help="NAME=FILE@START,FIRST: a record, judged from START, photons from FIRST")
     ready.add_argument("--mode", type=mode_setting, action="append",
-                       help="NAME=COLUMN of counted edges; v(counted) in window mode if none is given")
+                       help="NAME=NODE of counted edges; counted in window mode if none is given")
     ready.add_argument("--period", type=float, required=True)
     ready.add_argument("--photons", type=int, required=True)
     ready.add_argument("--accept", type=float, required=True,

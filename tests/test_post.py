@@ -186,7 +186,7 @@ def test_ready_takes_the_worst_run_and_mode_in_either_order(tmp_path, capsys):
     reference = ready_waves(tmp_path / "r.txt", photons, [1] * 6, [0.0] * 6)
     early = ready_waves(tmp_path / "e.txt", photons, [0, 1, 1, 1, 1, 1], [0.0] * 6, single=[1] * 6)
     late = ready_waves(tmp_path / "l.txt", photons, [1] * 6, [0.0] * 6, single=[2, 2, 0, 1, 1, 1])
-    modes = ["window=v(counted)", "single=v(counted_single)"]
+    modes = ["window=counted", "single=counted_single"]
     for runs in ([f"a={early}@5e-6,10e-6", f"b={late}@5e-6,10e-6"],
                  [f"b={late}@5e-6,10e-6", f"a={early}@5e-6,10e-6"]):
         assert post.main(ready_arguments(early, reference, "wake_us", "5e-6", 6, runs=runs, modes=modes)) == 0
@@ -208,7 +208,7 @@ def test_ready_refuses_a_garbled_run_or_a_missing_mode_column(tmp_path):
     for garbled in (f"run={waves}", f"{waves}@0,10e-6", f"run={waves}@20e-6,10e-6", f"run={waves}@0"):
         with pytest.raises(SystemExit):
             post.main(ready_arguments(waves, reference, "wake_us", "0", 4, runs=[garbled]))
-    modes = ["single=v(counted_single)"]
+    modes = ["single=counted_single"]
     assert post.main(ready_arguments(waves, reference, "wake_us", "0", 4, modes=modes)) == 1
 
 
