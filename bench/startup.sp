@@ -35,9 +35,10 @@ rbound_wake bound_wake 0 1k
 vbound_sleep bound_sleep 0 pulse(0 1m 59.99u 5n 5n 5n 20n 125)
 rbound_sleep bound_sleep 0 1k
 
-* reset once the supplies are up, shutter open from 15 us
+* reset once the supplies are up, shutter opened by the wake schedule, topen after pd falls
+.param topen = 3u
 vrst_src rst_source 0 pwl(0 0 11u 0 11.001u {vddd} 11.5u {vddd} 11.501u 0 12u 0 12.001u {vddd})
-vshutter_src shutter_source 0 pwl(0 0 15u 0 15.001u {vddd})
+vshutter_src shutter_source 0 pwl(0 0 {30u + topen} 0 {30.001u + topen} {vddd})
 vclk_src clk_source 0 0
 vdin_src din_source 0 0
 vload_src load_source 0 0
