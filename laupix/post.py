@@ -1,4 +1,5 @@
 import argparse
+import bisect
 import os
 import sys
 
@@ -11,17 +12,40 @@ TRIM_BITS = 5
 CONFIG_PINS = ["test_en"] + [f"th{bit}" for bit in range(TRIM_BITS)] + [f"tl{bit}" for bit in range(TRIM_BITS)]
 
 
-def readout_counts(table, supply, gap):
-    """Decode every readout burst of clk into the count it shifted out of dout."""
+def readouts(table, supply, gap):
+    """Decode every readout burst of clk: its first edge and the count it shifted out of dout."""
     edges = events.logic_edges(table["time"], table["v(clk)"], supply, "rise")
-    counts = []
+    found = []
     for burst in events.bursts(list(edges), gap):
         if len(burst) != lfsr.WIDTH:
             raise WaveError(f"a readout has {len(burst)} clock edges, not {lfsr.WIDTH}")
         moments = [edge - SAMPLE_BEFORE_EDGE for edge in burst]
         bits = events.sample(table["time"], table["v(dout)"], supply, moments)
-        counts.append(lfsr.decode(lfsr.word_from_bits(bits)))
-    return counts
+        found.append((burst[0], lfsr.decode(lfsr.word_from_bits(bits))))
+    return found
+
+
+def readout_totals(photons, expected, starts):
+    """Expected count of each readout: the photons that come after the readout before it."""
+    totals = [0] * len(starts)
+    for when, count in zip(photons, expected):
+        index = bisect.bisect_left(starts, when)
+        if index == len(starts):
+            raise WaveError(f"the photon at {when:.4g} s comes after the last readout")
+        totals[index] += count
+    return totals
+
+
+def photon_setting(text):
+    """TIME=COUNT: a photon and the counted edges that it must give, 0 or 1."""
+    try:
+        when, count = text.split("=")
+        when, count = float(when), int(count)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not TIME=COUNT") from None
+    if count not in (0, 1) or not 0 <= when < float("inf"):
+        raise argparse.ArgumentTypeError(f"'{text}' holds a count other than 0 or 1, or no time")
+    return when, count
 
 
 def pin_setting(text):
@@ -57,16 +81,27 @@ def check_pins(table, supply, settings):
 
 def count_command(arguments):
     pins = [f"v({pin})" for pin in CONFIG_PINS] if arguments.pins else []
-    table = read_table(arguments.waves, ["v(clk)", "v(dout)"] + pins)
+    table = read_table(arguments.waves, ["v(clk)", "v(dout)", "v(counted)"] + pins)
     check_pins(table, arguments.supply, arguments.pins)
-    counts = readout_counts(table, arguments.supply, arguments.gap)
-    if len(counts) != len(arguments.expected):
-        raise WaveError(f"{len(counts)} readouts for {len(arguments.expected)} expected counts")
-    errors = 0
-    for index, (count, expected) in enumerate(zip(counts, arguments.expected), start=1):
+    found = readouts(table, arguments.supply, arguments.gap)
+
+    # every photon judged by its own counted edges
+    photons = [when for when, _ in arguments.photons]
+    expected = [count for _, count in arguments.photons]
+    if photons[-1] + arguments.accept > table["time"][-1]:
+        raise WaveError("the record ends inside the last photon's acceptance window")
+    counted = events.logic_edges(table["time"], table["v(counted)"], arguments.supply, "rise")
+    errors = events.photon_errors(photons, expected, counted, arguments.accept, arguments.start)
+    for index, error in enumerate(errors, start=1):
+        print(f"photon{index}_errors = {error}")
+
+    # and every readout by the photons since the one before
+    totals = readout_totals(photons, expected, [start for start, _ in found])
+    readout_errors = 0
+    for index, ((_, count), total) in enumerate(zip(found, totals), start=1):
         print(f"readout{index}_count = {count}")
-        errors += abs(count - expected)
-    print(f"errors = {errors}")
+        readout_errors += abs(count - total)
+    print(f"errors = {sum(errors) + readout_errors}")
 
 
 def photon_baselines(table, photons, lead):
@@ -148,10 +183,14 @@ def parser():
     top = argparse.ArgumentParser(prog="python3 -m laupix.post")
     commands = top.add_subparsers(dest="command", required=True)
 
-    count = commands.add_parser("count", help="decode the shifted-out counts and compare")
+    count = commands.add_parser("count", help="judge every photon's counted edges and decode the shifted-out counts")
     count.add_argument("waves", type=run_file)
-    count.add_argument("--expected", required=True,
-                       type=lambda text: [int(item) for item in text.split(",")])
+    count.add_argument("--photons", type=photon_setting, nargs="+", required=True,
+                       help="TIME=COUNT for each photon in order, COUNT being 0 or 1")
+    count.add_argument("--accept", type=float, required=True,
+                       help="time after a photon within which its counted edge must come")
+    count.add_argument("--start", type=float, required=True,
+                       help="the shutter's opening, from which every counted edge is judged")
     count.add_argument("--supply", type=float, default=supply_default())
     count.add_argument("--gap", type=float, default=1e-6)
     count.add_argument("--pins", type=pin_setting, nargs="+", default=[],

@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from laupix import lfsr, post
+
+CASES = Path(__file__).parent / "cases"
 
 SUPPLY = 1.2
 STEP = 1e-9
@@ -17,13 +21,14 @@ def write_waves(path, columns):
     return str(path)
 
 
-def readout_waves(path, counts, clock_edges=13):
-    """clk bursts at 50 MHz, 2 us apart, with dout shifting each count's word out first bit first."""
-    time = np.arange(0.0, 2e-6 * len(counts) + 1e-6, STEP)
+def readout_waves(path, counts, clock_edges=13, spacing=2e-6, counted=()):
+    """clk bursts at 50 MHz, spacing apart from 1 us, with dout shifting each count's word out first bit
+    first, and v(counted) rising at each time in counted."""
+    time = np.arange(0.0, spacing * len(counts) + 1e-6, STEP)
     clk = np.zeros_like(time)
     dout = np.zeros_like(time)
     for index, count in enumerate(counts):
-        start = 1e-6 + index * 2e-6
+        start = 1e-6 + index * spacing
         word = lfsr.state_after(count)
         bits = [(word >> (12 - position)) & 1 for position in range(13)]
         for edge in range(clock_edges):
@@ -32,7 +37,10 @@ def readout_waves(path, counts, clock_edges=13):
         for position, bit in enumerate(bits):
             begin = start - 20e-9 + position * 20e-9
             dout[(time >= begin) & (time < begin + 20e-9)] = SUPPLY * bit
-    return write_waves(path, {"time": time, "v(clk)": clk, "v(dout)": dout})
+    edges = np.zeros_like(time)
+    for when in counted:
+        edges[(time >= when) & (time < when + 100e-9)] = SUPPLY
+    return write_waves(path, {"time": time, "v(clk)": clk, "v(dout)": dout, "v(counted)": edges})
 
 
 def figures(capsys):
@@ -40,26 +48,77 @@ def figures(capsys):
     return dict(line.split(" = ") for line in lines)
 
 
-def test_count_reads_each_readout(tmp_path, capsys):
-    waves = readout_waves(tmp_path / "w.txt", [3, 4])
-    assert post.main(["count", waves, "--expected", "3,4", "--supply", "1.2"]) == 0
-    assert figures(capsys) == {"readout1_count": "3", "readout2_count": "4", "errors": "0"}
+# readouts at 1 and 11 us, four photons between them judged from 2 us
+PHOTONS = ["3e-6=0", "5e-6=1", "7e-6=0", "9e-6=1"]
 
 
-def test_count_errors_add_up_in_either_order(tmp_path, capsys):
-    waves = readout_waves(tmp_path / "w.txt", [3, 6])
-    assert post.main(["count", waves, "--expected", "4,3", "--supply", "1.2"]) == 0
-    assert figures(capsys)["errors"] == "4"
-    assert post.main(["count", waves, "--expected", "3,4", "--supply", "1.2"]) == 0
-    assert figures(capsys)["errors"] == "2"
+def count_arguments(waves, photons=PHOTONS, accept="1.5e-6"):
+    return ["count", waves, "--start", "2e-6", "--accept", accept, "--supply", "1.2", "--photons", *photons]
 
 
-def test_count_refuses_short_bursts_and_missing_readouts(tmp_path, capsys):
-    waves = readout_waves(tmp_path / "w.txt", [3], clock_edges=12)
-    assert post.main(["count", waves, "--expected", "3", "--supply", "1.2"]) == 1
-    waves = readout_waves(tmp_path / "v.txt", [3])
-    assert post.main(["count", waves, "--expected", "3,3", "--supply", "1.2"]) == 1
-    assert post.main(["count", str(tmp_path / "none.txt"), "--expected", "3", "--supply", "1.2"]) == 1
+def test_count_judges_each_photon_and_readout(tmp_path, capsys):
+    waves = readout_waves(tmp_path / "w.txt", [0, 2], spacing=10e-6, counted=[5.6e-6, 9.6e-6])
+    assert post.main(count_arguments(waves)) == 0
+    assert figures(capsys) == {"photon1_errors": "0", "photon2_errors": "0", "photon3_errors": "0",
+                               "photon4_errors": "0", "readout1_count": "0", "readout2_count": "2",
+                               "errors": "0"}
+
+
+def test_count_a_lost_and_an_extra_count_give_two_errors(tmp_path, capsys):
+    # the readout holds the right total, so only the photons show both errors
+    waves = readout_waves(tmp_path / "w.txt", [0, 2], spacing=10e-6, counted=[5.6e-6, 7.6e-6])
+    assert post.main(count_arguments(waves)) == 0
+    result = figures(capsys)
+    assert [result[f"photon{index}_errors"] for index in range(1, 5)] == ["0", "0", "1", "1"]
+    assert result["errors"] == "2"
+
+    # a stray edge outside every acceptance window is charged to the photon after it
+    waves = readout_waves(tmp_path / "s.txt", [0, 2], spacing=10e-6, counted=[5.6e-6, 8.7e-6])
+    assert post.main(count_arguments(waves)) == 0
+    result = figures(capsys)
+    assert [result[f"photon{index}_errors"] for index in range(1, 5)] == ["0", "0", "0", "2"]
+    assert result["errors"] == "2"
+
+
+def test_count_a_swapped_expectation_fails_in_either_order(tmp_path, capsys):
+    first = readout_waves(tmp_path / "f.txt", [0, 1], spacing=10e-6, counted=[3.6e-6])
+    second = readout_waves(tmp_path / "s.txt", [0, 1], spacing=10e-6, counted=[5.6e-6])
+    for waves, right, wrong in ((first, ["3e-6=1", "5e-6=0"], ["3e-6=0", "5e-6=1"]),
+                                (second, ["3e-6=0", "5e-6=1"], ["3e-6=1", "5e-6=0"])):
+        assert post.main(count_arguments(waves, right)) == 0
+        assert figures(capsys)["errors"] == "0"
+        assert post.main(count_arguments(waves, wrong)) == 0
+        assert figures(capsys)["errors"] == "2"
+
+
+def test_count_adds_a_readout_that_differs_from_its_photons(tmp_path, capsys):
+    for counts, errors in (([0, 3], "1"), ([0, 0], "2"), ([1, 2], "1")):
+        waves = readout_waves(tmp_path / "w.txt", counts, spacing=10e-6, counted=[5.6e-6, 9.6e-6])
+        assert post.main(count_arguments(waves)) == 0
+        assert figures(capsys)["errors"] == errors
+
+
+def test_count_refuses_short_bursts_late_photons_and_missing_records(tmp_path):
+    waves = readout_waves(tmp_path / "w.txt", [0, 2], clock_edges=12, spacing=10e-6, counted=[5.6e-6, 9.6e-6])
+    assert post.main(count_arguments(waves)) == 1
+    waves = readout_waves(tmp_path / "v.txt", [0], spacing=10e-6, counted=[5.6e-6, 9.6e-6])
+    assert post.main(count_arguments(waves)) == 1
+    assert post.main(count_arguments(str(tmp_path / "none.txt"))) == 1
+
+
+def test_count_refuses_a_garbled_record(tmp_path):
+    assert post.main(count_arguments(str(CASES / "count_garbled.txt"))) == 1
+    assert post.main(count_arguments(str(CASES / "count_no_counted.txt"))) == 1
+
+
+def test_count_refuses_a_garbled_photon_list(tmp_path):
+    waves = readout_waves(tmp_path / "w.txt", [0, 2], spacing=10e-6, counted=[5.6e-6, 9.6e-6])
+    for garbled in (["3e-6"], ["3e-6=2"], ["3e-6:1"], ["x=1"], ["3e-6=1=1"], ["nan=1"]):
+        with pytest.raises(SystemExit):
+            post.main(count_arguments(waves, garbled))
+    for disordered in (["5e-6=1", "3e-6=0"], ["3e-6=0", "4e-6=1"], ["1e-6=0", "5e-6=1"]):
+        assert post.main(count_arguments(waves, disordered)) == 1
+    assert post.main(count_arguments(waves, accept="0")) == 1
 
 
 def configured_waves(path, changes, counts=(0, 2), middle=None):
@@ -77,15 +136,17 @@ def configured_waves(path, changes, counts=(0, 2), middle=None):
             columns[f"v(tl{bit})"][later] = SUPPLY * ((trim_l >> bit) & 1)
     if middle:
         columns[f"v({middle})"][:] = SUPPLY / 2
-    readout = readout_waves(path, counts)
+    readout = readout_waves(path, counts, counted=[1.7e-6, 2.3e-6])
     table = np.loadtxt(readout, skiprows=1)
     columns["v(clk)"] = table[:, 1]
     columns["v(dout)"] = table[:, 2]
+    columns["v(counted)"] = table[:, 3]
     return write_waves(path, columns)
 
 
 def pin_arguments(waves, *settings):
-    return ["count", waves, "--expected", "0,2", "--supply", "1.2", "--pins", *settings]
+    return ["count", waves, "--start", "1.4e-6", "--accept", "0.5e-6", "--photons", "1.6e-6=1", "2.2e-6=1",
+            "--supply", "1.2", "--pins", *settings]
 
 
 def test_pins_read_both_trim_codes_and_test_en(tmp_path, capsys):
@@ -107,7 +168,7 @@ def test_pins_refuse_swapped_codes_in_either_order(tmp_path):
 
 
 def test_pins_refuse_a_missing_pin_a_mid_rail_level_and_a_garbled_setting(tmp_path):
-    waves = readout_waves(tmp_path / "w.txt", [0, 2])
+    waves = readout_waves(tmp_path / "w.txt", [0, 2], counted=[1.7e-6, 2.3e-6])
     assert post.main(pin_arguments(waves, "1e-6=1,16,16")) == 1
     middle = configured_waves(tmp_path / "m.txt", [(0.0, (1, 16, 16))], middle="th2")
     assert post.main(pin_arguments(middle, "1e-6=1,16,16")) == 1
