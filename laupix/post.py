@@ -3,7 +3,7 @@ import bisect
 import os
 import sys
 
-from . import events, lfsr
+from . import events, lfsr, ngspice
 from .waves import WaveError, read_table, value_at
 
 ELECTRON = 1.602176634e-19
@@ -79,7 +79,20 @@ def check_pins(table, supply, settings):
                             f"not {expected}")
 
 
+def check_log(path):
+    """Refuse a deck's log that shows a failed run or a transient operating point."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise WaveError(f"cannot read {path}: {error}") from error
+    failure = ngspice.FAILURE.search(text)
+    if failure:
+        raise WaveError(f"{path} shows a failed run: {failure.group(0).strip()}")
+
+
 def count_command(arguments):
+    check_log(arguments.log)
     pins = [f"v({pin})" for pin in CONFIG_PINS] if arguments.pins else []
     table = read_table(arguments.waves, ["v(clk)", "v(dout)", "v(counted)"] + pins)
     check_pins(table, arguments.supply, arguments.pins)
@@ -191,6 +204,7 @@ def parser():
                        help="time after a photon within which its counted edge must come")
     count.add_argument("--start", type=float, required=True,
                        help="the shutter's opening, from which every counted edge is judged")
+    count.add_argument("--log", type=run_file, required=True, help="the deck's log")
     count.add_argument("--supply", type=float, default=supply_default())
     count.add_argument("--gap", type=float, default=1e-6)
     count.add_argument("--pins", type=pin_setting, nargs="+", default=[],

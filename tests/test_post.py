@@ -52,8 +52,9 @@ def figures(capsys):
 PHOTONS = ["3e-6=0", "5e-6=1", "7e-6=0", "9e-6=1"]
 
 
-def count_arguments(waves, photons=PHOTONS, accept="1.5e-6"):
-    return ["count", waves, "--start", "2e-6", "--accept", accept, "--supply", "1.2", "--photons", *photons]
+def count_arguments(waves, photons=PHOTONS, accept="1.5e-6", log=CASES / "count_run.log"):
+    return ["count", waves, "--start", "2e-6", "--accept", accept, "--log", str(log), "--supply", "1.2",
+            "--photons", *photons]
 
 
 def test_count_judges_each_photon_and_readout(tmp_path, capsys):
@@ -106,6 +107,13 @@ def test_count_refuses_short_bursts_late_photons_and_missing_records(tmp_path):
     assert post.main(count_arguments(str(tmp_path / "none.txt"))) == 1
 
 
+def test_count_refuses_a_log_of_a_failed_run(tmp_path):
+    waves = readout_waves(tmp_path / "w.txt", [0, 2], spacing=10e-6, counted=[5.6e-6, 9.6e-6])
+    assert post.main(count_arguments(waves)) == 0
+    for log in ("count_transient_op.log", "count_timestep.log", "none.log"):
+        assert post.main(count_arguments(waves, log=CASES / log)) == 1
+
+
 def test_count_refuses_a_garbled_record(tmp_path):
     assert post.main(count_arguments(str(CASES / "count_garbled.txt"))) == 1
     assert post.main(count_arguments(str(CASES / "count_no_counted.txt"))) == 1
@@ -146,7 +154,7 @@ def configured_waves(path, changes, counts=(0, 2), middle=None):
 
 def pin_arguments(waves, *settings):
     return ["count", waves, "--start", "1.4e-6", "--accept", "0.5e-6", "--photons", "1.6e-6=1", "2.2e-6=1",
-            "--supply", "1.2", "--pins", *settings]
+            "--log", str(CASES / "count_run.log"), "--supply", "1.2", "--pins", *settings]
 
 
 def test_pins_read_both_trim_codes_and_test_en(tmp_path, capsys):
