@@ -4,14 +4,14 @@ The counting benches placed both thresholds below the settled baseline at 8 uV/e
 
 ## Cause
 
-The level at which a discriminator fires for a charge q is offset - gain x q, and neither term is the one assumed. The gain seen at the threshold is 4 to 27 % below 8 uV/e-, the test capacitor is up to 17 % above 8 fF, and the discriminators fire only when the output has passed the threshold by a few mV, more for larger charges. The table gives what the threshold scan of the count bench measured on the extracted core and test capacitor, and the charge at which the old levels (48 and 128 mV below the baseline) fired.
+The level at which a discriminator fires for a charge q is offset - gain x q, and neither term is the one assumed. The gain seen at the threshold is 3 to 27 % below 8 uV/e-, the test capacitor is up to 17 % above 8 fF, and the discriminators fire only when the output has passed the threshold by a few mV, more for larger charges. The table gives what the threshold scan of the count bench measured (extracted core and test capacitor, `signoff sim signoff/laupix.toml count --corner CORNER`), and the charge at which the old levels, 48 and 128 mV below the baseline, fired.
 
 | Corner | Test capacitor (fF) | Gain (uV/e-) | Offset against the baseline (e-) | Old low threshold (ke-) | Old high threshold (ke-) |
 |---|---|---|---|---|---|
-| typical | 8.59 | 6.95 | +381 | 7.3 | 18.8 |
-| slow | 9.36 | 6.22 | +352 | 8.1 | 20.9 |
-| slow_cold | 9.36 | 5.84 | +498 | 8.7 | 22.4 |
-| fast | 7.83 | 7.70 | -198 | 6.0 | 16.4 |
+| typical | 8.59 | 6.97 | +410 | 7.3 | 18.8 |
+| slow | 9.36 | 6.22 | +349 | 8.1 | 20.9 |
+| slow_cold | 9.36 | 5.85 | +513 | 8.7 | 22.4 |
+| fast | 7.83 | 7.77 | -43 | 6.1 | 16.4 |
 
 The old "10 ke-" photon carried 10.7 ke- at typical and 11.7 ke- at slow and slow_cold, so the count bench still read its expected totals.
 

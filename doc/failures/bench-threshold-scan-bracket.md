@@ -4,8 +4,8 @@ The threshold scan first bisected each threshold within 5 mV either side of the 
 
 ## Cause
 
-A discriminator fires only when the output passes its threshold by some millivolts, and the overdrive grows with the charge. At typical it is 4.3 mV at 5 ke- and 7.5 mV at 15 ke-, at slow_cold 4.8 and 7.0 mV, and at fast about 0 and 2.1 mV (count bench, extracted core and test capacitor). The scan measures these as the discriminator's offset and a gain about 5 % below that of the peaks (6.95 against 7.28 uV/e- at typical).
+A discriminator fires only when the output passes its threshold by some millivolts, and the overdrive grows with the charge. It is 4.4 and 7.5 mV at 5 and 15 ke- at typical, 3.4 and 6.0 mV at slow, 4.8 and 7.1 mV at slow_cold and 0.6 and 2.4 mV at fast (count bench, extracted core and test capacitor). The scan measures this as the discriminator's offset and a gain 2 to 5 % below that of the peaks (6.97 against 7.28 uV/e- at typical). The peak of the same charge also moves by up to 0.8 mV between scan pulses (slow, 15 ke-), most at the first pulse, whose thresholds lie far from it.
 
 ## Fix
 
-The bracket runs from 5 mV below to 13 mV above the peak, and eight pulses of each charge bisect it to 0.14 mV, about 20 e-. A bracket that no pulse closed from both sides stops the deck with an error, so a threshold is never placed at a bracket's end.
+The bracket runs from 5 mV below to 13 mV above the peak of the first pulse of each charge, and seven more pulses bisect it to 0.14 mV, about 20 e-. Whether the first pulse fired is not used, because the output is still settling from the test plate's load then. A bracket that no pulse closed from both sides stops the deck with an error, so a threshold is never placed at a bracket's end.
