@@ -1,6 +1,6 @@
 # Threshold scan during the settling of the trim gate line
 
-The threshold scan first started 1 us after the configuration load. At fast its first 5 ke- pulse fired the low discriminator with the threshold at 0.64999 V, while every later pulse left it quiet up to 0.65070 V, so the threshold had moved by more than 0.7 mV (about 90 e-) during the scan. A decision taken on the first pulse then placed the low threshold 150 e- away from where a later scan of the same corner put it.
+The threshold scan first started 1 us after the configuration load. At fast its first 5 ke- pulse (1.5 us) fired the low discriminator with the threshold at 0.64999 V, while in a run that did not use that pulse, the 5 ke- pulses from 6.5 us on left it quiet up to 0.65070 V. The decision taken on the first pulse moved the placed low threshold by 0.7 mV, about 90 e- (count bench, fast, extracted core and test capacitor).
 
 ## Cause
 
@@ -8,4 +8,4 @@ The gates of all 62 unit devices of both trim DACs hang on vtg, which the periph
 
 ## Fix
 
-The scan starts at 11.5 us. Its first pulse of each charge only sets the bracket from its peak, and the bisection starts at 16.5 us, where vtg is within about 0.3 mV of its final level. A configuration load that changes a trim code during operation disturbs both thresholds in the same way, so the thresholds are scanned, and photons counted, only some 20 us after a load.
+The scan starts at 11.5 us. Its first pulse of each charge only sets the bracket from its peak, and the bisection starts at 16.5 us, where vtg is within about 0.4 mV of its final level. A configuration load that changes a trim code during operation would kick vtg in the same way, so thresholds should be scanned, and photons counted, some 20 us after such a load.

@@ -8,4 +8,4 @@ A discriminator fires only when the output passes its threshold by some millivol
 
 ## Fix
 
-The bracket runs from 5 mV below to 13 mV above the peak of the first pulse of each charge, and seven more pulses bisect it to 0.14 mV, about 20 e-. Whether the first pulse fired is not used, because the output is still settling from the test plate's load then. A bracket that no pulse closed from both sides stops the deck with an error, so a threshold is never placed at a bracket's end.
+The bracket runs from 5 mV below to 13 mV above the peak of the first pulse of each charge, and seven more pulses bisect it to 0.14 mV, about 20 e-. Whether the first pulse fired is not used, because it is tried at the typical gain before the bracket is known and early in the settling of the trim gate line (failure note on the threshold scan during that settling). A bracket that no pulse closed from both sides stops the deck with an error, so a threshold is never placed at a bracket's end.
