@@ -36,7 +36,7 @@ iphoton 0 in pulse(0 {10000*1.602e-19/5n} {first} 1n 1n 4n 2u 20)
 * then sets no breakpoint after the first rise
 vbound_sleep bound_sleep 0 pulse(0 1m {rise - 10n} 5n 5n 5n 20n 50)
 rbound_sleep bound_sleep 0 1k
-vbound_wake bound_wake 0 pulse(0 1m {fall - 10n} 5n 5n 5n 20n 100)
+vbound_wake bound_wake 0 pulse(0 1m {fall - 10n} 5n 5n 5n 20n 200)
 rbound_wake bound_wake 0 1k
 
 * reset, then the configuration shifted in while the shutter is closed
