@@ -12,10 +12,23 @@ preamplifier filter state at the end of power-down and after wake, against the e
 .include fixtures/idle.sp
 
 * 20 us enabled, 1 ms in power-down, then 60 us enabled without photons
-vpd_src pd_source 0 pwl(0 0 20u 0 20.001u {vddd} 1.02m {vddd} 1.020001m 0)
+* with steady = 1 the run starts from the power-down operating point and pd falls at 5 us
+.param steady = 0
+vpd_src pd_source 0 pwl(0 {steady*vddd} 5u {steady*vddd} 5.001u 0 20u 0 20.001u {(1-steady)*vddd}
++ 1.02m {(1-steady)*vddd} 1.020001m 0)
+
+* breakpoints every 5 ns across each change of pd
+vbound_steady bound_steady 0 pulse(0 1m 4.99u 5n 5n 5n 20n 50)
+rbound_steady bound_steady 0 1k
+vbound_sleep bound_sleep 0 pulse(0 1m 19.99u 5n 5n 5n 20n 50)
+rbound_sleep bound_sleep 0 1k
+vbound_wake bound_wake 0 pulse(0 1m 1.01999m 5n 5n 5n 20n 50)
+rbound_wake bound_wake 0 1k
 
 .options method=gear
 .control
+set wr_singlescale
+set wr_vecnames
 op
 let enabled_hold = v(xchan.xcsa.hold)
 set enabled_hold = "$&enabled_hold"
@@ -25,9 +38,17 @@ let enabled_out = v(xchan.out)
 set enabled_out = "$&enabled_out"
 let enabled_diode = v(xchan.xcsa.diode)
 set enabled_diode = "$&enabled_diode"
+wrdata probe_enabled.txt v(xchan.out)
 
-save v(xchan.out) v(in) v(xchan.xcsa.hold) v(xchan.xcsa.diode)
-tran 1n 1.08m 0 20n
+* xsettle works below threshold at every corner, so the filter's closing is read from its conductance
+* against that of the enabled operating point
+let enabled_switch = @n.xchan.xcsa.xsettle.nsg13_lv_pmos[gds]
+set enabled_switch = "$&enabled_switch"
+
+save v(xchan.out) v(in) v(xchan.xcsa.hold) v(xchan.xcsa.diode) @n.xchan.xcsa.xsettle.nsg13_lv_pmos[gds]
+tran 1n 1.08m 0 50n
+let switch = @n.xchan.xcsa.xsettle.nsg13_lv_pmos[gds] / $enabled_switch
+wrdata probe_1ms.txt v(xchan.out) switch
 
 * offsets in mV at the end of power-down and 5 and 20 us after wake
 meas tran hold_asleep find v(xchan.xcsa.hold) at=1.0199e-3
@@ -68,6 +89,14 @@ let out_wake20_mv = (out_wake20 - $enabled_out)*1e3
 echo "out_wake20_mv = $&out_wake20_mv"
 let diode_wake20_mv = (diode_wake20 - $enabled_diode)*1e3
 echo "diode_wake20_mv = $&diode_wake20_mv"
+
+* wake from the steady power-down state
+alterparam steady = 1
+reset
+save v(xchan.out) @n.xchan.xcsa.xsettle.nsg13_lv_pmos[gds]
+tran 1n 65u 0 50n
+let switch = @n.xchan.xcsa.xsettle.nsg13_lv_pmos[gds] / $enabled_switch
+wrdata probe_steady.txt v(xchan.out) switch
 .endc
 
 .end
