@@ -25,6 +25,7 @@ xdiode_n vbns vbns vssa vssa sg13_lv_nmos w=0.4u l=16u $ a tenth of each folding
 * folded branches by 16 and 7 % per sigma at fast. Units in series keep the ratio at every corner.
 xcopy_tail vbp vbns nstack_tail1 vssa sg13_lv_nmos w=0.4u l=16u $ four sink diode units in series and two such strings in parallel, 0.25 uA, half the mismatch of a single pair
 xcopy_tail2 vbp vbns nstack_tail1 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the copy
+xlift_tail nstack_tail1 pdb vdda vdda sg13_lv_pmos w=0.15u l=0.13u $ lifts the copy's upper node in power-down, so that the copy draws nothing from vbp while its stack floats
 xstack_tail nstack_tail1 vbns nstack_tail2 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the copy
 xstack_tail2 nstack_tail1 vbns nstack_tail2 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the copy
 xstack_tail3 nstack_tail2 vbns nstack_tail3 vssa sg13_lv_nmos w=0.4u l=16u $ unit of the copy
