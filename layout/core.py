@@ -28,7 +28,7 @@ CSA_DEVICES = {
     "xasleep": ("pmos", "diode", "pdb", "filter_tap", "vdda", 0.15, 0.13, 1),
     "xsettle": ("pmos", "diode", "settle", "filter_tap", "vdda", 0.15, 0.13, 1),
     "xsettle_up": ("pmos", "settle", "pdb", "vdda", "vdda", 0.15, 0.5, 1),
-    "xsettle_sink": ("nmos", "settle", "vbr", "vssa", "vssa", 2, 8, 1),
+    "xsettle_sink": ("nmos", "settle", "vbns", "vssa", "vssa", 0.15, 80, 1),
     "xdecap_bp": ("pmos", "vdda", "vbp", "vdda", "vdda", 10, 10, 2),
     "xdecap_bns": ("nmos", "vssa", "vbns", "vssa", "vssa", 10, 10, 2),
     "xdecap_cn": ("nmos", "vssa", "vcn", "vssa", "vssa", 5, 10, 1),
@@ -48,7 +48,7 @@ CSA_CAPS = {
     "xfilter": ("hold", "vdda", 16, 16, 0),
     "xdamp_cap": ("damp", "vssa", 40, 40, 0),
     "xref_cap": ("vref_pair", "vssa", 26, 26, 0),
-    "xsettle_cap": ("settle", "vssa", 2.6, 2.6, 7),
+    "xsettle_cap": ("settle", "vssa", 11, 11, 7),
 }
 
 TESTCAP_DEVICES = {
@@ -68,11 +68,11 @@ TESTCAP_CAPS = {
 # "dummy:X" is one unit of X with every terminal on the row's well net. Ties are added to every row,
 # and a row with no devices is a row of ties.
 CSA_ROWS = [
-    ("nmos", "vssa", []),
+    ("nmos", "vssa", ["xsettle_sink"]),
     ("nmos", "vssa", ["xktail"]),
     ("nmos", "vssa", ["xsink1", "xsink2", "xsink2", "xsink1", "xdecap_cn"]),
     ("nmos", "vssa", ["xcasn1", "xcasn2", "xdamp_pre", "xinv_n", "xref_bypass", "xdecap_bns", "xdecap_br"]),
-    ("nmos", "vssa", ["xsettle_sink", "xrcancel", "xkrum_fbk", "xkrum_out", "xrsink"]),
+    ("nmos", "vssa", ["xrcancel", "xkrum_fbk", "xkrum_out", "xrsink"]),
     ("pmos", "vdda", ["xdamp", "xdamp_pre_p", "xinv_p", "xref_series", "xcasp1", "xcasp2", "xtop1", "xtop2", "xtop2", "xtop1"]),
     ("pmos", "vdda", ["xsettle_up", "xasleep", "xsettle", "xseries", "xcomp", "xdiode", "xreplica"]),
     ("pmos", "tail", ["dummy:xin1", "xin1", "xin2", "xin2", "xin1", "xin1", "xin2", "xin2", "xin1", "dummy:xin1"]),

@@ -44,15 +44,14 @@ xfilter hold vdda cap_cmim w=16u l=16u $ about 400 fF, with the gate of xcomp th
 * filter opening on wake
 * the ota's wake transient lifts diode by up to 90 mV for a few us, and the filter would keep part of
 * it as a baseline step that relaxes with tau_c. The filter is therefore opened on wake and closed again
-* as settle ramps down on the replica current, about 8 us later at slow on the drawn core. The two
-* switches are equal, so the charge that one releases on turning off is taken back by the other.
-* The sink stays on in power-down (about 12 nA at fast). Every switch tried in its path made the loop's
-* power-down operating point fail at slow_cold or pulled vbr down on wake.
+* as settle ramps down on a copy of the folding sinks' bias, once vbns and the lines that follow it
+* have come up. The two switches are equal, so the charge that one releases on turning off is taken
+* back by the other.
 xasleep diode pdb filter_tap vdda sg13_lv_pmos w=0.15u l=0.13u $ closes the filter in power-down, so the loop keeps the leakage compensated
 xsettle diode settle filter_tap vdda sg13_lv_pmos w=0.15u l=0.13u $ matches xasleep, closes the filter once settle has fallen
 xsettle_up settle pdb vdda vdda sg13_lv_pmos w=0.15u l=0.5u $ holds settle at vdda in power-down, long against off leakage at 85 C
-xsettle_sink settle vbr vssa vssa sg13_lv_nmos w=2u l=8u $ twice the replica current, so the filter misses no more than a few photons after wake
-xsettle_cap settle vssa cap_cmim w=2.6u l=2.6u $ about 10 fF, sets the ramp with the wiring of settle
+xsettle_sink settle vbns vssa vssa sg13_lv_nmos w=0.15u l=80u $ about a fourteenth of the sink diode's density, tens of nA once vbns is up and a fraction of a nA in power-down
+xsettle_cap settle vssa cap_cmim w=11u l=11u $ about 180 fF, keeps the filter open a few us after vbns has settled
 
 * bias line decoupling
 xdecap_bp vdda vbp vdda vdda sg13_lv_pmos w=10u l=10u ng=2 $ about 1 pF, filters the tail diode's noise above 1 MHz
