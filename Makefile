@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv test pytest signoff count block crossings model-linearity model-spectrum model-trim layout layout-picture flow datasheet clean
+.PHONY: all venv test pytest signoff count block crossings wake-long model-linearity model-spectrum model-trim layout layout-picture flow datasheet clean
 
 all: logic layout
 
@@ -42,6 +42,14 @@ crossings: all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml noise --corner $(CROSSINGS) --out build/crossings/noise
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml wake_10ms --corner fast --at asleep=10m \
 	    --out build/crossings/wake_10ms
+
+# off-CI wake after 10 and 100 ms of power-down at slow_cold, where the wake is slowest
+# the 100 ms run takes about six hours on one thread, the 10 ms run about forty minutes
+wake-long: all
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml wake_10ms --corner slow_cold --at asleep=10m \
+	    --out build/crossings/wake_10ms_slow_cold
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml wake_100ms --corner slow_cold --at asleep=100m \
+	    --out build/crossings/wake_100ms_slow_cold
 
 # the logic through the stock ORFS flow, in build/flow
 flow: venv

@@ -46,7 +46,7 @@ let enabled_switch = @n.xchan.xcsa.xsettle.nsg13_lv_pmos[gds]
 set enabled_switch = "$&enabled_switch"
 
 save v(xchan.out) v(in) v(xchan.xcsa.hold) v(xchan.xcsa.diode) @n.xchan.xcsa.xsettle.nsg13_lv_pmos[gds]
-tran 1n 1.08m 0 50n
+tran 1n 1.08m 0 20n
 let switch = @n.xchan.xcsa.xsettle.nsg13_lv_pmos[gds] / $enabled_switch
 wrdata probe_1ms.txt v(xchan.out) switch
 
@@ -94,7 +94,7 @@ echo "diode_wake20_mv = $&diode_wake20_mv"
 alterparam steady = 1
 reset
 save v(xchan.out) @n.xchan.xcsa.xsettle.nsg13_lv_pmos[gds]
-tran 1n 65u 0 50n
+tran 1n 65u 0 20n
 let switch = @n.xchan.xcsa.xsettle.nsg13_lv_pmos[gds] / $enabled_switch
 wrdata probe_steady.txt v(xchan.out) switch
 .endc
