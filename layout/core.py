@@ -48,7 +48,7 @@ CSA_CAPS = {
     "xfilter": ("hold", "vdda", 16, 16, 0),
     "xdamp_cap": ("damp", "vssa", 40, 40, 0),
     "xref_cap": ("vref_pair", "vssa", 26, 26, 0),
-    "xsettle_cap": ("settle", "vssa", 11, 11, 7),
+    "xsettle_cap": ("settle", "vssa", 8.6, 8.6, 7),
 }
 
 TESTCAP_DEVICES = {

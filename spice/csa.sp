@@ -51,7 +51,7 @@ xasleep diode pdb filter_tap vdda sg13_lv_pmos w=0.15u l=0.13u $ closes the filt
 xsettle diode settle filter_tap vdda sg13_lv_pmos w=0.15u l=0.13u $ matches xasleep, closes the filter once settle has fallen
 xsettle_up settle pdb vdda vdda sg13_lv_pmos w=0.15u l=0.5u $ holds settle at vdda in power-down, long against off leakage at 85 C
 xsettle_sink settle vbns vssa vssa sg13_lv_nmos w=0.15u l=80u $ about a fourteenth of the sink diode's density, tens of nA once vbns is up and a fraction of a nA in power-down
-xsettle_cap settle vssa cap_cmim w=11u l=11u $ about 180 fF, keeps the filter open a few us after vbns has settled
+xsettle_cap settle vssa cap_cmim w=8.6u l=8.6u $ about 110 fF, keeps the filter open a few us after vbns has settled
 
 * bias line decoupling
 xdecap_bp vdda vbp vdda vdda sg13_lv_pmos w=10u l=10u ng=2 $ about 1 pF, filters the tail diode's noise above 1 MHz
