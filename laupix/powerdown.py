@@ -1,11 +1,11 @@
 import argparse
 import math
-import os
 import sys
 
 import numpy as np
 
 from .ngspice import FAILURE
+from .post import run_file
 from .waves import WaveError, crossings, read_table, settled_after, value_at
 
 BASELINE_VOLTS_PER_ELECTRON = 8e-6
@@ -130,13 +130,6 @@ def wake_command(arguments):
         ring = ring_time(table["time"], table["v(xchan.out)"], baseline, band, wake)
         print(f"settle_window_{name}_us = {window * 1e6:.3f}")
         print(f"ring_{name}_us = {ring * 1e6:.3f}")
-
-
-def run_file(name):
-    """A file of the run: relative names lie in the run folder that signoff gives."""
-    if os.path.isabs(name):
-        return name
-    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
 
 
 def wake_run(text):
