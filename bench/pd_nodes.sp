@@ -34,7 +34,7 @@ wrdata pd_steady.txt v(xchan.xcsa.hold) v(xchan.xcsa.diode) v(xchan.xcsa.rgate) 
 alterparam asleep = 0
 reset
 save v(xchan.xcsa.hold) v(xchan.xcsa.diode) v(xchan.xcsa.rgate) v(xchan.out) v(in) v(xchan.xcsa.ksrc) v(xchan.xcsa.damp) v(xchan.xcsa.settle) v(xchan.xcsa.vref_pair) v(xchan.xcsa.fold1) v(xchan.xcsa.fold2) v(xchan.xcsa.mirror) v(xchan.xcsa.tail) v(xchan.vbp) v(xchan.vbns) v(xchan.vcn) v(xchan.vcp) v(xchan.vbr) v(xchan.xbias.nstack_tail1) v(xchan.xbias.nstack_tail3)
-tran 100n 4m 0 200n
+tran 100n 4m 0 1u
 wrdata pd_transient.txt v(xchan.xcsa.hold) v(xchan.xcsa.diode) v(xchan.xcsa.rgate) v(xchan.out) v(in) v(xchan.xcsa.ksrc) v(xchan.xcsa.damp) v(xchan.xcsa.settle) v(xchan.xcsa.vref_pair) v(xchan.xcsa.fold1) v(xchan.xcsa.fold2) v(xchan.xcsa.mirror) v(xchan.xcsa.tail) v(xchan.vbp) v(xchan.vbns) v(xchan.vcn) v(xchan.vcp) v(xchan.vbr) v(xchan.xbias.nstack_tail1) v(xchan.xbias.nstack_tail3)
 .endc
 .end
