@@ -12,4 +12,4 @@ A minimum PMOS (xlift_tail, gate pdb) lifts the copy's upper node to vdda in pow
 
 The wake at slow_cold did not move with it. From the steady power-down state and after 1 ms both runs gave 15 us before the change, with the same baseline to 1 e- in every photon slot (scratch copy of the wake bench, extracted core). The slow node set the power-down state by a few hundred uV on hold, but the dip on wake and the filter's window set the wake figure.
 
-A smaller difference remains at typical and fast that is not a slow node. After 1 ms of power-down the transient sits 1.7 mV (typical) and 1.4 mV (fast) below the operating point in vbp, and 0.15 and 0.11 mV in hold, the same to 0.1 uV from 1 to 3 ms, while a transient started from the operating point with pd held high stays within 25 uV of it for 3 ms (fast). An operating point with abstol of 1e-15 and reltol of 1e-5 gives the same levels. Both are stationary in the simulator and no node moves between them. The wake figure sees it only at fast, 7 us after 1 ms against 9 us from the operating point, where the baseline 7 us after wake is 108 e- above the reference against just under 100 e- (copy of the wake bench, extracted core).
+A smaller difference remains at typical and fast, and it is not a slow node. After 1 ms of power-down the transient sits 1.7 mV (typical) and 1.4 mV (fast) below the operating point in vbp, and 0.15 and 0.11 mV in hold, the same to 0.1 uV from 1 to 3 ms, while a transient started from the operating point with pd held high stays within 25 uV of it for 3 ms (fast). An operating point with abstol of 1e-15 and reltol of 1e-5 gives the same levels. With pd rising over 100 ns in place of 1 ns, the fast transient came within 0.3 uV of the operating point in hold after 1 ms, so the difference is left by the solver at the abrupt edge. That variant of the bench stopped with 'timestep too small' at the edge at typical, as the 1 ns edge does at fast with the present core, so the bench keeps the 1 ns edge and has no fast figures. The wake figure sees the difference only at fast, 7 us after 1 ms against 9 us from the operating point, where the baseline 7 us after wake is 108 e- above the reference against just under 100 e- (copy of the wake bench, extracted core).
