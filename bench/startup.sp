@@ -36,7 +36,7 @@ vbound_sleep bound_sleep 0 pulse(0 1m 59.99u 5n 5n 5n 20n 125)
 rbound_sleep bound_sleep 0 1k
 
 * reset once the supplies are up, shutter opened by the wake schedule, topen after pd falls
-.param topen = 3u
+.param topen = 4u
 vrst_src rst_source 0 pwl(0 0 11u 0 11.001u {vddd} 11.5u {vddd} 11.501u 0 12u 0 12.001u {vddd})
 vshutter_src shutter_source 0 pwl(0 0 {30u + topen} 0 {30.001u + topen} {vddd})
 vclk_src clk_source 0 0

@@ -22,7 +22,7 @@ vpd_src pd_source 0 pwl(0 {steady*vddd} {rise} {steady*vddd} {rise + 1n} {sleep*
 + {fall} {sleep*vddd} {fall + 1n} 0)
 
 * wake schedule: the shutter opens topen after pd falls
-.param topen = 3u open = {fall + topen}
+.param topen = 4u open = {fall + topen}
 .csparam topen_time = {topen}
 vshutter_src shutter_source 0 pwl(0 0 {open} 0 {open + 1n} {vddd})
 
