@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv test pytest signoff count block crossings model-linearity model-spectrum model-trim layout layout-picture flow datasheet clean
+.PHONY: all venv test pytest signoff count block crossings trim-temperature wake-column model-linearity model-spectrum model-trim layout layout-picture flow datasheet clean
 
 all: logic layout
 
@@ -42,6 +42,25 @@ crossings: all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml noise --corner $(CROSSINGS) --out build/crossings/noise
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml wake_10ms --corner fast --at asleep=10m \
 	    --out build/crossings/wake_10ms
+
+# trim codes of 30 samples found at typical and 27 C, then the trimmed dispersion at 0 and 85 C with the
+# same codes and draws, off CI (figures in doc/trim-temperature.rst); about 90 minutes on two cores
+TRIM_TEMPERATURE := build/trim-temperature
+trim-temperature: all
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/laupix.toml trim --corner typical -j 2 \
+	    --out $(TRIM_TEMPERATURE)/search
+	$(VENV)/bin/python -m laupix.trim --collect $(TRIM_TEMPERATURE)/search/spec/trim > $(TRIM_TEMPERATURE)/codes.new
+	mv $(TRIM_TEMPERATURE)/codes.new $(TRIM_TEMPERATURE)/codes.txt
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml trim_fixed --corner typical_cold,typical_hot -j 2 \
+	    --out $(TRIM_TEMPERATURE)/fixed
+	$(VENV)/bin/python -m laupix.trim --report $(TRIM_TEMPERATURE)/fixed/spec/trim_fixed
+
+# wake of a pixel with the rest of its column on the vfbk line, at one corner and source impedance,
+# for example: make wake-column CORNER=slow_cold RSOURCE=1k (figures in doc/column.rst)
+RSOURCE ?= 10k
+wake-column: all
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/blocks.toml wake_column --corner $(CORNER) \
+	    --at column_rsource=$(RSOURCE) --out build/wake-column/$(CORNER)-$(RSOURCE)
 
 # the logic through the stock ORFS flow, in build/flow
 flow: venv

@@ -1,6 +1,7 @@
 import argparse
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -19,10 +20,17 @@ FINE_RATE = 2e3
 
 MAX_STEP = "5n"
 
+# with codes found at another temperature the trips lie within about 1000 e- of the baseline
+FIXED_WINDOW = (-0.012, 0.016)
+
 # mismatch moves the baseline by millivolts; an operating point further off is another state
 BASELINE_SPREAD = 0.02
 TARGETS = {"thl": 6000.0, "thh": 16000.0}
 OUTPUTS = {"thl": "disc_l", "thh": "disc_h"}
+
+
+class Relative(namedtuple("Relative", "low high rate")):
+    """Sweep window in volts from the run's own baseline, and its rate in volts a second."""
 
 
 def threshold_e(trip, global_level, gain):
@@ -55,8 +63,9 @@ def deck(header, netlist, probes, vddd):
     """Channel at its operating point, then one threshold sweep for each probe.
 
     A probe is (code_l, code_h, leakage, window); the window is (low, high, rate) in volts
-    and volts a second, or None for the coarse sweep around the baseline. The threshold is
-    ramped in a transient, because the discriminators' hysteresis folds a DC sweep.
+    and volts a second, a Relative window of the same kind taken from the baseline, or None
+    for the coarse sweep around the baseline. The threshold is ramped in a transient, because
+    the discriminators' hysteresis folds a DC sweep.
     """
     lines = channel_deck_head("trim search", header, netlist) + [
         ".param start = 0.6 low = 0.6 high = 0.6 ramp = 10u amplitude = 0",
@@ -94,6 +103,11 @@ def deck(header, netlist, probes, vddd):
         if window is None:
             duration = 1e-6 + 2 * SWEEP_SPAN / COARSE_RATE
             lines += ["alterparam start = $start", "alterparam low = $low", "alterparam high = $high"]
+        elif isinstance(window, Relative):
+            duration = 1e-6 + (window.high - window.low) / window.rate
+            lines += [f"let low = baseline {window.low:+.6f}", f"let high = baseline {window.high:+.6f}",
+                      "let start = low - 0.02", "alterparam start = $&start", "alterparam low = $&low",
+                      "alterparam high = $&high"]
         else:
             # the ramp starts 20 mV below the window, where the discriminators are off in the
             # operating point, because the hysteresis makes the window itself bistable
@@ -185,17 +199,132 @@ def run(folder, header, netlist, vddd, leakage):
     return figures
 
 
+def seed_of(header_text):
+    """Mismatch seed of a corner header, which fixes the sample's draw."""
+    found = re.findall(r"^\.options?\s.*\bseed\s*=\s*(\d+)", header_text, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise WaveError(f"the header sets the seed {len(found)} times, not once")
+    return int(found[0])
+
+
+def read_codes(path):
+    """Codes file: a line 'seed thl_code thh_code' for each sample, after a title line."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise WaveError(f"cannot read the codes file {path}: {error}") from error
+    if not lines or lines[0].split() != ["seed", "thl_code", "thh_code"]:
+        raise WaveError(f"{path} does not begin with the line 'seed thl_code thh_code'")
+    codes = {}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            seed, code_l, code_h = (int(field) for field in fields)
+        except ValueError as error:
+            raise WaveError(f"{path} line {number} is not three whole numbers: {line!r}") from error
+        if seed in codes:
+            raise WaveError(f"{path} gives seed {seed} twice")
+        if not all(0 <= code < CODES for code in (code_l, code_h)):
+            raise WaveError(f"{path} line {number} holds a code outside 0 to {CODES - 1}")
+        codes[seed] = (code_l, code_h)
+    if not codes:
+        raise WaveError(f"{path} holds no codes")
+    return codes
+
+
+def sample_figures(path, names):
+    """Figures printed by one sample's command, from its log."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise WaveError(f"cannot read {path}: {error}") from error
+    return figures(text, names, str(path))
+
+
+def sample_folders(folder):
+    found = sorted(Path(folder).glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not found:
+        raise WaveError(f"{folder} holds no sample runs")
+    return found
+
+
+def collect(folder):
+    """Codes file text from the sample runs of a trim search in folder."""
+    lines = ["seed thl_code thh_code"]
+    for sample in sample_folders(folder):
+        seed = seed_of((sample / "header.spice").read_text())
+        found = sample_figures(sample / "command.log", ["thl_code", "thh_code"])
+        lines.append(f"{seed} {found['thl_code']:.0f} {found['thh_code']:.0f}")
+    return "\n".join(lines) + "\n"
+
+
+def fixed(folder, header, netlist, vddd, leakage, codes):
+    """Trips of one sample at codes found elsewhere, from a fine sweep about its own baseline."""
+    seed = seed_of(Path(header).read_text())
+    if seed not in codes:
+        raise WaveError(f"the codes file gives no codes for seed {seed}")
+    code_l, code_h = codes[seed]
+    probes = [(code_l, code_h, leakage, Relative(*FIXED_WINDOW, FINE_RATE))]
+    baseline, gain = simulate_deck(folder / "fixed", "fixed", header, netlist, probes, vddd)
+    level = trips(folder / "fixed", 1, vddd)[0]
+    return {"seed": seed, "thl_code": code_l, "thh_code": code_h, "baseline_mv": baseline * 1e3,
+            "gain_uv_per_e": gain * 1e6, "thl_trip_mv": level["thl"] * 1e3, "thh_trip_mv": level["thh"] * 1e3}
+
+
+def dispersion(trip_mv, gain_uv_per_e, target):
+    """Thresholds in electrons of trimmed samples, with the global level that centres them on target.
+
+    The periphery sets the global threshold for the array at its operating temperature, so only
+    the spread about the mean is the trim's.
+    """
+    trip = np.asarray(trip_mv, dtype=float) * 1e-3
+    gain = np.asarray(gain_uv_per_e, dtype=float) * 1e-6
+    if trip.size < 2 or trip.shape != gain.shape:
+        raise WaveError("the dispersion needs a trip and a gain for each of two or more samples")
+    if not np.all(gain > 0):
+        raise WaveError("a sample has no gain")
+    global_level = np.mean(trip - target * gain)
+    return (trip - global_level) / gain
+
+
+def report(folder):
+    """Sigma of the trimmed thresholds for each corner of a run of the fixed-code bench."""
+    names = ["gain_uv_per_e", "thl_trip_mv", "thh_trip_mv"]
+    corners = {}
+    for sample in sample_folders(folder):
+        corners.setdefault(sample.name.rsplit("_sample_", 1)[0], []).append(
+            sample_figures(sample / "command.log", names))
+    lines = []
+    for corner, samples in corners.items():
+        gains = [sample["gain_uv_per_e"] for sample in samples]
+        for key in TARGETS:
+            thresholds = dispersion([sample[f"{key}_trip_mv"] for sample in samples], gains, TARGETS[key])
+            lines.append(f"{corner} {key}_sigma_e = {np.std(thresholds, ddof=1):.1f} "
+                         f"({len(samples)} samples, worst {np.max(np.abs(thresholds - TARGETS[key])):.0f} e- "
+                         f"from {TARGETS[key]:.0f})")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m laupix.trim")
     parser.add_argument("--leakage", type=float, default=5e-9)
+    modes = parser.add_mutually_exclusive_group()
+    modes.add_argument("--codes", help="measure at the codes of this file, as signoff's command, off CI")
+    modes.add_argument("--collect", metavar="FOLDER", help="print the codes file of a trim search's samples")
+    modes.add_argument("--report", metavar="FOLDER", help="print the dispersion of a fixed-code run's samples")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.collect:
+            print(collect(arguments.collect), end="")
+            return 0
+        if arguments.report:
+            print(report(arguments.report), end="")
+            return 0
         folder, header, netlist, vddd = environment()
-    except WaveError as error:
-        print(f"laupix.trim: {error}", file=sys.stderr)
-        return 1
-    try:
-        figures = run(folder, header, netlist, vddd, arguments.leakage)
+        if arguments.codes:
+            figures = fixed(folder, header, netlist, vddd, arguments.leakage, read_codes(arguments.codes))
+        else:
+            figures = run(folder, header, netlist, vddd, arguments.leakage)
     except (WaveError, OSError) as error:
         print(f"laupix.trim: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,7 @@
 import os
+from pathlib import Path
 
+import numpy as np
 import pytest
 
 from laupix import trim
@@ -125,3 +127,131 @@ def test_a_baseline_in_another_state_fails_above_or_below(tmp_path, monkeypatch)
     for expected in (0.765, 0.65):
         with pytest.raises(WaveError):
             trim.simulate_deck(run, "coarse", "header", "netlist", probes, 1.2, expected)
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_seed_of_reads_the_header_once():
+    assert trim.seed_of(".lib x mos_tt_mismatch\n.option seed=17 rshunt=1e12\n.temp 0\n") == 17
+    with pytest.raises(WaveError):
+        trim.seed_of(".lib x mos_tt_mismatch\n.temp 0\n")
+    with pytest.raises(WaveError):
+        trim.seed_of(".option seed=1\n.option seed=2\n")
+
+
+def test_codes_file_maps_each_seed_to_its_codes():
+    assert trim.read_codes(CASES / "trim_codes.txt") == {1: (15, 20), 2: (22, 29)}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "1 15 20\n",
+    "seed thl_code thh_code\n",
+    "seed thl_code thh_code\n1 15\n",
+    "seed thl_code thh_code\n1 15 20\n1 16 21\n",
+    "seed thl_code thh_code\n1 15 32\n",
+    "seed thl_code thh_code\n1 -1 20\n",
+])
+def test_codes_file_refuses_garbled_lines(tmp_path, text):
+    path = tmp_path / "codes.txt"
+    path.write_text(text)
+    with pytest.raises(WaveError):
+        trim.read_codes(path)
+
+
+def test_codes_file_refuses_a_word_or_a_missing_file(tmp_path):
+    with pytest.raises(WaveError):
+        trim.read_codes(CASES / "trim_codes_garbled.txt")
+    with pytest.raises(WaveError):
+        trim.read_codes(tmp_path / "missing.txt")
+
+
+def write_sample(folder, name, seed, log):
+    sample = folder / name
+    sample.mkdir(parents=True)
+    (sample / "header.spice").write_text(f"* {name}\n.option seed={seed} rshunt=1e12\n.temp 27\n")
+    (sample / "command.log").write_text(log)
+
+
+def test_collect_takes_each_sample_codes_by_its_seed(tmp_path):
+    write_sample(tmp_path, "typical_sample_10", 10, "thl_code = 3\nthh_code = 30\n")
+    write_sample(tmp_path, "typical_sample_2", 2, "thl_code = 22\nthh_code = 29\n")
+    assert trim.collect(tmp_path) == "seed thl_code thh_code\n2 22 29\n10 3 30\n"
+
+
+def test_collect_refuses_an_empty_run_or_a_sample_without_codes(tmp_path):
+    with pytest.raises(WaveError):
+        trim.collect(tmp_path)
+    write_sample(tmp_path, "typical_sample_1", 1, "thl_code = 3\nlaupix.trim: ngspice failed\n")
+    with pytest.raises(WaveError):
+        trim.collect(tmp_path)
+
+
+def test_dispersion_centres_the_mean_and_keeps_each_gain():
+    # trips 100 e- either side of the target at 8 uV/e-, about an arbitrary global level
+    gain = [8.0, 8.0, 8.0]
+    trips = [500 + (6000 + offset) * 8e-3 for offset in (-100, 0, 100)]
+    thresholds = trim.dispersion(trips, gain, 6000)
+    assert thresholds == pytest.approx([5900, 6000, 6100])
+    assert np.std(thresholds, ddof=1) == pytest.approx(100)
+    # equal trips with gains of 8 and 16 uV/e- put the global level at 476 mV, so they read
+    # 72 mV over each gain, in either order
+    assert trim.dispersion([548.0, 548.0], [8.0, 16.0], 6000) == pytest.approx([9000, 4500])
+    assert trim.dispersion([548.0, 548.0], [16.0, 8.0], 6000) == pytest.approx([4500, 9000])
+    with pytest.raises(WaveError):
+        trim.dispersion([548.0], [8.0], 6000)
+    with pytest.raises(WaveError):
+        trim.dispersion([548.0, 549.0], [8.0, 0.0], 6000)
+
+
+def fixed_log(gain, trip_l, trip_h):
+    return f"gain_uv_per_e = {gain}\nthl_trip_mv = {trip_l}\nthh_trip_mv = {trip_h}\n"
+
+
+def test_report_gives_the_sigma_of_each_corner_and_side(tmp_path):
+    # low trips 50 e- apart at 8 uV/e- (sigma 35.4), high trips 200 e- apart (sigma 141.4)
+    write_sample(tmp_path, "typical_hot_sample_1", 1, fixed_log(8.0, 700.0, 750.0))
+    write_sample(tmp_path, "typical_hot_sample_2", 2, fixed_log(8.0, 700.4, 748.4))
+    write_sample(tmp_path, "typical_cold_sample_1", 1, fixed_log(8.0, 700.0, 750.0))
+    write_sample(tmp_path, "typical_cold_sample_2", 2, fixed_log(8.0, 700.0, 750.0))
+    lines = trim.report(tmp_path).splitlines()
+    assert "typical_hot thl_sigma_e = 35.4" in lines[0]
+    assert "typical_hot thh_sigma_e = 141.4" in lines[1]
+    assert "typical_cold thl_sigma_e = 0.0" in lines[2]
+
+
+def test_report_refuses_a_sample_without_trips(tmp_path):
+    write_sample(tmp_path, "typical_hot_sample_1", 1, fixed_log(8.0, 700.0, 750.0))
+    write_sample(tmp_path, "typical_hot_sample_2", 2, "gain_uv_per_e = 8.0\nthl_trip_mv = 700.1\n")
+    with pytest.raises(WaveError):
+        trim.report(tmp_path)
+
+
+def test_relative_window_is_taken_from_the_baseline():
+    text = trim.deck("header", "netlist", [(15, 20, 5e-9, trim.Relative(-0.012, 0.016, 2e3))], 1.2)
+    assert "let low = baseline -0.012000" in text
+    assert "let high = baseline +0.016000" in text
+    assert "alterparam ramp = 1.5e-05" in text
+    # code 15 on the low side and 20 on the high side
+    assert "alterparam tl0 = 1.2\nalterparam tl1 = 1.2\nalterparam tl2 = 1.2\nalterparam tl3 = 1.2\nalterparam tl4 = 0" in text
+    assert "alterparam th0 = 0\nalterparam th1 = 0\nalterparam th2 = 1.2\nalterparam th3 = 0\nalterparam th4 = 1.2" in text
+
+
+def test_fixed_codes_follow_the_header_seed(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=2 rshunt=1e12\n")
+    sweep = "\n".join(["time v(thl_source) v(disc_l) v(disc_h)"] +
+                      [f"{index * 1e-6} {0.700 + index * 1e-3} {1.2 if index >= 2 else 0} "
+                       f"{1.2 if index >= 4 else 0}" for index in range(6)])
+    fake_script(tmp_path, monkeypatch, f"cat > sweep0.txt <<'END'\n{sweep}\nEND\n"
+                "grep -c 'alterparam th. = 1.2' $2 > high_bits.txt\n"
+                "echo 'baseline_v = 0.709'\necho 'gain_v_per_e = 8e-06'\n")
+    found = trim.fixed(tmp_path / "run", header, "netlist", 1.2, 5e-9, {1: (15, 20), 2: (22, 29)})
+    assert (found["thl_code"], found["thh_code"]) == (22, 29)
+    assert (tmp_path / "run" / "fixed" / "high_bits.txt").read_text().strip() == "4"
+    assert found["thl_trip_mv"] == pytest.approx(701.5)
+    assert found["thh_trip_mv"] == pytest.approx(703.5)
+    assert found["gain_uv_per_e"] == pytest.approx(8.0)
+    with pytest.raises(WaveError):
+        trim.fixed(tmp_path / "run", header, "netlist", 1.2, 5e-9, {1: (15, 20)})
