@@ -59,7 +59,7 @@ trim-temperature: all
 # for example: make wake-column CORNER=slow_cold RSOURCE=1k (figures in doc/column.rst)
 RSOURCE ?= 10k
 wake-column: all
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/blocks.toml wake_column --corner $(CORNER) \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml wake_column --corner $(CORNER) \
 	    --at column_rsource=$(RSOURCE) --out build/wake-column/$(CORNER)-$(RSOURCE)
 
 # the logic through the stock ORFS flow, in build/flow

@@ -20,6 +20,9 @@ wake-up of a pixel at the foot of a column, after 1 ms of power-down and from th
 .csparam supply = {vddd}
 .csparam line_resistance = {column_rsource}
 .csparam line_pixels = {column_pixels}
+* timed = 0 leaves out the wake after 1 ms, for quicker runs from the steady state alone
+.param timed = 1
+.csparam timed_run = {timed}
 .param awake = 0 sleep = 1 first = {asleep + 21u}
 vpd_src pd_source 0 pwl(0 {awake} 20u {awake} 20.001u {sleep*vddd} {asleep + 20u} {sleep*vddd} {asleep + 20.001u} 0)
 
@@ -42,7 +45,7 @@ vload_src load_source 0 0
 
 .options method=gear
 .control
-save v(xchan.out) v(counted) v(vfbk) i(v.xcolumn.vsense)
+save v(xchan.out) v(counted) v(vfbk) i(v.xcolumn.vsense) v(xchan.xcsa.damp)
 op
 let baseline = v(xchan.out)
 let low = baseline - 6000 * 8u
@@ -64,7 +67,7 @@ alterparam sleep = 0
 alterparam first = 3u
 reset
 tran 1n 44u 0 100n
-wrdata wake_column_reference.txt v(xchan.out) v(counted)
+wrdata wake_column_reference.txt v(xchan.out) v(counted) v(vfbk)
 meas tran vfbk_enabled avg v(vfbk) from=2u to=3u
 set vfbk_enabled = "$&vfbk_enabled"
 meas tran reference_5 find v(xchan.out) at=6.95u
@@ -77,7 +80,12 @@ meas tran reference_39 find v(xchan.out) at=40.95u
 set reference_39 = "$&reference_39"
 
 * wake after 1 ms, then from the steady power-down state
-foreach run 1 2
+if timed_run = 1
+  set runs = ( 1 2 )
+else
+  set runs = ( 2 )
+end
+foreach run $runs
   if $run = 1
     set wake = $asleep_wake
     set waves = wake_column.txt
@@ -93,22 +101,14 @@ foreach run 1 2
   let first_photon = $wake + 1u
   let stop = $wake + 42u
   let from = $wake - 10n
-  let to = first_photon - 50n
   set first_photon = "$&first_photon"
   set stop = "$&stop"
   set from = "$&from"
-  set to = "$&to"
   alterparam sleep = 1
   alterparam first = $first_photon
   reset
   tran 1n $stop 0 100n
-  wrdata $waves v(xchan.out) v(counted)
-
-  * charge that the pixel puts on vfbk, from 10 ns before wake to 50 ns before the first photon
-  * it is complete only where the line settles within that time (one pixel, or a low source impedance)
-  meas tran drawn integ i(v.xcolumn.vsense) from=$from to=$to
-  let charge_fc = -drawn * 1e15
-  echo "{$prefix}wake_charge_fc = $&charge_fc"
+  wrdata $waves v(xchan.out) v(counted) v(vfbk)
 
   * vfbk against its enabled level, at the end of power-down and at its largest after wake
   meas tran vfbk_asleep find v(vfbk) at=$from
@@ -140,5 +140,18 @@ foreach run 1 2
   let offset_mv = (level - $reference_39) * 1e3
   echo "{$prefix}offset_39us_mv = $&offset_mv"
 end
+
+* charge that the pixel alone puts on vfbk on wake from the steady power-down state, from 10 ns
+* before wake to 50 ns before the first photon; on its own line the transfer ends within tens of ns
+alterparam column_pixels = 1
+reset
+tran 1n 22u 0 100n
+meas tran drawn integ i(v.xcolumn.vsense) from=20.99u to=21.95u
+let charge_fc = -drawn * 1e15
+echo "wake_charge_fc = $&charge_fc"
+meas tran damp_asleep find v(xchan.xcsa.damp) at=20.99u
+meas tran vfbk_asleep find v(vfbk) at=20.99u
+let precharge_mv = (damp_asleep - vfbk_asleep) * 1e3
+echo "damp_precharge_mv = $&precharge_mv"
 .endc
 .end
