@@ -242,7 +242,11 @@ def sample_figures(path, names):
 
 
 def sample_folders(folder):
-    found = sorted(Path(folder).glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    def order(path):
+        corner, number = path.name.rsplit("_sample_", 1)
+        return corner, int(number)
+
+    found = sorted(Path(folder).glob("*_sample_*"), key=order)
     if not found:
         raise WaveError(f"{folder} holds no sample runs")
     return found

@@ -216,9 +216,9 @@ def test_report_gives_the_sigma_of_each_corner_and_side(tmp_path):
     write_sample(tmp_path, "typical_cold_sample_1", 1, fixed_log(8.0, 700.0, 750.0))
     write_sample(tmp_path, "typical_cold_sample_2", 2, fixed_log(8.0, 700.0, 750.0))
     lines = trim.report(tmp_path).splitlines()
-    assert "typical_hot thl_sigma_e = 35.4" in lines[0]
-    assert "typical_hot thh_sigma_e = 141.4" in lines[1]
-    assert "typical_cold thl_sigma_e = 0.0" in lines[2]
+    assert "typical_cold thl_sigma_e = 0.0" in lines[0]
+    assert "typical_hot thl_sigma_e = 35.4" in lines[2]
+    assert "typical_hot thh_sigma_e = 141.4" in lines[3]
 
 
 def test_report_refuses_a_sample_without_trips(tmp_path):
