@@ -94,7 +94,7 @@ foreach run $runs
     set wake = 21u
     alterparam awake = $supply
     alterparam asleep = 1u
-    alterparam wake_bound = 19.99u
+    alterparam wake_bound = 20.99u
     set waves = wake_column_steady.txt
     set prefix = steady_
   end

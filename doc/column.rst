@@ -70,3 +70,118 @@ which runs ``signoff sim bench/crossings.toml wake_column --corner slow_cold
 --at column_rsource=1k``. ``--at timed=0`` leaves out the wake after 1 ms
 for quicker runs. The post then reports the missing record of that wake, and
 only the steady state's figures stand.
+
+Results
+-------
+
+Every figure below is from the column wake bench on the drawn core
+(extracted, capacitance only) at revision 8f71c23 or later, with 1024 pixels
+and 1 pF of line, run as ``signoff sim bench/crossings.toml wake_column
+--corner CORNER --at column_rsource=R`` (``--at timed=0`` where only the
+steady state is given). Every run started from a converged operating point.
+
+.. list-table:: Charge that one pixel draws from vfbk on wake from the steady power-down state
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Slow_cold
+     - Fast
+   * - Damping capacitor against vfbk at the end of power-down (mV)
+     - -11.9
+     - -7.0
+     - -7.3
+     - -27.6
+   * - Charge drawn from vfbk, integrated in the pixel's vfbk pin (fC)
+     - 45.5
+     - 33.8
+     - 33.3
+     - 80.9
+
+The capacitor sits below vfbk at the end of a power-down, so each pixel draws
+charge from the line on wake. Between 55 and 75 % of the charge recharges the
+capacitor, and the rest goes to the pixel's other vfbk devices as their bias
+returns. With the column on the line, vfbk also swings by +12 and -52 mV for
+a few ns at the edge of pdb.
+
+.. list-table:: Baseline against the enabled reference with a 10 kOhm source, wake from the steady state (e-)
+   :header-rows: 1
+
+   * - Time after wake
+     - Typical
+     - Slow
+     - Slow_cold
+     - Fast
+   * - 5 us
+     - -1718
+     - SLOW5
+     - COLD5
+     - -2476
+   * - 9 us
+     - -1512
+     - SLOW9
+     - COLD9
+     - -1945
+   * - 19 us
+     - -974
+     - SLOW19
+     - COLD19
+     - -1231
+   * - 39 us
+     - -424
+     - SLOW39
+     - COLD39
+     - -499
+
+With a 10 kOhm source no wake is ready within the 41 us of the record at any
+corner. vfbk relaxes with a time constant of 25 us at typical, the source's
+10 kOhm with the column's 2.5 nF. The wake after 1 ms gave the baseline
+within 0.3 mV of the steady state's at typical.
+
+.. list-table:: Wake with a 1 kOhm source (us, limit 20) and baseline 19 us after wake (e-)
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Slow_cold
+     - Fast
+   * - Wake after 1 ms of power-down
+     - 13
+     - 13
+     - 17
+     - 7
+   * - Wake from the steady power-down state
+     - 11
+     - 13
+     - 13
+     - 7
+   * - Baseline 19 us after wake, after 1 ms
+     - -46
+     - -56
+     - -87
+     - 24
+   * - Baseline 19 us after wake, steady state
+     - -22
+     - -56
+     - -50
+     - 23
+
+The sign-off run of revision f015228 gave a wake of 11, 7, 15 and 5 us
+after 1 ms at typical, slow, slow_cold and fast with the periphery's own
+line, so the column at 1 kOhm costs up to 6 us (at slow). At slow_cold, where
+the wake is longest, the steady state's wake is 21 us with a 1.5 kOhm or
+2 kOhm source, and the baseline 19 us after wake is 101 and 106 e- below the
+reference.
+
+Source impedance of vfbk
+------------------------
+
+The datasheet states the limit that these runs set: the vfbk line of a
+column, with its source, must present at most 1 kOhm, the line's own
+resistance included, for the wake row to hold with the column's charge. A
+precharge through a high-value device would spread the same charge over time,
+but on a 10 kOhm line it needs about 0.6 GOhm in every pixel at every corner
+to keep vfbk within 0.3 mV (design failure note on the damping charge of a
+column on vfbk), so that mend is not taken.

@@ -36,7 +36,11 @@ sample N with ``.option seed=N`` at every corner, and the headers of a
 sample at 27, 0 and 85 C differ only in their title and ``.temp`` line, so
 the draw is the same at the three temperatures. Sample 1 at 27 C, run twice
 in two separate searches, gave the same untrimmed low threshold
-(5842.96 e-) and the same codes.
+(5842.96 e-) and the same codes. The fixed-code run at 27 C on samples 1 and 2
+(``signoff sim bench/crossings.toml trim_fixed --corner typical --samples 2``)
+gave the search's baselines (709.16 and 711.19 mV) and gains to the last
+digit, and the difference between the two samples' trimmed thresholds within
+0.5 e- of the search's (low and high).
 
 At 0 and 85 C the global threshold is placed, as the periphery would place it
 for the array at its operating temperature, where it centres the 30 trimmed
