@@ -74,11 +74,17 @@ only the steady state's figures stand.
 Results
 -------
 
-Every figure below is from the column wake bench on the drawn core
-(extracted, capacitance only) at revision 8f71c23 or later, with 1024 pixels
+Every figure below is from the column wake bench of revisions 8f71c23 to
+36a9779 on the drawn core (extracted, capacitance only), with 1024 pixels
 and 1 pF of line, run as ``signoff sim bench/crossings.toml wake_column
 --corner CORNER --at column_rsource=R`` (``--at timed=0`` where only the
 steady state is given). Every run started from a converged operating point.
+Except for the 10 kOhm runs at slow and slow_cold, the runs were made before
+the steady state's 5 ns step bound was moved to 10 ns before its wake. It
+began 1 us early and ended just before the first photon, but those runs
+completed and their figures stand. The first 10 kOhm run at slow_cold stopped
+with 'timestep too small' at that photon, and was run again with the bound in
+place.
 
 .. list-table:: Charge that one pixel draws from vfbk on wake from the steady power-down state
    :header-rows: 1
@@ -115,29 +121,30 @@ a few ns at the edge of pdb.
      - Fast
    * - 5 us
      - -1718
-     - SLOW5
-     - COLD5
+     - -1306
+     - -1365
      - -2476
    * - 9 us
      - -1512
-     - SLOW9
-     - COLD9
+     - -1294
+     - -1355
      - -1945
    * - 19 us
      - -974
-     - SLOW19
-     - COLD19
+     - -898
+     - -920
      - -1231
    * - 39 us
      - -424
-     - SLOW39
-     - COLD39
+     - -451
+     - -460
      - -499
 
-With a 10 kOhm source no wake is ready within the 41 us of the record at any
-corner. vfbk relaxes with a time constant of 25 us at typical, the source's
+The offsets are converted with the gain that the 1 kOhm run measured at the
+same corner (7.72, 6.76, 6.60 and 8.18 uV/e-). With a 10 kOhm source no wake
+is ready within the 41 us of the record at any corner. vfbk relaxes with a time constant of 25 us at typical, the source's
 10 kOhm with the column's 2.5 nF. The wake after 1 ms gave the baseline
-within 0.3 mV of the steady state's at typical.
+within 0.35 mV (45 e-) of the steady state's at typical.
 
 .. list-table:: Wake with a 1 kOhm source (us, limit 20) and baseline 19 us after wake (e-)
    :header-rows: 1

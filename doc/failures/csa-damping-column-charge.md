@@ -1,6 +1,6 @@
 # Damping charge of a column on vfbk
 
-With the rest of a 1024-pixel column on a vfbk line of 10 kOhm, the baseline came back 1718 e- below the enabled reference 5 us after wake from the steady power-down state and still 424 e- below after 39 us, at typical, so no photon was counted with a settled baseline within the record (column wake bench, typical, extracted core, `signoff sim bench/crossings.toml wake_column --corner typical --at column_rsource=10k`). The wake after 1 ms gave the same figures within 0.3 mV.
+With the rest of a 1024-pixel column on a vfbk line of 10 kOhm, the baseline came back 1718 e- below the enabled reference 5 us after wake from the steady power-down state and still 424 e- below after 39 us, at typical, so no photon was counted with a settled baseline within the record (column wake bench, typical, extracted core, `signoff sim bench/crossings.toml wake_column --corner typical --at column_rsource=10k`). The wake after 1 ms gave the same figures within 0.35 mV (45 e-).
 
 ## Cause
 
