@@ -8,7 +8,7 @@ wake-up after 1 ms of power-down and from the steady power-down state, to correc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include fixtures/periphery.sp
 .include fixtures/supplies.sp
-.include fixtures/analog.sp
+.include fixtures/column.sp
 .include fixtures/logic_modes.sp
 .include fixtures/idle.sp
 
