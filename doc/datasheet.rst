@@ -288,24 +288,159 @@ device at their operating currents, and turns the discriminators and the
 trim DACs off. The preamplifier loop stays closed, so the compensation node
 and the baseline are held by the loop for any length of power-down, with no
 sampled node to droop. On wake the OTA's bias lines settle in 2 to 3 us. The
-compensation filter is opened on wake and closed again as an internal node
-ramps down, so that the dip of the output while the bias lines settle is not
-kept as a baseline step.
+compensation filter is opened on wake and closed again as the settle node
+ramps down on a copy of the folding sinks' bias, so that the dip of the
+output while the bias lines settle is not kept as a baseline step.
 
-The wake time is measured from pd falling, with 10 ke- photons every 2 us,
-until every later photon counts exactly once and the baseline stays within
-100 e- of a run of the same photons with pd held low. It is given after 1 ms
-of power-down in the table of electrical characteristics. On wake the output
-dips and overshoots by a few hundred millivolts before it settles (figure
-below). The present wake bench does not judge the counts made before the wake
-time, nor does it run from the steady power-down state, which stands for a
-power-down of any length. Both stand in the sign-off's pending list.
+The table gives every node that moves in power-down, as its steady
+power-down level less its enabled level and the time constant with which it
+approaches that level (schematic, ``pd_nodes`` block bench of revision
+61a109d, ``signoff sim bench/blocks.toml pd_nodes --corner CORNER``). The
+fast column comes from an earlier run of the same bench on revision ad57714,
+whose settle sink still followed vbr, because the bench stops at the rising
+edge of pd at fast on the present revision. Every node is within 0.6 mV of
+its steady level after 1 ms at every corner, and within 7 uV at slow_cold.
+
+.. list-table:: Nodes in power-down: steady level against enabled (mV) / time constant (us)
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Node
+     - Typical
+     - Slow
+     - Slow_cold
+     - Fast
+   * - hold
+     - -0.018 / 67
+     - -0.015 / 166
+     - -0.001 / 129
+     - -0.21 / 40
+   * - diode
+     - -0.018 / 17
+     - -0.015 / 138
+     - -0.001 / 117
+     - -0.21 / 37
+   * - out
+     - 0.15 / 112
+     - 0.30 / 101
+     - -0.008 / 123
+     - 3.7 / 54
+   * - in
+     - 3.6 / 63
+     - 3.8 / 71
+     - -0.49 / 97
+     - 12.2 / 57
+   * - damp
+     - -11.9 / 8
+     - -7.0 / 14
+     - -7.3 / 11
+     - -26.3 / 7
+   * - vref_pair
+     - 0.012 / 2
+     - 0.019 / 16
+     - 0.021 / 40
+     - 0.021 / 1
+   * - fold1, fold2
+     - -281 / 1
+     - -323 / 2
+     - -247 / 1.5
+     - -311 / 0.8
+   * - mirror
+     - 209 / 6
+     - 251 / 7
+     - 245 / 5.5
+     - 196 / 5
+   * - tail
+     - -228 / 11
+     - -263 / 14
+     - -202 / 12.5
+     - -262 / 11
+   * - vbp
+     - 254 / 8
+     - 296 / 11
+     - 231 / 8.5
+     - 288 / 8
+   * - vbns
+     - -393 / 4
+     - -456 / 5
+     - -349 / 4.5
+     - -471 / 4
+   * - vcn
+     - -442 / 3
+     - -520 / 4
+     - -398 / 3.5
+     - -496 / 2
+   * - vcp
+     - -547 / 0
+     - -385 / 0
+     - -384 / 0
+     - -722 / 0
+   * - vbr
+     - 0.002 / 17
+     - 0.001 / 24
+     - 0.000 / 20
+     - 0.16 / 10
+   * - settle
+     - 1199 / 0
+     - 1080 / 0
+     - 1080 / 0
+     - 1319 / 0
+
+A time constant of 0 is a node that a switch sets at the edge of pd. The
+slowest nodes are the filter (hold, diode) and the loop around it (out, in),
+which move by less than 4 mV at every corner except fast, where the trickle
+OTA leaves in 12 mV above vref. The filter corrects that once it closes after
+wake. The damping capacitor (damp) sits 7 to 27 mV below vfbk at the end of a
+power-down and draws its charge back from vfbk on wake (see vfbk of a
+column below).
+
+Wake schedule
+~~~~~~~~~~~~~
+
+On wake the output falls by about 200 mV and rings above its baseline before
+it settles, and the discriminators would count the ring. The shutter must
+therefore be opened no sooner than 4 us after pd falls. The output is within
+1 ke- (8 mV) of its enabled baseline 2.1, 3.7, 2.7 and 2.2 us after pd falls
+at typical, slow, slow_cold and fast, after 1 ms of power-down and from the
+steady power-down state alike (schematic, ``wake_probe`` block bench of
+revision 61a109d; at fast the bench stops at the sharp rising edge of pd, and
+the fast figure comes from a run with pd rising over 100 ns). The filter
+stays open for 4.3, 5.8, 5.7 and 3.3 us after wake at the same corners (time
+until the settle switch's conductance has fallen tenfold, same bench, steady
+power-down state).
+The discriminators are also blanked for about 1 us after wake.
+
+The wake time is measured from pd falling, with 10 ke- photons every 2 us
+from 1 us after pd falls and the shutter opened 4 us after pd falls, until
+every later photon counts exactly once and the baseline stays within 100 e-
+of a run of the same photons with pd held low. Every counted edge from pd
+falling is judged, so a count between photons or two in one photon's slot
+delays the wake time. The wake bench runs 1 ms of power-down and the steady
+power-down state (a transient from the operating point with pd high, which
+stands for a power-down of any length) in one deck, and counts each in
+window and in single-threshold mode with two copies of the logic on the same
+discriminators. The row takes the worst of the four, with the rest of a
+1024-pixel column on vfbk through a 1 kOhm source. The wake after 10 ms of
+power-down is recorded with the crossings.
+
+vfbk of a column
+~~~~~~~~~~~~~~~~
+
+The 1024 damping capacitors of a column (2.5 nF) hang on vfbk while the
+channel is enabled, and on wake each pixel draws 33 to 81 fC from vfbk
+(extracted core, column wake bench). The pixels of a column wake together, so
+vfbk dips and recovers with the source impedance and the column's 2.5 nF, and
+every baseline follows it. The vfbk line of each column must therefore be
+driven from a source of at most 1 kOhm, the line's own resistance included.
+With a 10 kOhm source the baseline comes back up to 2500 e- low and relaxes
+over about 25 us. The runs are described in the column reference.
 
 .. figure:: wake.png
 
-   Preamplifier output on wake after 1 ms of power-down, against the same
-   photons with pd held low (wake bench at typical, extracted core, from the
-   run named in the title).
+   Preamplifier output on wake after 1 ms of power-down and from the steady
+   power-down state, against the same photons with pd held low (wake bench at
+   typical, extracted core, column on a 1 kOhm vfbk source, from the run
+   named in the title).
 
 Electrical characteristics
 --------------------------
@@ -369,6 +504,32 @@ scales that disturbance to a train of 30 photons on the transistors in the
 same run.
 
 .. include:: baseline-shifts.rst
+
+Trim over temperature
+---------------------
+
+The trim step in electrons and the offsets that the codes cancel both move
+with temperature, so the thresholds must be trimmed at the operating
+temperature. With the codes of 30 mismatch samples found at 27 C, the
+dispersion after trim at typical process and supply is as below (extracted
+core, ``make trim-temperature``, codes from revision 4f5fb00 and fixed-code
+runs on revision d08522c, global threshold recentred at each temperature).
+
+.. list-table:: Dispersion after trim with codes found at 27 C (e- rms)
+   :header-rows: 1
+
+   * - Threshold
+     - 0 C
+     - 27 C
+     - 85 C
+   * - Low, 6 ke-
+     - 54.1
+     - 44.9
+     - 116.1
+   * - High, 16 ke-
+     - 56.7
+     - 39.6
+     - 116.5
 
 Layout
 ------

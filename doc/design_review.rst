@@ -245,10 +245,7 @@ the logs of a clean-clone run. Cases DR15 to DR22 came from that review.
 
 The channel with its core drawn and extracted was reviewed again from a
 clean-clone run, from its netlists and benches, and from runs at further
-corners. Cases DR23 to DR32 came from that review. The cases on power-down
-length, the wake transient, the settle window, the damping precharge, the
-window placement and trim over temperature (DR25 to DR28, DR30, DR31) are
-open and stand in the pending list.
+corners. Cases DR23 to DR32 came from that review.
 
 .. list-table::
    :header-rows: 1
@@ -284,6 +281,58 @@ open and stand in the pending list.
        a factor of 2 either way.
      - ``return`` row at every corner, the Krummenacher-tail fault,
        ``tests/test_return.py``.
+   * - DR25
+     - The counting benches placed the window with the typical gain (8 uV/e-)
+       and the nominal 8 fF at every corner and judged only the total count.
+       At slow_cold the low threshold sat near 8.9 ke-, so photons of 8.2 and
+       8.5 ke- were not counted, and two opposite errors would have passed.
+     - serious (check)
+     - The count benches measure the test capacitor with a second instance of
+       its cell, then scan both thresholds with 5 and 15 ke- test pulses,
+       bisecting each to about 20 e-, and place the window from each
+       discriminator's gain and zero-charge threshold. Every photon's counted
+       edges are compared with its expected 0 or 1, with strays charged to
+       the next photon. count_long gains photons 1.5 ke- either side of both
+       thresholds and a 100 ke- photon followed by one inside the window. A
+       copy of count_long with the old placement at slow_cold gave 4 errors.
+     - ``count`` row at every corner, ``count_typical`` row,
+       ``tests/test_post.py`` and ``tests/test_events.py``.
+   * - DR26
+     - The wake figure depended on the length of the power-down, and the row
+       tested one length.
+     - serious
+     - The nodes that move in power-down and their time constants are found by
+       a block bench and tabled in the datasheet. The enabled tail copy's
+       stack crept for about a second in power-down and drew picoamps from
+       vbp, which the tail copies 40 times. Its upper node is now lifted to
+       vdda in power-down, and after 1 ms every node is within 7 uV of its
+       steady level at slow_cold (schematic). On the revision reviewed here
+       the wake after 1 ms and from the steady state no longer differed at
+       slow_cold; the remaining 0.1 to 0.15 mV of hold at typical and fast goes
+       with the abrupt edge of pd in the solver.
+     - ``wake`` row, the worse of 1 ms and the steady power-down state at
+       every corner; ``pd_nodes`` block bench; ``make wake-long``.
+   * - DR27
+     - On wake the output falls by about 200 mV and rings before it settles,
+       and with the shutter open single-threshold mode counted one photon too
+       many and window mode counted the undershoot in place of the photon.
+     - moderate
+     - Wake schedule: the shutter is opened no sooner than 4 us after pd
+       falls. The output is within 1 ke- of its baseline 2.1 to 3.7 us after
+       pd falls (schematic, ``wake_probe``). The wake bench follows the
+       schedule and judges every counted edge from pd falling in window and
+       single-threshold mode.
+     - ``wake`` row in both modes, ``startup`` row.
+   * - DR28
+     - At fast the settle window closed about 2 us after wake, because its
+       sink followed the vbr diode, and the filter closed inside the dip it
+       was opened to skip.
+     - moderate
+     - The settle ramp is a 0.15 by 80 um copy of the folding sinks' bias
+       into 110 fF, so it follows the OTA's own wake. The filter stays open
+       4.3, 5.8, 5.7 and 3.3 us at typical, slow, slow_cold and fast
+       (schematic, ``wake_probe``), against 2.2, 3.0, 3.4 and 0.67 us before.
+     - ``wake_probe`` block bench at every corner, ``wake`` row.
    * - DR29
      - The input tail was a 40:1 copy of a 0.95 by 2 um diode, about 2 % of
        tail current per sigma, so each folded branch spread by about 10 % per
@@ -297,6 +346,28 @@ open and stand in the pending list.
        (schematic, revision 0543ad6).
      - ``loop_mismatch`` block bench (``stability_mismatch``, 30 samples at
        fast, off CI), ``stability`` row at every corner.
+   * - DR30
+     - Each pixel's damping capacitor sits off vfbk at the end of a power-down
+       and takes its charge from vfbk on wake. A column of 1024 pixels moves
+       vfbk and every baseline of the column.
+     - moderate
+     - Each pixel draws 33 to 81 fC from vfbk on wake (extracted core). A
+       column fixture copies the pixel's vfbk current 1023 times onto the
+       line. With a 10 kOhm source the baseline came back up to 2500 e- low
+       and no wake was ready within 41 us. The datasheet limits the source
+       impedance of vfbk to 1 kOhm, and the sign-off wake bench carries the
+       column at that impedance. A precharge through a high-value device
+       would need about 0.6 GOhm a pixel and was not taken.
+     - ``wake`` row with the column on a 1 kOhm source, ``make wake-column``.
+   * - DR31
+     - The trim step in electrons follows temperature, so codes found at 27 C
+       leave a larger dispersion at 85 C.
+     - moderate
+     - With codes of 30 samples found at 27 C, the dispersion after trim at
+       typical process is 54 and 57 e- at 0 C and 116 and 117 e- at 85 C
+       (low, high), against 45 and 40 e- at 27 C (extracted core). The
+       datasheet requires the trim at the operating temperature.
+     - ``make trim-temperature`` (off CI).
    * - DR32
      - The bias and trim DAC schematics carried no estimated wire loads,
        though pdb, pdd, ibd_l, ibd_h, vbr and vtg cross the pixel, and the

@@ -61,18 +61,20 @@ def plot_linearity(pyplot, corner_peaks, run, path):
 
 
 # first photon of each record of the wake bench
-WAKE_FIRST = 1.021e-3
+WAKE_FIRST = {"wake_timed.txt": 1.021e-3, "wake_steady.txt": 2e-6}
 REFERENCE_FIRST = 3e-6
+WAKE_LABELS = {"wake_timed.txt": "after 1 ms of power-down", "wake_steady.txt": "from the steady power-down state"}
 
 
 def plot_wake(pyplot, run_folder, run, path):
-    wake = read_table(Path(run_folder) / "wake.txt", ["v(xchan.out)"])
     reference = read_table(Path(run_folder) / "wake_reference.txt", ["v(xchan.out)"])
     figure, axes = pyplot.subplots(figsize=SIZE)
     axes.plot((reference["time"] - REFERENCE_FIRST) * 1e6, reference["v(xchan.out)"], color="grey",
               linewidth=0.6, label="pd held low")
-    axes.plot((wake["time"] - WAKE_FIRST) * 1e6, wake["v(xchan.out)"], linewidth=0.6,
-              label="pd falling 1 us before the first photon, after 1 ms of power-down")
+    for name, first in WAKE_FIRST.items():
+        wake = read_table(Path(run_folder) / name, ["v(xchan.out)"])
+        axes.plot((wake["time"] - first) * 1e6, wake["v(xchan.out)"], linewidth=0.6,
+                  label=f"pd falling 1 us before the first photon, {WAKE_LABELS[name]}")
     axes.set_xlim(-2, 30)
     axes.set_xlabel("time from the first photon (us), 10 ke- every 2 us")
     axes.set_ylabel("preamplifier output (V)")
