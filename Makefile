@@ -40,8 +40,6 @@ crossings: all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml disc_delay trimdac_lsb testcap_pass bias_pd linearity \
 	    --corner $(CROSSINGS) --out build/crossings/blocks
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml noise --corner $(CROSSINGS) --out build/crossings/noise
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml wake_10ms --corner fast --at asleep=10m \
-	    --out build/crossings/wake_10ms
 
 # off-CI wake after 10 and 100 ms of power-down at slow_cold, where the wake is slowest
 # the 100 ms run takes about six hours on one thread, the 10 ms run about forty minutes

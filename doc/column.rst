@@ -16,9 +16,9 @@ Column fixture
 --------------
 
 ``bench/fixtures/column.sp`` is the pixel fixture with the rest of its column
-on vfbk. It is used in place of the analog fixture (``fixtures/analog.sp``),
-and every other bench keeps the periphery's own 10 kOhm and 1 pF line for
-vfbk. The other pixels are not simulated. A zero-volt source between the line
+on vfbk. The wake bench uses it in place of the analog fixture
+(``fixtures/analog.sp``), and every other bench keeps the periphery's own
+10 kOhm and 1 pF line for vfbk. The other pixels are not simulated. A zero-volt source between the line
 and the pixel's vfbk pin senses everything the pixel draws, its damping
 capacitor included, and a current-controlled current source copies it
 ``pixels - 1`` times onto the line, as identical pixels that wake and see
@@ -35,7 +35,7 @@ its source impedance.
      - 1024
      - pixels on the line, this one included
    * - column_rsource
-     - 10k
+     - 1k
      - source impedance of the periphery's vfbk source, with the line's own resistance
    * - column_cline
      - 1p
@@ -52,33 +52,28 @@ disturbance, so the comparison is not moved by it.
 Wake bench of a column
 ----------------------
 
-``bench/wake_column.sp`` is the wake bench with the column fixture. It runs a
-reference with pd held low, a wake after 1 ms of power-down, and a wake from
-the steady power-down state (a transient from the operating point with pd
-high), each with 10 ke- photons every 2 us from 1 us after pd falls, and
-judges both wakes with the wake row's measurement (``laupix.post ready``).
-It prints vfbk against its enabled level and the baseline against the
-reference 5, 9, 19 and 39 us after wake. A last transient, with one pixel on
-the line, integrates the current in the pixel's vfbk pin from 10 ns before
-wake to 50 ns before the first photon, which gives the charge that one pixel
-puts on vfbk. The bench is run on the drawn core (extracted, capacitance
-only), with the other blocks from their schematics::
+The sign-off's wake bench (``bench/wake.sp``) carries the column at the
+default 1 kOhm. It runs a reference with pd held low, a wake after 1 ms of
+power-down and a wake from the steady power-down state (a transient from the
+operating point with pd high), each with 10 ke- photons every 2 us from 1 us
+after pd falls, and judges both wakes with the wake row's measurement
+(``laupix.post ready``). Other source impedances are run outside CI with::
 
-    make wake-column CORNER=slow_cold RSOURCE=1k
+    make wake-column CORNER=slow_cold RSOURCE=10k
 
 which runs ``signoff sim bench/crossings.toml wake_column --corner slow_cold
---at column_rsource=1k``. ``--at timed=0`` leaves out the wake after 1 ms
-for quicker runs. The post then reports the missing record of that wake, and
-only the steady state's figures stand.
+--at column_rsource=10k`` on the drawn core (extracted, capacitance only),
+with the other blocks from their schematics.
 
 Results
 -------
 
-Every figure below is from the column wake bench of revisions 8f71c23 to
-36a9779 on the drawn core (extracted, capacitance only), with 1024 pixels
-and 1 pF of line, run as ``signoff sim bench/crossings.toml wake_column
---corner CORNER --at column_rsource=R`` (``--at timed=0`` where only the
-steady state is given). Every run started from a converged operating point.
+Every figure in this section is from an earlier column wake deck of
+revisions 8f71c23 to 36a9779, before the settle mend of the preamplifier
+(design review case DR28) and before the wake schedule, on the drawn core
+(extracted, capacitance only), with 1024 pixels and 1 pF of line, each at
+one corner and source impedance. Some of those runs left out the wake after
+1 ms, and there only the steady state is given. Every run started from a converged operating point.
 Except for the 10 kOhm runs at slow and slow_cold, the runs were made before
 the steady state's 5 ns step bound was moved to 10 ns before its wake. It
 began 1 us early and ended just before the first photon, but those runs
@@ -177,7 +172,10 @@ within 0.35 mV (45 e-) of the steady state's at typical.
 
 The sign-off run of revision f015228 gave a wake of 11, 7, 15 and 5 us
 after 1 ms at typical, slow, slow_cold and fast with the periphery's own
-line, so the column at 1 kOhm costs up to 6 us (at slow). At slow_cold, where
+line, so on that revision the column at 1 kOhm cost up to 6 us (at slow).
+On the present design the sign-off wake bench, which carries the column at
+1 kOhm, gives the figures in the datasheet's table of electrical
+characteristics. At slow_cold, where
 the wake is longest, the steady state's wake is 21 us with a 1.5 kOhm or
 2 kOhm source, and the baseline 19 us after wake is 101 and 106 e- below the
 reference.

@@ -14,7 +14,6 @@ which runs::
     signoff sim bench/crossings.toml disc_delay trimdac_lsb testcap_pass bias_pd linearity \
         --corner fast_cold,fast_hot_low,slow_passives_best,fast_passives_worst
     signoff sim bench/crossings.toml noise --corner fast_cold,fast_hot_low,slow_passives_best,fast_passives_worst
-    signoff sim bench/crossings.toml wake_10ms --corner fast --at asleep=10m
 
 .. list-table:: Crossing corners
    :header-rows: 1

@@ -46,7 +46,9 @@ Runs had stopped with 'timestep too small' at switching edges: the recovery run 
 
 ENC is worst at fast_mim_worst, where the fast transistors meet the largest MIM capacitors, and the drawn core's sign-off holds it there too, at 234.3 e-, 6.3 % inside the specification's 250 e- (extracted, `csa_noise`). The channel's own `enc` row is worst at fast with 226.7 e-, 9.3 % inside. Its terms on the schematic are listed in the preamplifier noise reference (`doc/noise.rst`), where the input pair (116 e- at typical), the Krummenacher pair (80 e-) and the compensation device (79 e-) lead. The input pair is 0.25 um long and the compensation device and its diode 0.2 by 12 um, which keeps their gate capacitance and induced gate noise small. Cf is 25 fF drawn, and its effective value (charge over the peak of a small photon, extracted core) stays above the specification's 16 fF at the best-case MIM, where it is least. vref reaches the input pair through a filter of about 10 MOhm and 1 pF inside the pixel, which removed the 55 e- of the periphery's line. The 225 e- aimed at for margin at the worst corner is not reached (234.4 e- at fast_mim_worst), and stands in the pending list with its attempts.
 
-The wake row is held to a run of the same photons with pd held low, in the same deck. On wake the OTA's bias lines take 2 to 3 us to settle, and while they do the output dips and the compensation diode rises by up to 90 mV. The compensation filter is therefore opened on wake and closed again about 8 us later at slow, as a node ramps down on twice the filter's replica current, so the filter keeps the leakage state it held through power-down. Without it the baseline came back 70 to 100 e- above the reference and the wake took 23 us at slow. The filter's time constant is 53, 110, 101 and 23 us at typical, slow, slow_cold and fast (`csa_headroom` block bench, schematic, revision f015228), short of the 40 us planned at fast. It fell by about a fifth when the compensation device, whose gate is part of the filter capacitance, was made smaller. The return row and the model's train of 1000 photons of 20 ke- at 1 MHz, with the disturbance per photon scaled to a transistor train at the same corner, hold at fast all the same, so the shorter filter is kept.
+The wake row is held to a run of the same photons with pd held low, in the same deck, and takes the worse of 1 ms of power-down and the steady power-down state (a transient from the operating point with pd high, which stands for any length), each counted in window and in single-threshold mode by two copies of the logic on the same discriminators, with every counted edge from pd falling judged. The deck carries the rest of a 1024-pixel column on vfbk through a 1 kOhm source, the largest that the datasheet allows, because each pixel draws 33 to 81 fC from vfbk on wake. The shutter is opened 4 us after pd falls, the wake schedule of the datasheet, because the output rings for 2.1 to 3.7 us on wake. On wake the OTA's bias lines take 2 to 3 us to settle, and while they do the output dips and the compensation diode rises by up to 90 mV. The compensation filter is therefore opened on wake and closed again 3.3 to 5.8 us later, as the settle node ramps down on a copy of the folding sinks' bias, so the filter keeps the leakage state it held through power-down. The filter's time constant is 53, 110, 101 and 23 us at typical, slow, slow_cold and fast (`csa_headroom` block bench, schematic, revision f015228), short of the 40 us planned at fast. The return row and the model's train of 1000 photons of 20 ke- at 1 MHz, with the disturbance per photon scaled to a transistor train at the same corner, hold at fast all the same, so the shorter filter is kept.
+
+The count benches place the window at each corner as the periphery would. The deck measures the test capacitor with a second instance of its cell, scans both thresholds with 5 and 15 ke- test pulses, bisecting each to about 20 e-, and sets each threshold from its discriminator's gain and zero-charge threshold. No gain is assumed. Every photon's counted edges are compared with its expected count of 0 or 1, and a stray edge is charged to the next photon, so two opposite errors cannot cancel. The long sequence holds photons 1.5 ke- either side of both thresholds and a 100 ke- photon followed by one inside the window.
 
 The power-down current is taken 1 ms after pd rises, at 0 and at 5 nA of sensor leakage, and the worse is held. Without leakage it is 189.0 nA at fast, and with 5 nA it is 5 nA less, because the Krummenacher branches draw Ikrum less the leakage.
 
@@ -94,16 +96,24 @@ make layout
 make layout-picture
 ```
 
-Run the main job, the long counting sequence at the typical corner (each exposure configured by shifting a word in and pulsing load, window mode, then single-threshold mode at high trim codes 0 and 31, each exposure read out by shifting):
+Run the main job, the long counting sequence at the typical corner (the window placed from a test-pulse threshold scan, then each exposure configured by shifting a word in and pulsing load, window mode, then single-threshold mode at high trim codes 0 and 31, each exposure read out by shifting, and every photon judged by its own counted edges):
 
 ```
 make count
 ```
 
-Run each block's shortest bench at the crossings of supply and temperature beyond the sign-off corners, and the wake after 10 ms of power-down at fast, outside CI (figures in `doc/crossings.rst`):
+Run each block's shortest bench at the crossings of supply and temperature beyond the sign-off corners, outside CI (figures in `doc/crossings.rst`):
 
 ```
 make crossings
+```
+
+Run the wake after 10 and 100 ms of power-down at slow_cold, where the wake is slowest (figures in `doc/crossings.rst`), the wake with the column on another vfbk source impedance (`doc/column.rst`), and the trim over temperature, codes found at 27 C and the dispersion at 0 and 85 C with the same codes (`doc/trim-temperature.rst`), all outside CI:
+
+```
+make wake-long
+make wake-column CORNER=slow_cold RSOURCE=10k
+make trim-temperature
 ```
 
 Run the logic through the kit's stock OpenROAD flow in build/flow (about two minutes on 4 cores). It prints the worst setup and hold slack over the slow and fast corners with a 5 % derate, and the detailed-route violations:
