@@ -32,6 +32,18 @@ def run_deck(folder, name, text):
     return result.stdout
 
 
+def check_log(path):
+    """Refuse a deck's log that shows a failed run or a transient operating point."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise WaveError(f"cannot read {path}: {error}") from error
+    failure = FAILURE.search(text)
+    if failure:
+        raise WaveError(f"{path} shows a failed run: {failure.group(0).strip()}")
+
+
 def figures(output, names, source):
     """The 'name = number' lines of a run, every one of names required."""
     found = {}

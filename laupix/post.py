@@ -79,20 +79,8 @@ def check_pins(table, supply, settings):
                             f"not {expected}")
 
 
-def check_log(path):
-    """Refuse a deck's log that shows a failed run or a transient operating point."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise WaveError(f"cannot read {path}: {error}") from error
-    failure = ngspice.FAILURE.search(text)
-    if failure:
-        raise WaveError(f"{path} shows a failed run: {failure.group(0).strip()}")
-
-
 def count_command(arguments):
-    check_log(arguments.log)
+    ngspice.check_log(arguments.log)
     pins = [f"v({pin})" for pin in CONFIG_PINS] if arguments.pins else []
     table = read_table(arguments.waves, ["v(clk)", "v(dout)", "v(counted)"] + pins)
     check_pins(table, arguments.supply, arguments.pins)

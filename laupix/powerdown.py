@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from .ngspice import FAILURE
+from .ngspice import check_log
 from .post import run_file
 from .waves import WaveError, crossings, read_table, settled_after, value_at
 
@@ -35,18 +35,6 @@ def read_levels(path):
     if not all(math.isfinite(value) for value in values):
         raise WaveError(f"{path} holds a level that is not finite")
     return {column: value for column, value in zip(header, values) if column.startswith("v(")}
-
-
-def check_log(path):
-    """Refuse a run whose log shows a failed or fallen-back operating point."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise WaveError(f"cannot read {path}: {error}") from error
-    failure = FAILURE.search(text)
-    if failure:
-        raise WaveError(f"{path} shows a failed run ({failure.group(0).strip()})")
 
 
 def approach_time(time, value, start, floor):
