@@ -157,21 +157,37 @@ trim bench of the sign-off run of revision f015228) with room at every
 crossing. The mid-code trim offset of 650 to 735 e- at the fast crossings
 is taken up by the trim search like any other offset.
 
-Wake after 10 ms of power-down
-------------------------------
+Wake after long power-downs
+---------------------------
 
-The wake after 10 ms was run on a revision before the preamplifier's input
-pair and compensation device were resized, and was not run again. The wake
-bench with 10 ms of power-down at the fast corner (schematic) gave
-17 us against the 20 us of the wake row, with no photon missed before ready
-and the last baseline 17.7 e- from the reference run
-(``signoff sim bench/crossings.toml wake_10ms --corner fast --at asleep=10m``,
-the second command of ``make crossings``, 15.7 minutes on one thread). The
-sign-off run's wake after 1 ms at fast is taken on the extracted core and is
-not a like-for-like comparison; the schematic wake after 1 ms at fast was not
-run here.
+The wake after 10 and 100 ms of power-down is run at slow_cold, where the
+sign-off's wake is slowest, with the wake bench itself: the reference with pd
+held low, the timed power-down and the steady power-down state, both modes,
+and the column on a 1 kOhm vfbk source::
 
-An earlier run on a revision with a switch under the filter's settle sink gave
-19 us. A first attempt stopped at the sign-off tool's limit of 30 minutes for
-one bench, because the whole 10 ms ran at a 20 ns step limit; the wake deck
-runs at 100 ns.
+    make wake-long
+
+which runs ``signoff sim bench/crossings.toml wake_10ms --corner slow_cold
+--at asleep=10m`` and the same with ``wake_100ms`` and ``asleep=100m``.
+
+.. list-table:: Wake at slow_cold (extracted core, us, limit 20)
+   :header-rows: 1
+
+   * - Power-down
+     - Window mode
+     - Single-threshold mode
+     - Baseline at the last photon (e-)
+   * - 10 ms
+     - 11
+     - 11
+     - -45.5
+   * - steady state, same run
+     - 11
+     - 11
+     - -45.5
+
+The 10 ms run is of revision 56c729e, whose circuits are those of the
+sign-off run, and took 17 minutes on one thread. It gives the wake of the
+sign-off's 1 ms and steady-state runs at slow_cold. Every node is within 7 uV
+of its steady power-down level after 1 ms at that corner (``pd_nodes``,
+schematic), in line with the same figure after every length.

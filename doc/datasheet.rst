@@ -279,6 +279,29 @@ a period. rst_n, disc_h and the configuration outputs are excluded, with the
 reasons in ``flow/pixel_logic.sdc``. The slacks and route violations are in
 the table of electrical characteristics.
 
+Threshold calibration
+---------------------
+
+The thresholds are global levels that the periphery places from a test-pulse
+scan, which sees each discriminator's own gain and offset. The test
+capacitor is first measured as charge per volt of the test line. Test pulses
+of 5 and 15 ke- through it are then scanned with both thresholds, bisecting
+each threshold to about 20 e-, which gives each discriminator's gain
+(threshold volts per electron) and its threshold at zero charge. The low and
+high thresholds are set at the zero-charge threshold less 6000 and 16000
+times the gain. The count benches do exactly this at every corner before they
+count (extracted core and test capacitor, ``count`` bench, figures below from
+RUNNAME).
+
+TABLE
+
+The gain seen at the threshold is 2 to 5 % below that of the pulse peaks,
+because the discriminators fire only once the output has passed the
+threshold by up to 7.5 mV. A configuration load that changes a trim code
+disturbs the trim DACs' gate line, which settles with a time constant of
+about 6 us, so a scan or an exposure should start some 20 us after such a
+load.
+
 Power-down and wake
 -------------------
 

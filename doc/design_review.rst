@@ -25,9 +25,9 @@ stands in the pending list of the sign-off configuration.
      - The preamplifier loop stays closed in power-down on a trickle branch,
        with the Krummenacher tail and the compensation device at their
        operating currents. Wake includes the baseline within 100 e-.
-     - ``wake`` row after 1 ms of power-down at every corner, ``startup`` row.
-       The off-CI wake after 10 ms at the fast corner gives 17 us (schematic,
-       ``make crossings``).
+     - ``wake`` row after 1 ms of power-down and from the steady power-down
+       state at every corner, ``startup`` row. The off-CI wake after 10 ms at
+       slow_cold gives 11 us (extracted core, ``make wake-long``).
    * - DR2
      - A shutter edge hands the counter clock between disc_l and clk with a
        glitch, so an exposure that ends inside a photon reads a random state.
