@@ -84,11 +84,14 @@ model-linearity model-spectrum model-trim: model-%: $(MODEL_PARAMETERS)
 
 # drawn core, written to build/layout
 PDK_ROOT ?= /opt/pdk
+# the kit's PCell library writes its preprocessed modules to fixed names in the temporary folder and
+# deletes them, so two layout runs at once (the planted faults) each get a folder of their own
+KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	$(KLAYOUT_RUN) layout/core.py; status=$$?; rm -rf $$tmp; exit $$status
 
 layout-picture: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
+	$(KLAYOUT_RUN) layout/picture.py; status=$$?; rm -rf $$tmp; exit $$status
 
 # datasheet tables and plots from the sign-off runs in build/signoff, for example:
 # make datasheet RUN="the sign-off run of revision 1234567 on a clean clone"

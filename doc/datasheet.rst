@@ -291,9 +291,51 @@ each threshold to about 20 e-, which gives each discriminator's gain
 high thresholds are set at the zero-charge threshold less 6000 and 16000
 times the gain. The count benches do exactly this at every corner before they
 count (extracted core and test capacitor, ``count`` bench, figures below from
-RUNNAME).
+the sign-off run of revision 68f3c2f on a clean clone).
 
-TABLE
+.. list-table:: Threshold scan of the count bench (both discriminators alike, no mismatch)
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Slow_cold
+     - Fast
+   * - Test capacitor (fF)
+     - 8.59
+     - 9.36
+     - 9.36
+     - 7.83
+   * - Gain at the threshold (uV/e-)
+     - 7.00
+     - 6.26
+     - 5.86
+     - 7.82
+   * - Zero-charge threshold against the baseline (e-)
+     - +390
+     - +349
+     - +488
+     - -13
+   * - Bisection interval (e-)
+     - 20
+     - 22
+     - 24
+     - 18
+   * - Low threshold below the baseline (V)
+     - 0.0393
+     - 0.0354
+     - 0.0323
+     - 0.0470
+   * - High threshold below the baseline (V)
+     - 0.1092
+     - 0.0980
+     - 0.0909
+     - 0.1252
+
+The zero-charge threshold is the level at which a pulse of no charge would
+just fire, and a positive figure lies above the baseline, so the placed
+thresholds sit 5510 to 6010 e- and 15510 to 16010 e- of pulse below the
+baseline.
 
 The gain seen at the threshold is 2 to 5 % below that of the pulse peaks,
 because the discriminators fire only once the output has passed the

@@ -133,7 +133,7 @@ def merged_boxes(layout, cell, layer):
 def make_pcell(layout, name, params):
     cell = layout.create_cell(name, "SG13_dev", params)
     if cell is None:
-        raise SystemExit(f"SG13_dev has no PCell {name}")
+        raise RuntimeError(f"SG13_dev has no PCell {name}")
     return cell
 
 
@@ -157,7 +157,7 @@ class Unit:
             self.strips, self.gates, self.top = [metal], [], metal.top
             return
         if abs(w / ng * 100 - round(w / ng * 100)) > 1e-6:
-            raise SystemExit(f"finger width {w / ng:g} um is no multiple of 10 nm, which the PCell draws without contacts")
+            raise RuntimeError(f"finger width {w / ng:g} um is no multiple of 10 nm, which the PCell draws without contacts")
         self.pcell = make_pcell(layout, kind, {"w": length(w), "l": length(l), "ng": str(ng)})
         activ = merged_boxes(layout, self.pcell, ACTIV)[0]
         self.width, self.height = activ.right, activ.top
@@ -177,7 +177,7 @@ def unit_size(device, count):
     if ng % count == 0:
         return w / count, l, ng // count
     if ng != 1:
-        raise SystemExit(f"{count} units cannot share {ng} fingers")
+        raise RuntimeError(f"{count} units cannot share {ng} fingers")
     return w / count, l, 1
 
 
@@ -203,7 +203,7 @@ def build(layout, name, devices, caps, rows, ports, quiet):
                 if token in devices:
                     counts[token] = counts.get(token, 0) + 1
     if missing := set(devices) - set(counts):
-        raise SystemExit(f"{name}: not placed: {sorted(missing)}")
+        raise RuntimeError(f"{name}: not placed: {sorted(missing)}")
 
     # units of each segment
     def tap(kind, well):
@@ -222,7 +222,7 @@ def build(layout, name, devices, caps, rows, ports, quiet):
                 else:
                     _, drain, gate, source, bulk, *_ = devices[token]
                     if bulk != well:
-                        raise SystemExit(f"{token}: bulk {bulk} in a segment on {well}")
+                        raise RuntimeError(f"{token}: bulk {bulk} in a segment on {well}")
                     nets = {"d": drain, "g": gate, "s": source}
                 units.append(Unit(layout, kind, nets, *size))
             segments.append((kind, well, units))
@@ -357,7 +357,7 @@ def build(layout, name, devices, caps, rows, ports, quiet):
         else:
             top_y, reach_in = plate.center().y, plate.right
         if top_y - 0.82 < cap_y - 0.6 or bottom_y + 0.2 > cap_y + l + 0.6 or abs(top_y - bottom_y) < 0.9:
-            raise SystemExit(f"{cap} is too small for its plate taps")
+            raise RuntimeError(f"{cap} is too small for its plate taps")
 
         # bottom plate
         draw.box(METAL[5], cap_x - 1.6, bottom_y - 0.2, cap_x - 0.5, bottom_y + 0.2)
@@ -383,7 +383,7 @@ def build(layout, name, devices, caps, rows, ports, quiet):
         if net in ports:
             draw.label(3, net, trunk_x[net], (low + high) / 2)
     if unlabelled := [port for port in ports if port not in reach]:
-        raise SystemExit(f"{name}: ports without metal: {unlabelled}")
+        raise RuntimeError(f"{name}: ports without metal: {unlabelled}")
 
     print(f"{name}: {right_of_array:.1f} um x {y:.1f} um")
 
