@@ -4,7 +4,7 @@ In the clean-clone sign-off run of revision 68f3c2f the planted fault of Cf draw
 
 ## Cause
 
-The kit's PCell library preprocesses some of its modules into fixed file names in the temporary folder and deletes them after loading. The two planted faults whose build is `make -s layout` ran at the same time, and one KLayout deleted a module that the other was loading, so the second library was left without its PCells. The layout script then stopped with `raise SystemExit(...)`, which KLayout's `-r` neither prints nor turns into an exit status, so `make layout` returned 0 and the fault ran on a core left from the unpatched tree. The run of revision f015228 had passed with the same race.
+The kit's PCell library preprocesses some of its modules into fixed file names in the temporary folder and deletes them after loading. The two planted faults whose build is `make -s layout` ran at the same time, and one KLayout deleted a module that the other was loading, so the second library was left without its PCells. The layout script then stopped with `raise SystemExit(...)`, which KLayout's `-r` neither prints nor turns into an exit status, so `make layout` returned 0, and the fault ran on a core that the patch had not changed. The run of revision f015228 had passed with the same race.
 
 ## Fix
 
