@@ -291,7 +291,7 @@ each threshold to about 20 e-, which gives each discriminator's gain
 high thresholds are set at the zero-charge threshold less 6000 and 16000
 times the gain. The count benches do exactly this at every corner before they
 count (extracted core and test capacitor, ``count`` bench, figures below from
-the sign-off run of revision 68f3c2f on a clean clone).
+the sign-off run of revision b7788d7 on a clean clone).
 
 .. list-table:: Threshold scan of the count bench (both discriminators alike, no mismatch)
    :header-rows: 1

@@ -144,7 +144,7 @@ make test
 
 `signoff` is a tool the project needs: it is installed on the design machines and in CI, and it runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-CI (`.ci/run`) installs what it uses, builds the co-simulation library and the logic benches, runs `make test` and prints `signoff/pending`. The run on a clean clone of revision f015228 took 43.9 minutes of wall time on 8 cores, with an empty HOME: 1.3 minutes for the drawn core at its five corners, 33.8 for the channel's spec check and 7.1 for its planted faults, the rest for the build. A block bench of about a minute ran beside it during the build. The trim search (30 samples of 3 to 4 minutes) takes about 16 minutes of the spec check beside other benches, and the start-up bench, which the limits place last, runs 10 to 11.5 minutes a corner after the rest. The planted fault of Cf drawn with the test capacitor's size reruns the linearity bench at every corner, which takes most of the fault time. This is above the 30 minutes aimed at, and stands in the pending list.
+CI (`.ci/run`) installs what it uses, builds the co-simulation libraries and the logic benches, runs `make test` and prints `signoff/pending`. The run on a clean clone of revision b7788d7 ended with SIGNOFF PASS for both configurations and took 66.4 minutes of wall time on 8 cores, with an empty HOME: 2.2 minutes for the drawn core, 49.6 for the channel's spec check and 10.0 for its planted faults, the rest for the build. Two other runs shared the machine: a sign-off run of the planted faults alone for its first 43 minutes and the off-CI wake after 100 ms throughout. The run of revision 68f3c2f, with the same circuits and benches and only the off-CI wake runs beside it, took 51.1 minutes (40.5 for the spec check, 7.7 for the faults). The wake bench runs four transients a corner (the reference, 1 ms of power-down and the steady power-down state), the count benches add their threshold scan, and the start-up bench, which the limits place last, runs about 10 minutes a corner after the rest. This is above the 30 minutes aimed at, and stands in the pending list.
 
 ## Layout of the repository
 
