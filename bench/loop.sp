@@ -37,6 +37,10 @@ xload_h disc_h_logic disc_h vddd 0 sg13g2_buf_1
 vpd_src pd_source 0 {pdlevel*vddd}
 xpd_driver pd pd_source vddd 0 sg13g2_buf_1
 
+* gmin is stepped down by 3 rather than 10 at a time, because at ss, 1.32 V and 0 C the coarser steps,
+* and source stepping after them, do not find the enabled operating point
+.options gminfactor=3
+
 * tian's double injection
 * a loop whose gain stays below unity from 1 kHz up is printed with 180 degrees, because it has no crossover to measure
 vinject out ota dc 0 ac 0
