@@ -37,9 +37,10 @@ xload_h disc_h_logic disc_h vddd 0 sg13g2_buf_1
 vpd_src pd_source 0 {pdlevel*vddd}
 xpd_driver pd pd_source vddd 0 sg13g2_buf_1
 
-* gmin is stepped down by 3 rather than 10 at a time, because at ss, 1.32 V and 0 C the coarser steps,
-* and source stepping after them, do not find the enabled operating point
-.options gminfactor=3
+* gmin is stepped down by 5 rather than 10 at a time, with up to 500 iterations a step, because at
+* ss, 1.32 V and 0 C the default steps, and source stepping after them, do not find the enabled
+* operating point (design failure note on the loop bench's operating point)
+.options gminfactor=5 itl1=500
 
 * tian's double injection
 * a loop whose gain stays below unity from 1 kHz up is printed with 180 degrees, because it has no crossover to measure

@@ -33,7 +33,7 @@ CSA_DEVICES = {
     "xdecap_bns": ("nmos", "vssa", "vbns", "vssa", "vssa", 10, 10, 2),
     "xdecap_cn": ("nmos", "vssa", "vcn", "vssa", "vssa", 5, 10, 1),
     "xdecap_br": ("nmos", "vssa", "vbr", "vssa", "vssa", 5, 10, 1),
-    "xdamp": ("pmos", "out", "pdb", "damp", "vdda", 0.15, 16, 1),
+    "xdamp": ("pmos", "out", "pdb", "damp", "damp", 0.15, 16, 1),
     "xdamp_pre": ("nmos", "damp", "pdb", "vfbk", "vssa", 0.15, 0.13, 1),
     "xdamp_pre_p": ("pmos", "damp", "pd_local", "vfbk", "vdda", 0.15, 0.13, 1),
     "xinv_p": ("pmos", "pd_local", "pdb", "vdda", "vdda", 0.15, 0.13, 1),
@@ -73,7 +73,8 @@ CSA_ROWS = [
     ("nmos", "vssa", ["xsink1", "xsink2", "xsink2", "xsink1", "xdecap_cn"]),
     ("nmos", "vssa", ["xcasn1", "xcasn2", "xdamp_pre", "xinv_n", "xref_bypass", "xdecap_bns", "xdecap_br"]),
     ("nmos", "vssa", ["xrcancel", "xkrum_fbk", "xkrum_out", "xrsink"]),
-    ("pmos", "vdda", ["xdamp", "xdamp_pre_p", "xinv_p", "xref_series", "xcasp1", "xcasp2", "xtop1", "xtop2", "xtop2", "xtop1"]),
+    [("pmos", "damp", ["xdamp"]),
+     ("pmos", "vdda", ["xdamp_pre_p", "xinv_p", "xref_series", "xcasp1", "xcasp2", "xtop1", "xtop2", "xtop2", "xtop1"])],
     ("pmos", "vdda", ["xsettle_up", "xasleep", "xsettle", "xseries", "xcomp", "xdiode", "xreplica"]),
     ("pmos", "tail", ["dummy:xin1", "xin1", "xin2", "xin2", "xin1", "xin1", "xin2", "xin2", "xin1", "dummy:xin1"]),
     ("pmos", "vdda", ["xtail", "xdecap_bp"]),
@@ -100,6 +101,7 @@ TIE_PITCH = 12.0
 TIE_REACH = 36.0
 UNIT_GAP = 0.8
 SEGMENT_GAP = 2.0
+WELL_GAP = 1.4
 WIRE = 0.3
 
 
@@ -288,8 +290,13 @@ def build(layout, name, devices, caps, rows, ports, quiet):
         upper_y = spread(upper, device_y + top + 0.6, TRACK_PITCH, quiet)
         lower_x = {net: [] for net in lower}
         upper_x = {net: [] for net in upper}
-        x = left
+        x, before = left, None
         for kind, well, units in segments:
+            # wells of two nets side by side are 3.2 um apart, which keeps NW.b1 (1.8 um) and NBL.c (3.2 um
+            # from the buried layer that the kit derives inside a wide well)
+            if kind == "pmos" and before not in (None, well):
+                x += WELL_GAP
+            before = well if kind == "pmos" else None
             start, runs = x, []
             for unit in units:
                 if unit.pcell:
