@@ -157,6 +157,34 @@ trim bench of the sign-off run of revision f015228) with room at every
 crossing. The mid-code trim offset of 650 to 735 e- at the fast crossings
 is taken up by the trim search like any other offset.
 
+Preamplifier loop at slow transistors, the high supply and 0 C
+--------------------------------------------------------------
+
+The crossing slow_cold_high (ss, 1.32 V, 0 C, worst-case passives) holds the
+preamplifier loop's least power-down margin: the trickle OTA's weak-inversion
+transconductance is highest cold, and the damping device's resistance is set
+there with no body effect from the supply. The loop bench runs there with the
+extracted core, and its row ``loop_slow_cold_high`` in ``bench/crossings.toml``
+holds it to the stability row's 45 degrees. ``make crossings`` runs::
+
+    signoff sim bench/crossings.toml loop --corner slow_cold_high
+
+.. list-table:: Loop at slow_cold_high (extracted core, revision 1e77716)
+   :header-rows: 1
+
+   * - Loop
+     - Phase margin (deg)
+     - Crossover
+   * - Enabled
+     - 56.5
+     - 11.6 MHz
+   * - Power-down
+     - 53.7
+     - 116 kHz
+
+The operating point converged without the transient fallback. The row is
+met.
+
 Wake after long power-downs
 ---------------------------
 
@@ -186,8 +214,8 @@ which runs ``signoff sim bench/crossings.toml wake_10ms --corner slow_cold
      - 11
      - -45.5
 
-The 10 ms run is of revision 56c729e, whose circuits are those of the
-sign-off run, and took 17 minutes on one thread. It gives the wake of the
+The 10 ms run is of revision 56c729e, before the damping device's bulk moved
+from vdda to damp, and took 17 minutes on one thread. It gives the wake of the
 sign-off's 1 ms and steady-state runs at slow_cold. Every node is within 7 uV
 of its steady power-down level after 1 ms at that corner (``pd_nodes``,
 schematic), in line with the same figure after every length.

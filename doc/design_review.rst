@@ -383,3 +383,22 @@ corners. Cases DR23 to DR32 came from that review.
        flat top; every bound now has a 5 ns top.
      - every row; ``tests/test_loads.py`` finds one input cell on each
        discriminator output of every deck.
+
+A later run of the loop bench at a crossing beyond the sign-off corners found
+one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 10 24 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Loop at ss, 1.32 V, 0 C
+     - Power-down phase margin 39.4 deg: the damping device's body effect
+       raised its resistance with the supply.
+     - minor
+     - Its bulk on damp, in a well of its own: 53.7 deg.
+     - crossing row ``loop_slow_cold_high``.

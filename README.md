@@ -62,7 +62,7 @@ Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
 
 ## Drawn core
 
-The preamplifier core (csa with Cf) and the test capacitor (testcap) are drawn by `layout/core.py`, a klayout.db script that places the kit's SG13_dev PCells and wires them with explicit metal. The transistors stand in rows, and a row holds one or more segments side by side, each with a well or substrate of its own. Substrate and well ties are added wherever a diffusion would otherwise lie farther from one than the latch-up rules allow. Source and drain strips reach Metal2 tracks below their row and gates reach tracks above it. Nets that leave a row run on vertical Metal3 trunks at the left edge, where every port is labelled, and the input has wider spacing than the other trunks. The MIM capacitors stand over the transistor rows, each plate reached on Metal4, with the bottom plate on the low-impedance node (out for Cf, the plate side for the test capacitor).
+The preamplifier core (csa with Cf) and the test capacitor (testcap) are drawn by `layout/core.py`, a klayout.db script that places the kit's SG13_dev PCells and wires them with explicit metal. The transistors stand in rows, and a row holds one or more segments side by side, each with a well or substrate of its own; two wells of different nets side by side are 3.2 um apart (NW.b1, and NBL.c against the buried layer that the kit derives inside a wide well). The damping device has a well of its own on damp, so that its resistance does not follow the supply. Substrate and well ties are added wherever a diffusion would otherwise lie farther from one than the latch-up rules allow. Source and drain strips reach Metal2 tracks below their row and gates reach tracks above it. Nets that leave a row run on vertical Metal3 trunks at the left edge, where every port is labelled, and the input has wider spacing than the other trunks. The MIM capacitors stand over the transistor rows, each plate reached on Metal4, with the bottom plate on the low-impedance node (out for Cf, the plate side for the test capacitor).
 
 Matched devices are drawn as separate equal units in one orientation. The input pair is interleaved (ABBAABBA) between two dummies whose terminals are all on tail, so that LVS drops them. The folding sinks and the top mirror are drawn as ABBA, and the Krummenacher pair, the compensation mirror and the cascodes side by side.
 
@@ -102,7 +102,7 @@ Run the main job, the long counting sequence at the typical corner (the window p
 make count
 ```
 
-Run each block's shortest bench at the crossings of supply and temperature beyond the sign-off corners, outside CI (figures in `doc/crossings.rst`):
+Run each block's shortest bench at the crossings of supply and temperature beyond the sign-off corners, and the loop bench at slow transistors, 1.32 V and 0 C against the stability row's 45 degrees, outside CI (figures in `doc/crossings.rst`):
 
 ```
 make crossings
