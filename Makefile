@@ -42,7 +42,7 @@ crossings: all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml noise --corner $(CROSSINGS) --out build/crossings/noise
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml loop --corner slow_cold_high --out build/crossings/loop
 
-# off-CI wake after 10 and 100 ms of power-down at slow_cold, where the wake is slowest
+# off-CI wake after 10 and 100 ms of power-down at slow_cold
 # the 10 ms run takes about 17 minutes on one thread, the 100 ms run several hours
 wake-long: all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim bench/crossings.toml wake_10ms --corner slow_cold --at asleep=10m \

@@ -189,7 +189,7 @@ Wake after long power-downs
 ---------------------------
 
 The wake after 10 and 100 ms of power-down is run at slow_cold, where the
-sign-off's wake is slowest, with the wake bench itself: the reference with pd
+sign-off's wake was slowest at revision 56c729e, with the wake bench itself: the reference with pd
 held low, the timed power-down and the steady power-down state, both modes,
 and the column on a 1 kOhm vfbk source::
 

@@ -291,7 +291,7 @@ each threshold to about 20 e-, which gives each discriminator's gain
 high thresholds are set at the zero-charge threshold less 6000 and 16000
 times the gain. The count benches do exactly this at every corner before they
 count (extracted core and test capacitor, ``count`` bench, figures below from
-the sign-off run of revision b7788d7 on a clean clone).
+the sign-off run of revision ade8f82 on a clean clone).
 
 .. list-table:: Threshold scan of the count bench (both discriminators alike, no mismatch)
    :header-rows: 1
@@ -307,15 +307,15 @@ the sign-off run of revision b7788d7 on a clean clone).
      - 9.36
      - 7.83
    * - Gain at the threshold (uV/e-)
-     - 7.00
-     - 6.26
-     - 5.86
-     - 7.82
+     - 7.01
+     - 6.25
+     - 5.88
+     - 7.83
    * - Zero-charge threshold against the baseline (e-)
-     - +390
-     - +349
-     - +488
-     - -13
+     - +388
+     - +290
+     - +500
+     - -29
    * - Bisection interval (e-)
      - 20
      - 22
@@ -323,18 +323,18 @@ the sign-off run of revision b7788d7 on a clean clone).
      - 18
    * - Low threshold below the baseline (V)
      - 0.0393
-     - 0.0354
+     - 0.0357
      - 0.0323
-     - 0.0470
+     - 0.0472
    * - High threshold below the baseline (V)
-     - 0.1092
-     - 0.0980
-     - 0.0909
-     - 0.1252
+     - 0.1094
+     - 0.0983
+     - 0.0911
+     - 0.1255
 
 The zero-charge threshold is the level at which a pulse of no charge would
 just fire, and a positive figure lies above the baseline, so the placed
-thresholds sit 5510 to 6010 e- and 15510 to 16010 e- of pulse below the
+thresholds sit 5500 to 6030 e- and 15500 to 16030 e- of pulse below the
 baseline.
 
 The gain seen at the threshold is 2 to 5 % below that of the pulse peaks,
@@ -360,11 +360,12 @@ output while the bias lines settle is not kept as a baseline step.
 The table gives every node that moves in power-down, as its steady
 power-down level less its enabled level and the time constant with which it
 approaches that level (schematic, ``pd_nodes`` block bench of revision
-61a109d, ``signoff sim bench/blocks.toml pd_nodes --corner CORNER``). The
+ade8f82, ``signoff sim bench/blocks.toml pd_nodes --corner CORNER``). The
 fast column comes from an earlier run of the same bench on revision ad57714,
-whose settle sink still followed vbr, because the bench stops at the rising
-edge of pd at fast on the present revision. Every node is within 0.6 mV of
-its steady level after 1 ms at every corner, and within 7 uV at slow_cold.
+whose settle sink still followed vbr and whose damping device had its bulk on
+vdda, because the bench stops at the rising edge of pd at fast on the present
+revision. Every node is within 5 uV of its steady level after 1 ms at
+typical, slow and slow_cold.
 
 .. list-table:: Nodes in power-down: steady level against enabled (mV) / time constant (us)
    :header-rows: 1
@@ -376,29 +377,29 @@ its steady level after 1 ms at every corner, and within 7 uV at slow_cold.
      - Slow_cold
      - Fast
    * - hold
-     - -0.018 / 67
+     - -0.018 / 105
      - -0.015 / 166
      - -0.001 / 129
      - -0.21 / 40
    * - diode
-     - -0.018 / 17
+     - -0.018 / 72
      - -0.015 / 138
      - -0.001 / 117
      - -0.21 / 37
    * - out
-     - 0.15 / 112
-     - 0.30 / 101
+     - 0.15 / 79
+     - 0.30 / 102
      - -0.008 / 123
      - 3.7 / 54
    * - in
-     - 3.6 / 63
-     - 3.8 / 71
+     - 3.5 / 66
+     - 3.8 / 73
      - -0.49 / 97
      - 12.2 / 57
    * - damp
-     - -11.9 / 8
-     - -7.0 / 14
-     - -7.3 / 11
+     - -11.9 / 6
+     - -7.0 / 10
+     - -7.3 / 8
      - -26.3 / 7
    * - vref_pair
      - 0.012 / 2
@@ -413,27 +414,27 @@ its steady level after 1 ms at every corner, and within 7 uV at slow_cold.
    * - mirror
      - 209 / 6
      - 251 / 7
-     - 245 / 5.5
+     - 245 / 6
      - 196 / 5
    * - tail
-     - -228 / 11
-     - -263 / 14
-     - -202 / 12.5
+     - -228 / 12
+     - -263 / 15
+     - -202 / 13
      - -262 / 11
    * - vbp
-     - 254 / 8
+     - 254 / 9
      - 296 / 11
-     - 231 / 8.5
+     - 231 / 9
      - 288 / 8
    * - vbns
      - -393 / 4
      - -456 / 5
-     - -349 / 4.5
+     - -349 / 5
      - -471 / 4
    * - vcn
      - -442 / 3
      - -520 / 4
-     - -398 / 3.5
+     - -398 / 4
      - -496 / 2
    * - vcp
      - -547 / 0
@@ -441,7 +442,7 @@ its steady level after 1 ms at every corner, and within 7 uV at slow_cold.
      - -384 / 0
      - -722 / 0
    * - vbr
-     - 0.002 / 17
+     - 0.002 / 18
      - 0.001 / 24
      - 0.000 / 20
      - 0.16 / 10
@@ -468,7 +469,7 @@ therefore be opened no sooner than 4 us after pd falls. The output is within
 1 ke- (8 mV) of its enabled baseline 2.1, 3.7, 2.7 and 2.2 us after pd falls
 at typical, slow, slow_cold and fast, after 1 ms of power-down and from the
 steady power-down state alike (schematic, ``wake_probe`` block bench of
-revision 61a109d; at fast the bench stops at the sharp rising edge of pd, and
+revision ade8f82; at fast the bench stops at the sharp rising edge of pd, and
 the fast figure comes from a run with pd rising over 100 ns). The filter
 stays open for 4.3, 5.8, 5.7 and 3.3 us after wake at the same corners (time
 until the settle switch's conductance has fallen tenfold, same bench, steady

@@ -13,27 +13,27 @@ Laupix is a photon-counting pixel channel for the spectral dosimeter die of a we
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of revision b7788d7, whose circuits, benches and logic this revision keeps: `signoff run signoff/laupix.toml` for the channel and `signoff run signoff/csa.toml` for the drawn core. The configuration `signoff/laupix.toml` ends SIGNOFF PASS with every row met and its four planted faults caught. In the channel the preamplifier core and the test capacitor are simulated from their extracted layout (Magic, capacitance only), and the other blocks (bias, discriminators, trim DACs) from their schematics with estimated wire loads. The logic is co-simulated from its RTL in Verilator and drives the trim DACs and the test switch through its bridges and the kit's standard cells. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 85 C). Rows with mismatch samples give the sigma of 30 samples at typical. The logic bench, the reset test and the flow run once, and their figures stand in the Typical column. The tables are printed by `python3 -m laupix.datasheet --markdown` from that run.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of revision ade8f82, whose circuits, benches and logic this revision keeps: `signoff run signoff/laupix.toml` for the channel and `signoff run signoff/csa.toml` for the drawn core. The configuration `signoff/laupix.toml` ends SIGNOFF PASS with every row met and its four planted faults caught. In the channel the preamplifier core and the test capacitor are simulated from their extracted layout (Magic, capacitance only), and the other blocks (bias, discriminators, trim DACs) from their schematics with estimated wire loads. The logic is co-simulated from its RTL in Verilator and drives the trim DACs and the test switch through its bridges and the kit's standard cells. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 85 C). Rows with mismatch samples give the sigma of 30 samples at typical. The logic bench, the reset test and the flow run once, and their figures stand in the Typical column. The tables are printed by `python3 -m laupix.datasheet --markdown` from that run.
 
 | Row | Limit | Unit | Typical | Slow | Slow_cold | Fast | Status |
 |---|---|---|---|---|---|---|---|
-| ENC, 100 fF and 5 nA, from .noise | at most 250 | e- | 198.4 | 223.5 | 200.1 | 226.3 | met |
-| Peak nonlinearity, 1 to 30 ke- | at most 3 | % | 0.4167 | 0.3833 | 0.3062 | 0.9884 | met |
-| Return to 1 % after 30 ke- | at most 1 | us | 0.6992 | 0.4602 | 0.6993 | 0.7595 | met |
-| Low threshold dispersion after trim | at most 120 | e- | 36.32 |  |  |  | met |
-| High threshold dispersion after trim | at most 120 | e- | 44.59 |  |  |  | met |
-| Wake to correct counting | at most 20 | us | 9 | 5 | 11 | 7 | met |
+| ENC, 100 fF and 5 nA, from .noise | at most 250 | e- | 198.3 | 223.3 | 199.9 | 226.4 | met |
+| Peak nonlinearity, 1 to 30 ke- | at most 3 | % | 0.4011 | 0.3756 | 0.3141 | 1.007 | met |
+| Return to 1 % after 30 ke- | at most 1 | us | 0.6988 | 0.4597 | 0.699 | 0.7588 | met |
+| Low threshold dispersion after trim | at most 120 | e- | 35.98 |  |  |  | met |
+| High threshold dispersion after trim | at most 120 | e- | 35.26 |  |  |  | met |
+| Wake to correct counting | at most 20 | us | 9 | 9 | 5 | 7 | met |
 | Analog supply current, enabled | at most 20 | uA | 18.16 |  |  |  | met |
 | Analog supply current, power-down | at most 200 | nA |  |  |  | 174.9 | met |
-| ENC, stretch row | at most 180 | e- | 198.4 | 223.5 | 200.1 | 226.3 | stretch, missed |
+| ENC, stretch row | at most 180 | e- | 198.3 | 223.3 | 199.9 | 226.4 | stretch, missed |
 | 1 MHz train of 20 ke-, pulses not counted once | at most 0 | pulses | 0 | 0 | 0 | 0 | stretch, met |
-| Low threshold dispersion before trim | reported | e- | 576.7 |  |  |  | reported |
-| High threshold dispersion before trim | reported | e- | 605.4 |  |  |  | reported |
+| Low threshold dispersion before trim | reported | e- | 653.1 |  |  |  | reported |
+| High threshold dispersion before trim | reported | e- | 536.8 |  |  |  | reported |
 | Counting below, inside and above the window, errors | at most 0 | counts | 0 | 0 | 0 | 0 | met |
 | Long counting sequence, both modes, errors | at most 0 | counts | 0 |  |  |  | met |
-| Preamplifier loop phase margin | at least 45 | deg | 51.7 | 56.62 | 48.54 | 47.46 | met |
+| Preamplifier loop phase margin | at least 45 | deg | 53.74 | 56.45 | 55.08 | 47.26 | met |
 | Start-up from discharged nodes to correct counting | at most 500 | us | 136 | 256 | 246 | 71 | met |
-| Model gain against the extracted core | at most 5 | % | 0.8794 | 0.4647 | 0.9056 | 1.011 | met |
+| Model gain against the extracted core | at most 5 | % | 0.8959 | 0.4422 | 0.8632 | 1.015 | met |
 | Logic bench, failed checks | at most 0 | checks | 0 |  |  |  | met |
 | Reset test, unknown outputs | at most 0 | outputs | 0 |  |  |  | met |
 | Setup slack, slow and fast, 5 % derate | at least 0 | ns | 8.641 |  |  |  | met |
@@ -42,9 +42,9 @@ Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 
 
 The model's rows come from the Python channel model, whose parameters the `model` bench takes from block runs of the extracted core at the same corner. Its gain is compared with the transistors at 2 and 10 ke- in the same run. The flow's slacks are the worse of the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
 
-Runs had stopped with 'timestep too small' at switching edges: the recovery run where a step at the bench's step limit spanned a regenerative edge of a discriminator, the start-up run at an edge of pd (the node that ngspice named, the periphery's bias master, only comes first in its order). The recovery, start-up, wake and supply-current benches carry a pulse source with a 5 ns top that bounds the step to 5 ns across the discriminator and pd edges they schedule. ngspice reads a pulse width of 0 as the length of the run, so the top must not be empty. The analysis and the block runs are in the failure note on numerical stops at the regenerative edges of the discriminators. The stretch row of 180 e- is missed (226.3 e- at fast). Every run log of the sign-off run was searched for ngspice's 'Transient op started', and none holds it.
+Runs had stopped with 'timestep too small' at switching edges: the recovery run where a step at the bench's step limit spanned a regenerative edge of a discriminator, the start-up run at an edge of pd (the node that ngspice named, the periphery's bias master, only comes first in its order). The recovery, start-up, wake and supply-current benches carry a pulse source with a 5 ns top that bounds the step to 5 ns across the discriminator and pd edges they schedule. ngspice reads a pulse width of 0 as the length of the run, so the top must not be empty. The analysis and the block runs are in the failure note on numerical stops at the regenerative edges of the discriminators. The stretch row of 180 e- is missed (226.4 e- at fast). Every run log of the sign-off run was searched for ngspice's 'Transient op started', and none holds it.
 
-ENC is worst at fast_mim_worst, where the fast transistors meet the largest MIM capacitors, and the drawn core's sign-off holds it there too, at 234.0 e-, 6.4 % inside the specification's 250 e- (extracted, `csa_noise`). The channel's own `enc` row is worst at fast with 226.3 e-, 9.5 % inside. Its terms on the schematic are listed in the preamplifier noise reference (`doc/noise.rst`), where the input pair (116 e- at typical), the Krummenacher pair (80 e-) and the compensation device (79 e-) lead. The input pair is 0.25 um long and the compensation device and its diode 0.2 by 12 um, which keeps their gate capacitance and induced gate noise small. Cf is 25 fF drawn, and its effective value (charge over the peak of a small photon, extracted core) stays above the specification's 16 fF at the best-case MIM, where it is least. vref reaches the input pair through a filter of about 10 MOhm and 1 pF inside the pixel, which removed the 55 e- of the periphery's line. The 225 e- aimed at for margin at the worst corner is not reached (234.0 e- at fast_mim_worst), and stands in the pending list with its attempts.
+ENC is worst at fast_mim_worst, where the fast transistors meet the largest MIM capacitors, and the drawn core's sign-off holds it there too, at 234.0 e-, 6.4 % inside the specification's 250 e- (extracted, `csa_noise`). The channel's own `enc` row is worst at fast with 226.4 e-, 9.4 % inside. Its terms on the schematic are listed in the preamplifier noise reference (`doc/noise.rst`), where the input pair (116 e- at typical), the Krummenacher pair (80 e-) and the compensation device (79 e-) lead. The input pair is 0.25 um long and the compensation device and its diode 0.2 by 12 um, which keeps their gate capacitance and induced gate noise small. Cf is 25 fF drawn, and its effective value (charge over the peak of a small photon, extracted core) stays above the specification's 16 fF at the best-case MIM, where it is least. vref reaches the input pair through a filter of about 10 MOhm and 1 pF inside the pixel, which removed the 55 e- of the periphery's line. The 225 e- aimed at for margin at the worst corner is not reached (234.0 e- at fast_mim_worst), and stands in the pending list with its attempts.
 
 The wake row is held to a run of the same photons with pd held low, in the same deck, and takes the worse of 1 ms of power-down and the steady power-down state (a transient from the operating point with pd high, which stands for any length), each counted in window and in single-threshold mode by two copies of the logic on the same discriminators, with every counted edge from pd falling judged. The deck carries the rest of a 1024-pixel column on vfbk through a 1 kOhm source, the largest that the datasheet allows, because each pixel draws 33 to 81 fC from vfbk on wake. The shutter is opened 4 us after pd falls, the wake schedule of the datasheet, because the output rings for 2.1 to 3.7 us on wake. On wake the OTA's bias lines take 2 to 3 us to settle, and while they do the output dips and the compensation diode rises by up to 90 mV. The compensation filter is therefore opened on wake and closed again 3.3 to 5.8 us later, as the settle node ramps down on a copy of the folding sinks' bias, so the filter keeps the leakage state it held through power-down. The filter's time constant is 53, 110, 101 and 23 us at typical, slow, slow_cold and fast (`csa_headroom` block bench, schematic, revision f015228), short of the 40 us planned at fast. The return row and the model's train of 1000 photons of 20 ke- at 1 MHz, with the disturbance per photon scaled to a transistor train at the same corner, hold at fast all the same, so the shorter filter is kept.
 
@@ -54,7 +54,7 @@ The power-down current is taken 1 ms after pd rises, at 0 and at 5 nA of sensor 
 
 The saturation margin of the signal-path devices is printed by the `csa_headroom`, `bias_headroom` and `disc_headroom` block benches. It is below 50 mV at every corner: the least is 1 mV at typical and -44, -29 and -80 mV at slow, slow_cold and fast (the Krummenacher devices and the top mirror, schematic, revision f015228), and the vbr diode reaches -95 mV at fast. At 1.08 V the input tail and the Krummenacher feedback device share the span between vref and vfbk, and no vref gives both 50 mV at slow or slow_cold, so the row stands in the pending list with the attempts in the headroom failure note.
 
-The gain for a 10 ke- photon on the extracted core is 7.66, 6.71, 6.50 and 8.33 mV/ke- at typical, slow, slow_cold and fast (model bench), against 8.76 mV/ke- on the schematic at typical. The compensated 5 nA of leakage moves every threshold by about 1.3 ke- (trim bench, mean of 30 samples at typical) and by 1.4 to 2.1 ke- over the corners (model bench), so thresholds are trimmed at the operating leakage.
+The gain for a 10 ke- photon on the extracted core is 7.73, 6.77, 6.56 and 8.39 mV/ke- at typical, slow, slow_cold and fast (model bench), against 8.76 mV/ke- on the schematic at typical. The compensated 5 nA of leakage moves every threshold by about 1.2 ke- (trim bench, mean of 30 samples at typical) and by 1.4 to 2.0 ke- over the corners (model bench), so thresholds are trimmed at the operating leakage.
 
 The datasheet (Laupix pixel channel, `doc/datasheet.rst`) gives the ports, the configuration word with its shift, load and shutter timing, power-down and wake, the electrical characteristics from the same run, the baseline shifts and a comparison with the published Medipix2 figures.
 
@@ -72,7 +72,7 @@ Every device size and net is in one table at the top of the script, copied from 
 
 | Row | Limit | Unit | Typical | Slow | Slow_cold | Fast | Fast_mim_worst | Status |
 |---|---|---|---|---|---|---|---|---|
-| ENC of the extracted preamplifier alone | at most 250 | e- | 198.4 | 223.5 | 200.1 | 226.3 | 234 | met |
+| ENC of the extracted preamplifier alone | at most 250 | e- | 198.3 | 223.3 | 199.9 | 226.4 | 234 | met |
 | Test capacitor, charge per volt of the line | at least 7.2 and at most 9.6 | fF | 8.591 | 9.359 | 9.356 | 7.826 | 9.359 | met |
 
 DRC is clean and LVS matches for both cells, and the planted fault of Cf's plates swapped is caught by LVS. The configuration ends SIGNOFF PASS at its five corners, fast_mim_worst (ff, 1.08 V, 85 C, worst-case passives) among them, where the fast transistors meet the largest MIM capacitors and ENC is worst. The test capacitor's limits are the specification's 8 fF with the kit's 10 % cap_cmim corners, and 0.8 fF more at the top for the fringe and the top-plate tap that the extraction adds to the model's own perimeter term. The core measures 107 um by 97 um, and the test capacitor 24 um by 9 um (175 um2). The 2.4 pF damping capacitor and the 1 pF reference filter stand over the transistor rows. The drawn wiring adds about 55 fF and 41 fF to the folding nodes, which run on nA in power-down, so the damping capacitor was raised from 860 fF to keep the power-down phase margin (see the design failure notes).
@@ -108,7 +108,7 @@ Run each block's shortest bench at the crossings of supply and temperature beyon
 make crossings
 ```
 
-Run the wake after 10 and 100 ms of power-down at slow_cold, where the wake is slowest (figures in `doc/crossings.rst`), the wake with the column on another vfbk source impedance (`doc/column.rst`), and the trim over temperature, codes found at 27 C and the dispersion at 0 and 85 C with the same codes (`doc/trim-temperature.rst`), all outside CI:
+Run the wake after 10 and 100 ms of power-down at slow_cold (figures in `doc/crossings.rst`), the wake with the column on another vfbk source impedance (`doc/column.rst`), and the trim over temperature, codes found at 27 C and the dispersion at 0 and 85 C with the same codes (`doc/trim-temperature.rst`), all outside CI:
 
 ```
 make wake-long
@@ -144,7 +144,7 @@ make test
 
 `signoff` is a tool the project needs: it is installed on the design machines and in CI, and it runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-CI (`.ci/run`) installs what it uses, builds the co-simulation libraries and the logic benches, runs `make test` and prints `signoff/pending`. The run on a clean clone of revision b7788d7 ended with SIGNOFF PASS for both configurations and took 66.4 minutes of wall time on 8 cores, with an empty HOME: 2.2 minutes for the drawn core, 49.6 for the channel's spec check and 10.0 for its planted faults, the rest for the build. Two other runs shared the machine: a sign-off run of the planted faults alone for its first 43 minutes and the off-CI wake after 100 ms throughout. The run of revision 68f3c2f, with the same circuits and benches and only the off-CI wake runs beside it, took 51.1 minutes (40.5 for the spec check, 7.7 for the faults). The wake bench runs four transients a corner (the reference, 1 ms of power-down and the steady power-down state), the count benches add their threshold scan, and the start-up bench, which the limits place last, runs about 10 minutes a corner after the rest. This is above the 30 minutes aimed at, and stands in the pending list.
+CI (`.ci/run`) installs what it uses, builds the co-simulation libraries and the logic benches, runs `make test` and prints `signoff/pending`. The run on a clean clone of revision ade8f82 ended with SIGNOFF PASS for both configurations and took 38.3 minutes of wall time on 8 cores, with an empty HOME and no other run on the machine: 1.3 minutes for the drawn core, 30.5 for the channel's spec check and 5.4 for its planted faults, the rest for the build. The wake bench runs four transients a corner (the reference, 1 ms of power-down and the steady power-down state), the count benches add their threshold scan, and the start-up bench, which the limits place last, runs about 10 minutes a corner after the rest. This is above the 30 minutes aimed at, and stands in the pending list.
 
 ## Layout of the repository
 
