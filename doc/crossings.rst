@@ -160,11 +160,10 @@ is taken up by the trim search like any other offset.
 Preamplifier loop at slow transistors, the high supply and 0 C
 --------------------------------------------------------------
 
-The crossing slow_cold_high (ss, 1.32 V, 0 C, worst-case passives) holds the
-preamplifier loop's least power-down margin: the trickle OTA's weak-inversion
-transconductance is highest cold, and the damping device's resistance is set
-there with no body effect from the supply. The loop bench runs there with the
-extracted core, and its row ``loop_slow_cold_high`` in ``bench/crossings.toml``
+The crossing slow_cold_high (ss, 1.32 V, 0 C, worst-case passives) puts the
+trickle OTA's highest weak-inversion transconductance, cold, together with
+the high supply, which tests the preamplifier's power-down loop. The loop
+bench runs there with the extracted core, and its row ``loop_slow_cold_high`` in ``bench/crossings.toml``
 holds it to the stability row's 45 degrees. ``make crossings`` runs::
 
     signoff sim bench/crossings.toml loop --corner slow_cold_high

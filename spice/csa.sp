@@ -63,7 +63,7 @@ xdecap_br vssa vbr vssa vssa sg13_lv_nmos w=5u l=10u $ about 0.5 pF, quiets the 
 * the damping resistor ends on a capacitor rather than on vfbk, so the trickle ota delivers no dc
 * current and holds in at vref. A dc path would leave in about 35 mV off vref, which comes back
 * through cf on wake as tens of ke- and saturates the krummenacher pair.
-xdamp out pdb damp damp sg13_lv_pmos w=0.15u l=16u $ 1.7 to 3.4 Mohm in triode, sets the power-down crossover near 100 kHz; bulk on damp in a well of its own, because on vdda the body effect raised it by a fifth from 1.08 to 1.32 V and moved the crossover toward the folding poles
+xdamp out pdb damp damp sg13_lv_pmos w=0.15u l=16u $ 1.7 to 3.4 Mohm in triode, sets the power-down crossover at 60 to 120 kHz; bulk on damp in a well of its own, so that no body effect raises it with the supply
 xdamp_cap damp vssa cap_cmim w=40u l=40u $ about 2.4 pF, puts the zero with xdamp well below the power-down crossover against the drawn core's folding-node wiring, mim because a mos gate leaks nanoamps here
 xdamp_pre damp pdb vfbk vssa sg13_lv_nmos w=0.15u l=0.13u $ holds the capacitor near the baseline while enabled, minimum size
 xdamp_pre_p damp pd_local vfbk vdda sg13_lv_pmos w=0.15u l=0.13u $ pmos half of the gate, passes vfbk at 1.08 V
