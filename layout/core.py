@@ -174,6 +174,16 @@ class Unit:
         return self.nets["s"] if index % 2 == 0 else self.nets["d"]
 
 
+def gaps(segments):
+    """Room before each segment of a row: none before the first, SEGMENT_GAP before the others, and
+    WELL_GAP more between two wells of different nets, which then stand 3.2 um apart and keep NW.b1
+    (1.8 um) and NBL.c (3.2 um from the buried layer that the kit derives inside a wide well)."""
+    room = [0.0]
+    for (kind, well, _), (next_kind, next_well, _) in zip(segments, segments[1:]):
+        room.append(SEGMENT_GAP + (WELL_GAP if kind == next_kind == "pmos" and well != next_well else 0.0))
+    return room
+
+
 def unit_size(device, count):
     *_, w, l, ng = device
     if ng % count == 0:
@@ -234,7 +244,7 @@ def build(layout, name, devices, caps, rows, ports, quiet):
     def extent(units):
         return sum(unit.width + UNIT_GAP for unit in units)
 
-    widest = max(sum(extent(units) for _, _, units in segments) + SEGMENT_GAP * (len(segments) - 1) for segments in placed)
+    widest = max(sum(extent(units) for _, _, units in segments) + sum(gaps(segments)) for segments in placed)
     for segments in placed:
         for kind, well, units in segments:
             if not units:
@@ -290,13 +300,9 @@ def build(layout, name, devices, caps, rows, ports, quiet):
         upper_y = spread(upper, device_y + top + 0.6, TRACK_PITCH, quiet)
         lower_x = {net: [] for net in lower}
         upper_x = {net: [] for net in upper}
-        x, before = left, None
-        for kind, well, units in segments:
-            # wells of two nets side by side are 3.2 um apart, which keeps NW.b1 (1.8 um) and NBL.c (3.2 um
-            # from the buried layer that the kit derives inside a wide well)
-            if kind == "pmos" and before not in (None, well):
-                x += WELL_GAP
-            before = well if kind == "pmos" else None
+        x = left
+        for (kind, well, units), room in zip(segments, gaps(segments)):
+            x += room
             start, runs = x, []
             for unit in units:
                 if unit.pcell:
@@ -341,7 +347,6 @@ def build(layout, name, devices, caps, rows, ports, quiet):
                 draw.box(NWELL, start - 0.5, device_y - 0.5, right + 0.5, device_y + height + 0.4)
                 for first, last in runs:
                     draw.box(PSD, first - 0.3, device_y - 0.3, last + 0.3, device_y + height + 0.3)
-            x += SEGMENT_GAP
 
         for net, xs in lower_x.items():
             track(net, lower_y[net], xs)
