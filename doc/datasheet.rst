@@ -140,7 +140,12 @@ Ports
 
 The periphery drives each master gate from a diode-connected device and
 every level from a source, each through about 10 kOhm and 1 pF of line. The
-benches model it so.
+figures of this datasheet hold with each pixel on masters of its own, as the
+benches model them. A master line shared by N pixels needs N times the listed
+current from an N times wider diode, through a line of 1/N the resistance. A
+column on one master of the listed current does not work, because the gate
+currents of the pixels' long vkrum devices (the Krummenacher tail and the
+trickle devices) add up to more than that master's current.
 
 Operating conditions
 --------------------
@@ -344,6 +349,11 @@ disturbs the trim DACs' gate line, which settles with a time constant of
 about 6 us, so a scan or an exposure should start some 20 us after such a
 load.
 
+The scan places the thresholds in test-pulse charge: a step through the test
+line and the test capacitor. A photon whose charge the sensor delivers faster
+than the test line's step peaks higher, so thresholds meant as photon energies
+are checked with photons.
+
 Power-down and wake
 -------------------
 
@@ -460,6 +470,13 @@ wake. The damping capacitor (damp) sits 7 to 27 mV below vfbk at the end of a
 power-down and draws its charge back from vfbk on wake (see vfbk of a
 column below).
 
+Power-on
+~~~~~~~~
+
+The start-up figures are for supplies ramped over 10 us from discharged nodes
+with pd held high until 20 us after the ramp, then low. Power-on with pd low
+takes longer, so pd is held high through power-on.
+
 Wake schedule
 ~~~~~~~~~~~~~
 
@@ -521,7 +538,9 @@ preamplifier core and the test capacitor from their extracted layout
 (capacitance only) and the bias block, discriminators and trim DACs from their
 schematics with estimated wire loads. The logic is co-simulated from its RTL
 in Verilator. ENC is an estimate from .noise, because ngspice's devices are
-silent in a transient.
+silent in a transient. Photons in the benches are current pulses into in that
+deliver their charge in 5 ns (1 ns edges and a 4 ns top). The start-up row is
+for the power-on sequence given under Power-down and wake.
 
 .. include:: characteristics.rst
 

@@ -384,8 +384,8 @@ corners. Cases DR23 to DR32 came from that review.
      - every row; ``tests/test_loads.py`` finds one input cell on each
        discriminator output of every deck.
 
-A later run of the loop bench at a crossing beyond the sign-off corners found
-one more case.
+Later runs beyond the sign-off corners and the datasheet's stated conditions
+found more cases.
 
 .. list-table::
    :header-rows: 1
@@ -402,3 +402,10 @@ one more case.
      - minor
      - Its bulk on damp, in a well of its own: 53.7 deg.
      - crossing row ``loop_slow_cold_high``.
+   * - Conditions of use
+     - Shared bias masters, photons faster than test pulses and power-on with
+       pd low were not covered by any stated condition.
+     - minor
+     - The datasheet states them.
+     - Datasheet sections Ports, Threshold calibration and Power-on; no
+       new bench.

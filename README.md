@@ -40,7 +40,7 @@ Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 
 | Hold slack, slow and fast, 5 % derate | at least 0 | ns | 0.1282 |  |  |  | met |
 | Detailed-route violations | at most 0 | violations | 0 |  |  |  | met |
 
-The model's rows come from the Python channel model, whose parameters the `model` bench takes from block runs of the extracted core at the same corner. Its gain is compared with the transistors at 2 and 10 ke- in the same run. The flow's slacks are the worse of the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
+The model's rows come from the Python channel model, whose parameters the `model` bench takes from block runs of the extracted core at the same corner. Its gain is compared with the transistors at 2 and 10 ke- in the same run. The flow's slacks are the worse of the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate. Start-up is for supplies ramped over 10 us with pd held high until 20 us after the ramp, the power-on sequence of the datasheet. Photons in the benches are current pulses into in that deliver their charge in 5 ns, and each pixel has bias masters of its own; the datasheet's Ports section says what a shared master needs.
 
 Runs had stopped with 'timestep too small' at switching edges: the recovery run where a step at the bench's step limit spanned a regenerative edge of a discriminator, the start-up run at an edge of pd (the node that ngspice named, the periphery's bias master, only comes first in its order). The recovery, start-up, wake and supply-current benches carry a pulse source with a 5 ns top that bounds the step to 5 ns across the discriminator and pd edges they schedule. ngspice reads a pulse width of 0 as the length of the run, so the top must not be empty. The analysis and the block runs are in the failure note on numerical stops at the regenerative edges of the discriminators. The stretch row of 180 e- is missed (226.4 e- at fast). Every run log of the sign-off run was searched for ngspice's 'Transient op started', and none holds it.
 
